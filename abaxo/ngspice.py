@@ -1,0 +1,49 @@
+import os
+import subprocess
+from pathlib import Path
+
+from abaxo.raw import MeasurementError
+
+SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n"
+LEVELS = ["cells/abaxo_wires.spice", "cells/abaxo_core.spice", "cells/abaxo_lna.spice"]
+
+
+def kit_library():
+    return Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / os.environ.get("PDK", "sky130A") / "libs.tech/combined/sky130.lib.spice"
+
+
+def typical_header(vdd=1.8, temp=27):
+    """The kit's tt section as plain lines, so ngspice skips the slow .lib parse."""
+    library = kit_library()
+    if not library.is_file():
+        raise MeasurementError(f"{library}: kit library not found")
+    lines, inside = [], False
+    for line in library.read_text().splitlines():
+        words = line.split()
+        if words[:2] == [".lib", "tt"]:
+            inside = True
+        elif words[:2] == [".endl", "tt"]:
+            break
+        elif inside and words and words[0] == ".include":
+            lines.append(f".include {library.parent / words[1]}")
+        elif inside and words and words[0] == ".param":
+            lines.append(line)
+    if not inside or not lines:
+        raise MeasurementError(f"{library}: no tt section")
+    return "\n".join(["* typical corner, no mismatch", *lines, f".temp {temp}", f".param vdd={vdd}"])
+
+
+def run(folder, name, text):
+    """Write NAME.sp into folder, run it, and fail on any ngspice error."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    deck = folder / f"{name}.sp"
+    deck.write_text(text)
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
+    log = result.stdout + result.stderr
+    (folder / f"{name}.log").write_text(log)
+    failed = [line for line in log.splitlines() if line.lower().startswith(("error", "fatal")) or "simulation interrupted" in line.lower()]
+    if result.returncode != 0 or failed:
+        raise MeasurementError(f"{deck}: ngspice failed ({result.returncode}): {'; '.join(failed[:3])}")
+    return log

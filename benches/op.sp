@@ -1,0 +1,43 @@
+abaxo op: node levels and saturation margins
+.include cells/abaxo_wires.spice
+.include cells/abaxo_core.spice
+.include cells/abaxo_lna.spice
+
+vdd vdd 0 {vdd}
+rsource 0 port 50
+cblock port in 10n
+cpad in 0 200f
+xdut in out vdd 0 abaxo_lna
+cload out 0 250f
+
+.control
+op
+echo "v_in = $&v(in)"
+echo "v_s = $&v(xdut.xcore.s)"
+echo "v_g3 = $&v(xdut.xcore.g3)"
+echo "v_gb = $&v(xdut.xcore.gb)"
+echo "v_out = $&v(out)"
+echo "v_d2 = $&v(xdut.xcore.xcancel.d2)"
+echo "v_vc = $&v(xdut.xcore.xcancel.vc)"
+echo "v_ib_inv = $&v(xdut.ib_inv)"
+echo "v_ib_pu = $&v(xdut.ib_pu)"
+
+* drain-source voltage above saturation
+let margin_mn = (abs(@m.xdut.xcore.xmatch.xmn.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xcore.xmatch.xmn.msky130_fd_pr__nfet_01v8[vdsat])) * 1e3
+echo "margin_mn_mv = $&margin_mn"
+let margin_mp = (abs(@m.xdut.xcore.xmatch.xmp.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xcore.xmatch.xmp.msky130_fd_pr__pfet_01v8[vdsat])) * 1e3
+echo "margin_mp_mv = $&margin_mp"
+let margin_m2 = (abs(@m.xdut.xcore.xcancel.xm2.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xcore.xcancel.xm2.msky130_fd_pr__nfet_01v8[vdsat])) * 1e3
+echo "margin_m2_mv = $&margin_m2"
+let margin_m2c = (abs(@m.xdut.xcore.xcancel.xm2c.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xcore.xcancel.xm2c.msky130_fd_pr__nfet_01v8[vdsat])) * 1e3
+echo "margin_m2c_mv = $&margin_m2c"
+let margin_m3 = (abs(@m.xdut.xcore.xcancel.xm3.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xcore.xcancel.xm3.msky130_fd_pr__nfet_01v8_lvt[vdsat])) * 1e3
+echo "margin_m3_mv = $&margin_m3"
+let margin_m4 = (abs(@m.xdut.xcore.xcancel.xm4.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xcore.xcancel.xm4.msky130_fd_pr__pfet_01v8[vdsat])) * 1e3
+echo "margin_m4_mv = $&margin_m4"
+let margin_follower = (abs(@m.xdut.xcore.xbuffer.xmf.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xcore.xbuffer.xmf.msky130_fd_pr__nfet_01v8_lvt[vdsat])) * 1e3
+echo "margin_follower_mv = $&margin_follower"
+let margin_sink = (abs(@m.xdut.xcore.xbuffer.xms.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xcore.xbuffer.xms.msky130_fd_pr__nfet_01v8[vdsat])) * 1e3
+echo "margin_sink_mv = $&margin_sink"
+.endc
+.end

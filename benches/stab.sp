@@ -1,0 +1,19 @@
+abaxo stab: two-port S-parameters for mu
+.include cells/abaxo_wires.spice
+.include cells/abaxo_core.spice
+.include cells/abaxo_lna.spice
+
+vdd vdd 0 {vdd}
+vport1 p1 0 dc 0 ac 1 portnum 1 z0 50
+cblock1 p1 in 10n
+cpad in 0 200f
+xdut in out vdd 0 abaxo_lna
+cload out 0 250f
+cblock2 out p2 10n
+vport2 p2 0 dc 0 ac 1 portnum 2 z0 50
+
+.control
+sp dec 40 10meg 10g
+write stab.raw S_1_1 S_1_2 S_2_1 S_2_2
+.endc
+.end

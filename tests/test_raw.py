@@ -1,0 +1,97 @@
+import numpy as np
+import pytest
+
+from abaxo.raw import MeasurementError, read_vectors
+
+AC_VECTORS = ["frequency", "v(gen)", "v(port)", "v(in)", "v(xdut.xcore.s)", "v(out)"]
+
+
+@pytest.fixture
+def ac_folder(simulate):
+    return simulate("ac_network.sp")
+
+
+def test_reads_complex_ac_vectors(ac_folder):
+    vectors = read_vectors(ac_folder / "ac.raw", AC_VECTORS)
+    assert vectors["frequency"].dtype == float
+    assert np.iscomplexobj(vectors["v(out)"])
+    assert vectors["frequency"][0] == pytest.approx(0.1e9)
+    assert abs(vectors["v(gen)"][0]) == pytest.approx(1.0)
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(MeasurementError, match="no such raw file"):
+        read_vectors(tmp_path / "ac.raw", AC_VECTORS)
+
+
+def test_empty_file_fails(tmp_path):
+    (tmp_path / "ac.raw").write_bytes(b"")
+    with pytest.raises(MeasurementError, match="empty"):
+        read_vectors(tmp_path / "ac.raw", AC_VECTORS)
+
+
+@pytest.mark.parametrize("keep", [0.3, 0.9, 0.99])
+def test_truncated_file_fails(ac_folder, keep):
+    path = ac_folder / "ac.raw"
+    data = path.read_bytes()
+    path.write_bytes(data[:int(len(data) * keep)])
+    with pytest.raises(MeasurementError):
+        read_vectors(path, AC_VECTORS)
+
+
+def test_garbled_header_fails(ac_folder):
+    path = ac_folder / "ac.raw"
+    data = bytearray(path.read_bytes())
+    data[20:300] = bytes(np.random.default_rng(7).integers(0, 256, 280, dtype=np.uint8))
+    path.write_bytes(bytes(data))
+    with pytest.raises(MeasurementError):
+        read_vectors(path, AC_VECTORS)
+
+
+def test_text_file_fails(tmp_path):
+    (tmp_path / "ac.raw").write_text("this is not a raw file\n" * 20)
+    with pytest.raises(MeasurementError):
+        read_vectors(tmp_path / "ac.raw", AC_VECTORS)
+
+
+def test_missing_vector_fails(ac_folder):
+    with pytest.raises(MeasurementError, match="v\\(mid\\)"):
+        read_vectors(ac_folder / "ac.raw", ["frequency", "v(out)", "v(mid)"])
+
+
+def test_post_fails_on_missing_file(tmp_path, post):
+    result = post("ac", tmp_path)
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert "ac.raw" in result.stderr
+
+
+def test_post_fails_on_truncated_file(ac_folder, post):
+    path = ac_folder / "ac.raw"
+    data = path.read_bytes()
+    path.write_bytes(data[:len(data) - 100])
+    result = post("ac", ac_folder)
+    assert result.returncode != 0
+    assert result.stdout == ""
+
+
+def test_post_fails_on_missing_vector(simulate, post):
+    folder = simulate("noise_network.sp")
+    (folder / "noise.raw").rename(folder / "ac.raw")
+    result = post("ac", folder)
+    assert result.returncode != 0
+    assert result.stdout == ""
+
+
+def test_post_fails_without_folder(post, tmp_path):
+    result = post("tone", tmp_path / "nowhere")
+    assert result.returncode != 0
+    assert result.stdout == ""
+
+
+def test_post_fails_on_one_missing_level(simulate, post):
+    folder = simulate("iip3_cubic.sp")
+    (folder / "iip3_hi.raw").unlink()
+    result = post("iip3", folder)
+    assert result.returncode != 0
+    assert result.stdout == ""
