@@ -1,0 +1,83 @@
+Design notes
+============
+
+Each note records a failure met while designing Abaxo, its cause and the fix. Figures are from ngspice at the
+typical corner unless a corner is named.
+
+Inverter output conductance cut the main gain
+---------------------------------------------
+
+With Mn and Mp at the minimum length of 0.15 um, the inverter's output conductance was 2.3 mS, so y saw
+about 430 ohm of its own drain resistance in parallel with the feedback. The main gain
+(1 - gmi Rf) / (1 + go Rf) fell to about -5.6, and NF at 1 GHz was 4.7 dB. Mn was lengthened to 0.25 um and Mp
+to 0.3 um, with both widened to 150 um to keep gmi near 31 mS. The output conductance fell to 0.68 mS.
+
+Feedback resistors moved away from the reference's 350 and 20 ohm
+------------------------------------------------------------------
+
+With Rf1 = 350 ohm and Rf2 = 20 ohm, NF stayed near 4.0 dB at 1 GHz, because M2 (gM2 of 77 mS at 5.5 mA,
+against the tens of mS per mA of a 90 nm device) could not reach the cancel gains without its own noise
+dominating. A larger Rf1 raises the main gain, which divides every later stage's noise, and a smaller Rf2
+lowers Rf2's noise, which the canceling path multiplies by Avc - 1. Rf1 = 744 ohm and Rf2 = 12 ohm gave
+3.2 dB at 1 GHz. The input resistance stays near 50 ohm because the lower output conductance holds
+(1 + go Rf) / (gmi + go) there. The cost is that Avc = gM2/Gs of about 6 now sits below the noise-cancel
+gain of this circuit, so the inverter's noise and distortion are only partly canceled.
+
+M2's mirror delivered 3.8 mA instead of 5.5 mA
+----------------------------------------------
+
+M2's reference diode sat at 0.76 V while M2's drain, held by M2c, sat at 0.33 V. At L = 0.15 um the output
+conductance of M2 (about 5 mS) made the copy 30 % low. The reference is now a low-voltage cascode pair: a
+replica of M2c, driven from M2c's gate level, holds the reference's drain at M2's drain level, and the copy
+came to 5.45 mA.
+
+M4's reference and the buffer sink's reference ran out of voltage
+-----------------------------------------------------------------
+
+The first M4 reference (1 um by 0.5 um) could not carry 50 uA, so its gate node was pulled below ground and M4
+went fully on. The buffer sink's reference (1 um by 0.3 um) sat at a gate-source voltage of 1.03 V, so the
+follower's gate level was pushed to 1.81 V, above the supply. Both references were widened (M4 to 100 um by
+0.3 um with a 2 um reference, the sink to 80 um by 0.3 um with a 2 um reference).
+
+Beta multiplier resistor on the pfet side
+-----------------------------------------
+
+The pfet threshold reaches 1.15 V at ss_cold, so with the resistor in the nfet source the ratio-4 device went
+into triode at 1.62 V. The resistor sits in the source of the ratio-4 pfet instead, and the nfet mirror is
+cascoded to keep its headroom. The reference then runs in moderate to weak inversion, where the current follows
+absolute temperature over R more than 1/(mu R^2). The bias outputs fall to about 0.7 of typical at ss_cold, not
+the half that the plan assumed, and gm R of a test diode stays within 5.2 to 5.6 over the four corners.
+
+Slow corners at 1.62 V run out of swing at node s
+-------------------------------------------------
+
+At ss_hot, s sits at 0.52 V and M2c keeps 80 mV above saturation. With about 21 dB of gain from the pad to s,
+IIP3 falls to -15.6 dBm there and to -12.2 dBm at ss_cold. At ss_cold the buffer's gate level (1.59 V) and M3's
+(1.43 V) leave the bias block's pfet feeds in triode. This is open and listed in ``signoff/pending``.
+
+Where the reference's formulas differ from this circuit
+-------------------------------------------------------
+
+The sizing script (``abaxo.sizing``) uses terms derived for Abaxo rather than those of "A Power-Efficient Noise
+Canceling Technique Using Signal-Suppression Feed-forward for Wideband LNAs". Four differences matter.
+
+- Section 3 (i) divides every noise-factor term by the main amplifier's gain alone. Abaxo's gain to s includes
+  the canceling path, 1 - gmi (Rf1 + Rf2) - Avc (1 - gmi Rf2), so each term is referred through the whole gain.
+- The output-noise sum of section 3 (i) leaves the factor (1 + gmi Rs)^2 off Rf2's noise. With that factor the
+  noise-cancel gain falls to about 3.2, where the paper gives 4.83 for 350 and 20 ohm.
+- The canceling weight is Avc = gM2 / Gs, where Gs counts gM3 and every conductance at s. Distortion cancels
+  where gM2 / gM3, not gM2 / Gs, equals 1 + Rf1 / (Rs + Rf2).
+- The inverter's output conductance go enters the input resistance (1 + go Rf) / (gmi + go), the main gain
+  (1 - gmi Rf) / (1 + go Rf) and the tap gain. At L = 0.15 um go is near 3 mS, so the 22 to 25 mS of gmi that
+  the plan assumed gives about 75 ohm, not 50 ohm.
+
+The reference's Table 1 lists the noise-cancel and distortion-cancel gains the other way round from its text.
+The values (NF lowest at 4.83, IIP3 best at 6.00) agree with the formulas above.
+
+Simulator traps
+---------------
+
+``meas`` is refused after a ``.noise`` analysis, so noise figures are read from the written spectrum by the
+``abaxo`` package. A deck parameter named ``ln`` clashes with ngspice's natural logarithm and stops the parse
+with a formula error. spicelib's ``RawRead`` returns no plot at all for an empty or garbled file instead of
+raising, so ``abaxo.raw`` checks the plot count and every vector's length.

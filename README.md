@@ -1,0 +1,94 @@
+# Abaxo
+
+Abaxo is a wideband noise-canceling low-noise amplifier for 0.4 to 1.6 GHz on SKY130 1.8 V devices, for the
+receive path of a sub-GHz and L-band radio. It carries the signal-suppression feed-forward noise-canceling LNA,
+published in a 90 nm process ("A Power-Efficient Noise Canceling Technique Using Signal-Suppression Feed-forward
+for Wideband LNAs"), onto SKY130, and drives a passive mixer input of 250 fF.
+
+```
+            off chip        |  abaxo_lna
+ vs --50R--||--+-- in ------+---------+------ Rf2 ---- tap ---- Rf1 ------+
+               |            |         |                  |                |
+             200f pad       |   +-----+------+           | (CB)           y
+                            |   | Mn    Mp   |-------- M2 gate            | (CB)
+                            |   | (inverter) | (CB)      |             M3 gate (DNW)
+                            |   +------------+        M2c cascode         |
+                            |                            |                |
+                            |                 s = M2c drain = M3 source, M4 pull-up (RC)
+                            |                            |
+                            |                          (CB) buffer gate (DNW) --> out --> 250f
+                            |                                   sink (RC)
+                            |   lna_bias: beta multiplier, start-up, reference currents
+```
+
+The inverter (Mn, Mp) matches the source with shunt feedback split into Rf2 and Rf1. The tap between them
+carries a suppressed copy of the input, (1 - gmi Rf2) times the pad's, into M2, a cascoded common-source stage.
+M3, a source follower from y, adds the main path at node s with the weight Avc = gM2 / Gs, so the inverter's
+channel noise, which reaches the tap and y in phase, is partly canceled at s while the signal adds. CB marks an
+AC-coupling gate-bias network and RC a filtered mirror gate; DNW marks a device with its body at its source.
+A constant-gm beta multiplier sets every current.
+
+## Blocks
+
+| Cell | Ports | Contents |
+|---|---|---|
+| `lna_match` | in tap y gp vbp vdd vss | Mn, Mp, Rf2 (in to tap), Rf1 (tap to y), Mp's reference diode, fed at vbp |
+| `lna_cancel` | g2 g3 g4 s vb2 vb3 vb4 ibc vdd vss | M2, M2c, M3, M4, the references of M2 (cascoded) and M4, M3's gate-level replica, M2c's gate level fed at ibc |
+| `lna_gatebias` | in gate vb vss | MIM from in to gate, `res_high_po` from vb to gate, sizes as parameters |
+| `lna_buffer` | g gs out vbg vbs vdd vss | follower, sink, and the replica stack that sets both gate levels |
+| `lna_bias` | ib_inv ib_m2 ib_m3 ib_pu ib_cas ib_buf vdd vss | beta multiplier, start-up, output mirrors |
+| `abaxo_core` | in out ib_inv ib_m2 ib_m3 ib_pu ib_cas ib_buf vdd vss | the signal path and six gate-bias networks |
+| `abaxo_lna` | in out vdd vss | `abaxo_core` and `lna_bias` |
+
+Each reference diode is fed directly by its bias current, so a diode's node is both the current's input and
+the level that its gate-bias network reads (vbp, vb2, vb3, vb4, vbg). `lna_gatebias` has a vss port for the
+resistor's substrate terminal.
+
+| Bias output | Typical current | Direction | Feeds |
+|---|---|---|---|
+| ib_inv | 50 uA | sinks | Mp's reference (ratio 36) |
+| ib_pu | 50 uA | sinks | M4's reference (ratio 50) |
+| ib_m2 | 100 uA | sources | M2's cascoded reference (ratio 55) |
+| ib_cas | 25 uA | sources | M2c's gate-level stack |
+| ib_m3 | 50 uA | sources | M3's gate-level replica |
+| ib_buf | 50 uA | sources | the buffer's replica stack (sink ratio 40) |
+
+## Results
+
+Figures are from ngspice on the transistor schematic with estimated wire loads (no layout is drawn yet), from
+one run of `signoff run signoff/abaxo.toml` (SIGNOFF OPEN, schematic). Corners: tt (1.8 V, 27 C), ss_cold (1.62 V,
+-40 C, resistors and capacitors high), ss_hot (1.62 V, 105 C, high), ff_cold (1.98 V, -40 C, low).
+
+RESULTS_TABLE
+
+Rows not met, and parts not built yet, are listed in `signoff/pending`, which CI prints.
+
+## Use
+
+The project needs ngspice 45, the sky130A kit under `PDK_ROOT` and the sign-off command `signoff`, which judges
+every row of the specification. Only a run whose last line reads `SIGNOFF PASS` is signed off; `SIGNOFF OPEN`
+means that everything that failed is on the pending list.
+
+On a fresh machine, after `bash .ci/run` has installed the Python packages into `build/venv`
+(`export PATH=$PWD/build/venv/bin:$PATH`):
+
+| Command | What it does |
+|---|---|
+| `make typical` | runs the ac, noise, stab, iip3, tone, startup and op benches at the typical corner and prints their figures |
+| `make check` | the test command: pytest on the measurement code, then `signoff run signoff/abaxo.toml` whole, then `signoff/pending` |
+
+`make sizing` prints the sizing script's noise-factor terms beside the `.noise` contributions of the schematic.
+CI (`.ci/run`) installs what it uses and runs `make check`. CI_TIME
+
+## Layout of the repository
+
+| Path | Contents |
+|---|---|
+| `cells/` | one ngspice subcircuit a block (`lna_match`, `lna_cancel`, `lna_gatebias`, `lna_buffer`, `lna_bias`), the estimated wire loads, and the levels `abaxo_core` and `abaxo_lna` |
+| `benches/` | the ngspice decks of the sign-off benches |
+| `abaxo/` | the measurement code (raw files, S-parameters, noise figure, IIP3 by FFT), the spread bench and the sizing script |
+| `signoff/` | the locked limits, the configuration and the pending list |
+| `tests/` | pytest cases, with their inputs in `tests/cases/` |
+| `doc/` | design review and design notes |
+
+The measurement code uses spicelib's raw-file reader, scikit-rf and NumPy.
