@@ -16,7 +16,7 @@ cload out 0 250f
 op
 let i3 = @m.xdut.xcore.xcancel.xm3.msky130_fd_pr__nfet_01v8_lvt[id] * 1e3
 let i2 = @m.xdut.xcore.xcancel.xm2.msky130_fd_pr__nfet_01v8[id] * 1e3
-let i4 = -@m.xdut.xcore.xcancel.xm4.msky130_fd_pr__pfet_01v8[id] * 1e3
+let i4 = @m.xdut.xcore.xcancel.xm4.msky130_fd_pr__pfet_01v8[id] * 1e3
 let iinv = @m.xdut.xcore.xmatch.xmn.msky130_fd_pr__nfet_01v8[id] * 1e3
 echo "i3_ma = $&i3"
 echo "i2_ma = $&i2"
