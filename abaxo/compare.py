@@ -33,7 +33,7 @@ DEVICES = {
     "m3": ("xcancel.xm3", "nfet_01v8_lvt"),
     "m4": ("xcancel.xm4", "pfet_01v8"),
     "buffer": ("xbuffer.xmf", "nfet_01v8_lvt"),
-    "sink": ("xbuffer.xms", "nfet_01v8"),
+    "sink": ("xbuffer.xms", "nfet_01v8_lvt"),
 }
 QUANTITIES = ("id", "gm", "gds", "gmbs", "vds", "l", "cgg", "cgs", "cgd", "cgso", "cgdo", "cgbo", "capbd", "capbs")
 COUPLINGS = {"mp": "xcbp", "m2": "xcb2", "m3": "xcb3", "buffer": "xcbb"}

@@ -37,7 +37,7 @@ let margin_m4 = (abs(@m.xdut.xcore.xcancel.xm4.msky130_fd_pr__pfet_01v8[vds]) - 
 echo "margin_m4_mv = $&margin_m4"
 let margin_follower = (abs(@m.xdut.xcore.xbuffer.xmf.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xcore.xbuffer.xmf.msky130_fd_pr__nfet_01v8_lvt[vdsat])) * 1e3
 echo "margin_follower_mv = $&margin_follower"
-let margin_sink = (abs(@m.xdut.xcore.xbuffer.xms.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xcore.xbuffer.xms.msky130_fd_pr__nfet_01v8[vdsat])) * 1e3
+let margin_sink = (abs(@m.xdut.xcore.xbuffer.xms.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xcore.xbuffer.xms.msky130_fd_pr__nfet_01v8_lvt[vdsat])) * 1e3
 echo "margin_sink_mv = $&margin_sink"
 .endc
 .end

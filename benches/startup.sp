@@ -12,15 +12,14 @@ xdut in out vdd 0 abaxo_lna
 cload out 0 250f
 
 .control
-tran 0.1u 30u 0 1u
-meas tran idd_fast avg i(vdd) from=28u to=30u
-let idd_ma = -idd_fast * 1e3
+* only the settled end of each ramp is kept, so the mean is the settled current
+tran 0.1u 30u 28u 1u
+let idd_ma = -mean(i(vdd)) * 1e3
 echo "idd_ma = $&idd_ma"
 alterparam ramp=1m
 reset
-tran 1u 1.1m 0 1u
-meas tran idd_slow avg i(vdd) from=1.09m to=1.1m
-let idd_ma = -idd_slow * 1e3
+tran 1u 1.1m 1.09m 1u
+let idd_ma = -mean(i(vdd)) * 1e3
 echo "idd_ma = $&idd_ma"
 .endc
 .end

@@ -1,27 +1,27 @@
 .subckt lna_cancel g2 g3 g4 s vb2 vb3 vb4 ibc vdd vss
 
-* m2, common source from the tap
-xm2 d2 g2 vss vss sky130_fd_pr__nfet_01v8 w=550 l=0.15 nf=110 ad=79.75 as=81.2 pd=31.9 ps=42.48
-xm2r d2r vb2 vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=0.58 ps=11.16
-xm2rc vb2 vc d2r vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=0.58 ps=11.16
+* m2 and its cascoded reference
+xm2 d2 g2 vss vss sky130_fd_pr__nfet_01v8 w=550 l=0.15 nf=110 ad=79.75 as=81.2 pd=31.9 ps=42.48 $ 83 mS at 6 mA, moderate inversion
+xm2r d2r vb2 vss vss sky130_fd_pr__nfet_01v8 w=9 l=0.15 nf=2 ad=1.305 as=2.61 pd=0.58 ps=10.16 $ 1/61 of m2, 6.1 mA from 100 uA
+xm2rc vb2 vc d2r vss sky130_fd_pr__nfet_01v8 w=9 l=0.15 nf=2 ad=1.305 as=2.61 pd=0.58 ps=10.16 $ holds d2r at m2's drain level, so the copy is exact
 
-* m2c cascode keeps m2's drain still
-xm2c s vc d2 vss sky130_fd_pr__nfet_01v8 w=550 l=0.15 nf=110 ad=79.75 as=81.2 pd=31.9 ps=42.48
+* m2c cascode
+xm2c s vc d2 vss sky130_fd_pr__nfet_01v8 w=550 l=0.15 nf=110 ad=79.75 as=81.2 pd=31.9 ps=42.48 $ as m2, so its vdsat matches and d2 sits low
 
-* m2c gate level: replica diode over the drain-level resistor
-xm2cr ibc ibc vcm vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
-xrcm vcm vss vss sky130_fd_pr__res_high_po w=0.69 l=26
-xrvc ibc vc vss sky130_fd_pr__res_high_po w=0.35 l=30
-xcvc vc vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+* m2c gate level
+xm2cr ibc ibc vcm vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ m2c's density at 25 uA
+xrcm vcm vss vss sky130_fd_pr__res_high_po w=0.69 l=26 $ 12.8 kohm: 0.3 V of drain level for m2
+xrvc ibc vc vss sky130_fd_pr__res_high_po w=0.35 l=30 $ 31 kohm with xcvc, cascode gate quiet above 1 MHz
+xcvc vc vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pF, holds vc at rf ground
 
 * m3 follower in its own p-well
-xm3 vdd g3 s s sky130_fd_pr__nfet_01v8_lvt w=25 l=0.15 nf=10 ad=3.625 as=4.35 pd=2.9 ps=8.48
+xm3 vdd g3 s s sky130_fd_pr__nfet_01v8_lvt w=45 l=0.2 nf=18 ad=6.525 as=7.25 pd=5.22 ps=10.8 $ 12 mS at 1.2 mA; low vgs leaves s its swing at 1.62 V
 
-* m3 gate level: replica over the level of s
-xm3r vb3 vb3 vr3 vr3 sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xrs vr3 vss vss sky130_fd_pr__res_high_po w=0.69 l=24
+* m3 gate level
+xm3r vb3 vb3 vr3 vr3 sky130_fd_pr__nfet_01v8_lvt w=0.6 l=0.15 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ sets g3 at 230 mV or more below the rail at ss_cold
+xrs vr3 vss vss sky130_fd_pr__res_high_po w=0.69 l=24 $ 11.8 kohm: the level of s
 
-* m4 pull-up takes part of m2's current off m3
-xm4 s g4 vdd vdd sky130_fd_pr__pfet_01v8 w=100 l=0.3 nf=20 ad=14.5 as=15.95 pd=5.8 ps=16.38
-xm4r vb4 vb4 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.3 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* m4 pull-up
+xm4 s g4 vdd vdd sky130_fd_pr__pfet_01v8 w=210 l=0.3 nf=42 ad=30.45 as=31.9 pd=12.18 ps=22.76 $ carries 4.9 of m2's 6.1 mA, so m3 runs at a low gm
+xm4r vb4 vb4 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.3 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1/105 of m4 from 50 uA
 .ends

@@ -48,12 +48,42 @@ cascoded to keep its headroom. The reference then runs in moderate to weak inver
 absolute temperature over R more than 1/(mu R^2). The bias outputs fall to about 0.7 of typical at ss_cold, not
 the half that the plan assumed, and gm R of a test diode stays within 5.2 to 5.6 over the four corners.
 
-Slow corners at 1.62 V run out of swing at node s
+Slow corners at 1.62 V ran out of swing at node s
 -------------------------------------------------
 
-At ss_hot, s sits at 0.52 V and M2c keeps 80 mV above saturation. With about 21 dB of gain from the pad to s,
-IIP3 falls to -15.6 dBm there and to -12.2 dBm at ss_cold. At ss_cold the buffer's gate level (1.59 V) and M3's
-(1.43 V) leave the bias block's pfet feeds in triode. This is open and listed in ``signoff/pending``.
+In the first cut s sat at 0.52 V at ss_hot, where M2c kept 80 mV above saturation, and the gain from the pad to s
+was about 21 dB. A two-tone run showed M2c entering triode at the bottom of the s swing, and IIP3 fell to
+-15.6 dBm at ss_hot and -12.2 dBm at ss_cold. NF at ss_hot was 4.70 dB at 1.6 GHz and the ff_cold gain stood
+1.8 dB below typical in the worst mismatch sample. At ss_cold the buffer's gate level (1.59 V) and M3's (1.43 V)
+left the bias block's pfet feeds in triode.
+
+Five changes fixed all three rows.
+
+- M3 was widened to 45 um and lengthened to 0.2 um, and M4 widened to 210 um, so M4 now carries 4.9 of M2's
+  6.1 mA. M3 runs at about 1.2 mA with a lower gate-source voltage, so s rose by 150 to 240 mV while its gate
+  level stayed put. M2c now keeps 280 mV or more above saturation at every corner, and IIP3 at the slow
+  corners rose to -8.0 and -8.4 dBm. The lower gM3 also raised Avc toward the cancel points.
+- M2's reference was narrowed to 9 um, which raises I2 by about 11 %.
+- M2's coupling MIM was enlarged to 14.5 pF, so 0.97 of the tap reaches its gate. This is worth about 0.2 dB
+  of NF at ss_hot.
+- Rf2 was shortened to 9.7 ohm.
+- The buffer's sink and its reference became ``nfet_01v8_lvt`` and the follower's replica was widened, which
+  lowered the follower's gate level to 1.34 V at ss_cold (280 mV under the rail).
+
+The plan held I3 at 3 mA or more for M3's linearity. With s's swing as the real limit, I3 of about 1.2 mA gives
+the better IIP3 at every corner, and the mismatch runs show that the difference of two mirrored currents still
+keeps the gain spread inside the row.
+
+Avc lies below the noise-cancel gain
+------------------------------------
+
+With Rf1 = 744 ohm and Rf2 = 9.7 ohm, the noise-cancel gain of this circuit is 9.3 and the distortion-cancel
+gain 13.5 at the typical corner (``make sizing``). Avc = gM2/Gs is 5.7, below both. Raising Avc by M3's width or
+current alone moved noise from Mn into M2 and left NF flat, because M2's share of F - 1 grows as Avc^2/gM2.
+Reaching the window needs more gM2, which means more current than the 0.9 mA left under the supply-current row,
+or a smaller Rf1 with the gain and NF that it costs (Rf1 = 372 ohm gave 5.4 dB NF at ss_hot). The inverter's
+noise is therefore partly canceled, Mn and Mp keep 0.34 of F - 1 at 1 GHz, and the placement is listed as open
+in ``signoff/pending``.
 
 Where the reference's formulas differ from this circuit
 -------------------------------------------------------

@@ -44,8 +44,10 @@ was changed where it failed. The last column names the row, bench or test that c
      - M3 carries the canceling path's signal current, and with 2 mA and the constant-gm currents falling at
        ss_cold, IIP3 drops near -12 dBm there.
      - blocks
-     - I3 is at least 3 mA at the typical corner. The ``iip3`` bench runs two levels and prints the IM3 slope.
-     - row ``iip3`` at every corner; ``im3_slope`` printed beside it
+     - The plan held I3 at 3 mA or more. The first cut showed s's swing, not M3's current, as the limit at
+       1.62 V, so M3 was made wider and longer, M4 takes most of M2's current, and s gained 150 to 240 mV of
+       headroom. I3 is about 1.2 mA. The ``iip3`` bench runs two levels and prints the IM3 slope.
+     - row ``iip3`` at every corner; ``im3_slope`` printed by the ``iip3`` bench and I3 by the ``tone`` bench
    * - 6
      - ngspice sets a resistor's noise temperature through the circuit's nominal temperature, so a "290 K"
        source sat at 317 K and NF read 0.13 to 0.25 dB wrong.
@@ -56,7 +58,7 @@ was changed where it failed. The last column names the row, bench or test that c
    * - 7
      - The buffer loses 2.7 to 3 dB (coupling divider, body effect, 350 fF) and its noise term is 0.13 to 0.22.
      - costs margin
-     - Deep n-well ``nfet_01v8_lvt`` follower at about 2 mA behind a 1.25 pF coupling MIM.
+     - Deep n-well ``nfet_01v8_lvt`` follower at about 2 mA behind a 2.5 pF coupling MIM.
      - rows ``gain`` and ``nf``; gain to s printed by the ``ac`` bench beside the gain to out
    * - 8
      - A 10 degree phase limit at y cannot hold, because y sees about 170 ohm.

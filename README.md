@@ -47,19 +47,37 @@ resistor's substrate terminal.
 | Bias output | Typical current | Direction | Feeds |
 |---|---|---|---|
 | ib_inv | 50 uA | sinks | Mp's reference (ratio 36) |
-| ib_pu | 50 uA | sinks | M4's reference (ratio 50) |
-| ib_m2 | 100 uA | sources | M2's cascoded reference (ratio 55) |
+| ib_pu | 50 uA | sinks | M4's reference (ratio 105) |
+| ib_m2 | 100 uA | sources | M2's cascoded reference (ratio 61) |
 | ib_cas | 25 uA | sources | M2c's gate-level stack |
 | ib_m3 | 50 uA | sources | M3's gate-level replica |
 | ib_buf | 50 uA | sources | the buffer's replica stack (sink ratio 40) |
 
 ## Results
 
-Figures are from ngspice on the transistor schematic with estimated wire loads (no layout is drawn yet), from
-one run of `signoff run signoff/abaxo.toml` (SIGNOFF OPEN, schematic). Corners: tt (1.8 V, 27 C), ss_cold (1.62 V,
+Figures are from ngspice on the transistor schematic with estimated wire loads (no layout is drawn yet), read
+from `build/signoff/abaxo/spec/values.csv` after one run of `signoff run signoff/abaxo.toml` on this commit
+(verdict SIGNOFF OPEN). Corners: tt (1.8 V, 27 C), ss_cold (1.62 V,
 -40 C, resistors and capacitors high), ss_hot (1.62 V, 105 C, high), ff_cold (1.98 V, -40 C, low).
 
-RESULTS_TABLE
+| Row (bench) | Limit | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|---|
+| Gain, lowest from 0.4 to 1.6 GHz (ac) | at least 12 dB | 20.84 | 20.34 | 19.92 | 20.25 |
+| Gain at 1 GHz (ac) | | 22.37 | 22.21 | 22.10 | 21.42 |
+| S11, highest in band (ac) | at most -8 dB | -11.58 | -9.76 | -8.42 | -13.32 |
+| NF, highest in band (noise) | at most 4.5 dB | 3.36 | 2.99 | 4.33 | 2.73 |
+| NF at 1 GHz (noise) | at most 3.0 dB at tt (stretch) | 2.90 | 2.53 | 3.73 | 2.39 |
+| IIP3, 850 and 900 MHz (iip3) | at least -10 dBm, -5 dBm at tt (stretch) | -4.29 | -8.01 | -8.39 | -2.80 |
+| IM3 slope between -40 and -30 dBm (iip3) | | 3.06 | 3.31 | 3.25 | 2.87 |
+| Gain at 1 GHz less typical nominal, 20 mismatch samples (spread) | within 1.5 dB | -0.06 to 0.19 | -0.29 to 0.09 | -0.33 to -0.14 | -1.08 to -0.72 |
+| Supply current (tone) | at most 11 mA at tt | 10.13 | | | |
+| Stability factor mu, lowest from 10 MHz to 10 GHz (stab) | above 1 | 1.78 | 1.71 | 1.63 | 1.90 |
+| Gain of a 1 GHz tone, transient (tone) | at least 12 dB | 22.35 | 22.19 | 22.06 | 21.41 |
+| Settled current after supply ramps of 10 us and 1 ms (startup) | at least 2 mA | 10.12 | 7.18 | 9.35 | 9.65 |
+| Model's gain error at 1 GHz (model) | within 0.5 dB | not built | | | |
+
+Every figure is schematic. Every binding row is met on the schematic except the model row, whose model is not
+built yet; both stretch rows are met at tt.
 
 Rows not met, and parts not built yet, are listed in `signoff/pending`, which CI prints.
 
