@@ -6,23 +6,13 @@ import sys
 from pathlib import Path
 
 from abaxo import sizing
-from abaxo.ngspice import LEVELS, run
+from abaxo.ngspice import FIXTURE, LEVELS, run
 from abaxo.noise import BOLTZMANN, T0
 from abaxo.raw import MeasurementError
 
 RS = 50.0
 PAD = 200e-15
 LOAD = 250e-15
-
-FIXTURE = """
-vdd vdd 0 {vdd}
-vgen gen 0 dc 0 ac 1
-rsource gen port 50 noisy=0
-cblock port in 10n
-cpad in 0 200f
-xdut in out vdd 0 abaxo_lna
-cload out 0 250f
-"""
 
 CORE = "xdut.xcore."
 DEVICES = {

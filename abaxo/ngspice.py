@@ -7,6 +7,17 @@ from abaxo.raw import MeasurementError
 SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n"
 LEVELS = ["cells/abaxo_wires.spice", "cells/abaxo_core.spice", "cells/abaxo_lna.spice"]
 
+# the ac bench's fixture: 50 ohm source, off-chip DC block, pad, mixer load
+FIXTURE = """
+vdd vdd 0 {vdd}
+vgen gen 0 dc 0 ac 1
+rsource gen port 50 noisy=0
+cblock port in 10n
+cpad in 0 200f
+xdut in out vdd 0 abaxo_lna
+cload out 0 250f
+"""
+
 
 def kit_library():
     return Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / os.environ.get("PDK", "sky130A") / "libs.tech/combined/sky130.lib.spice"

@@ -3,19 +3,11 @@ import sys
 from pathlib import Path
 
 from abaxo.band import value_at
-from abaxo.ngspice import LEVELS, run, typical_header
+from abaxo.ngspice import FIXTURE, LEVELS, run, typical_header
 from abaxo.raw import MeasurementError, read_vectors
 from abaxo.sparam import db
 
-BENCH = """
-vdd vdd 0 {vdd}
-vgen gen 0 dc 0 ac 1
-rsource gen port 50
-cblock port in 10n
-cpad in 0 200f
-xdut in out vdd 0 abaxo_lna
-cload out 0 250f
-
+BENCH = FIXTURE + """
 .control
 ac lin 5 0.9g 1.1g
 write gain.raw v(in) v(out)
