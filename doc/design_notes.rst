@@ -10,7 +10,14 @@ Inverter output conductance cut the main gain
 With Mn and Mp at the minimum length of 0.15 um, the inverter's output conductance was 2.3 mS, so y saw
 about 430 ohm of its own drain resistance in parallel with the feedback. The main gain
 (1 - gmi Rf) / (1 + go Rf) fell to about -5.6, and NF at 1 GHz was 4.7 dB. Mn was lengthened to 0.25 um and Mp
-to 0.3 um, with both widened to 150 um to keep gmi near 31 mS. The output conductance fell to 0.68 mS.
+to 0.3 um, with both widened to 150 um to keep gmi near 31 mS, and the output conductance fell to 0.68 mS.
+
+Those lengths put 757 fF on the input node against a budget of 600 fF, which left NF at ss_hot 0.17 dB and S11
+at ss_hot 0.42 dB inside their rows at 1.6 GHz. Mn was then shortened to 0.2 um and Mp to 0.25 um, with Mp's
+reference at Mp's own length. The input node fell to 678 fF and gmi rose to 36 mS, while go rose to 1.2 mS and
+the main gain fell from -14.6 to -13.6. NF at ss_hot improved to 4.06 dB and S11 there to -9.24 dB, at a cost
+of 0.06 dB of the gain spread at ff_cold and 0.2 dB of IIP3 at tt. Lengthening M2c to 0.2 um would have
+widened the spread margin by about 0.6 dB, but it took IIP3 at tt below -5 dBm and to -9.5 dBm at ss_hot.
 
 Feedback resistors moved away from the reference's 350 and 20 ohm
 ------------------------------------------------------------------
@@ -77,12 +84,12 @@ keeps the gain spread inside the row.
 Avc lies below the noise-cancel gain
 ------------------------------------
 
-With Rf1 = 744 ohm and Rf2 = 9.7 ohm, the noise-cancel gain of this circuit is 9.3 and the distortion-cancel
+With Rf1 = 744 ohm and Rf2 = 9.7 ohm, the noise-cancel gain of this circuit is 8.6 and the distortion-cancel
 gain 13.5 at the typical corner (``make sizing``). Avc = gM2/Gs is 5.7, below both. Raising Avc by M3's width or
 current alone moved noise from Mn into M2 and left NF flat, because M2's share of F - 1 grows as Avc^2/gM2.
 Reaching the window needs more gM2, which means more current than the 0.9 mA left under the supply-current row,
 or a smaller Rf1 with the gain and NF that it costs (Rf1 = 372 ohm gave 5.4 dB NF at ss_hot). The inverter's
-noise is therefore partly canceled, Mn and Mp keep 0.34 of F - 1 at 1 GHz, and the placement is listed as open
+noise is therefore partly canceled, Mn and Mp keep 0.26 of F - 1 at 1 GHz, and the placement is listed as open
 in ``signoff/pending``.
 
 Where the reference's formulas differ from this circuit

@@ -62,18 +62,18 @@ from `build/signoff/abaxo/spec/values.csv` after one run of `signoff run signoff
 
 | Row (bench) | Limit | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|---|
-| Gain, lowest from 0.4 to 1.6 GHz (ac) | at least 12 dB | 20.84 | 20.34 | 19.92 | 20.25 |
-| Gain at 1 GHz (ac) | | 22.37 | 22.21 | 22.10 | 21.42 |
-| S11, highest in band (ac) | at most -8 dB | -11.58 | -9.76 | -8.42 | -13.32 |
-| NF, highest in band (noise) | at most 4.5 dB | 3.36 | 2.99 | 4.33 | 2.73 |
-| NF at 1 GHz (noise) | at most 3.0 dB at tt (stretch) | 2.90 | 2.53 | 3.73 | 2.39 |
-| IIP3, 850 and 900 MHz (iip3) | at least -10 dBm, -5 dBm at tt (stretch) | -4.29 | -8.01 | -8.39 | -2.80 |
-| IM3 slope between -40 and -30 dBm (iip3) | | 3.06 | 3.31 | 3.25 | 2.87 |
-| Gain at 1 GHz less typical nominal, 20 mismatch samples (spread) | within 1.5 dB | -0.06 to 0.19 | -0.29 to 0.09 | -0.33 to -0.14 | -1.08 to -0.72 |
-| Supply current (tone) | at most 11 mA at tt | 10.13 | | | |
+| Gain, lowest from 0.4 to 1.6 GHz (ac) | at least 12 dB | 21.09 | 20.59 | 20.35 | 20.35 |
+| Gain at 1 GHz (ac) | | 22.32 | 22.16 | 22.25 | 21.29 |
+| S11, highest in band (ac) | at most -8 dB | -11.48 | -10.20 | -9.24 | -12.34 |
+| NF, highest in band (noise) | at most 4.5 dB | 3.13 | 2.76 | 4.06 | 2.55 |
+| NF at 1 GHz (noise) | at most 3.0 dB at tt (stretch) | 2.75 | 2.37 | 3.54 | 2.28 |
+| IIP3, 850 and 900 MHz (iip3) | at least -10 dBm, -5 dBm at tt (stretch) | -4.51 | -8.04 | -8.46 | -3.03 |
+| IM3 slope between -40 and -30 dBm (iip3) | | 3.05 | 3.28 | 3.22 | 2.91 |
+| Gain at 1 GHz less typical nominal, 20 mismatch samples (spread) | within 1.5 dB | -0.06 to 0.20 | -0.29 to 0.08 | -0.13 to 0.05 | -1.14 to -0.78 |
+| Supply current (tone) | at most 11 mA at tt | 10.33 | | | |
 | Stability factor mu, lowest from 10 MHz to 10 GHz (stab) | above 1 | 1.78 | 1.71 | 1.63 | 1.90 |
-| Gain of a 1 GHz tone, transient (tone) | at least 12 dB | 22.35 | 22.19 | 22.06 | 21.41 |
-| Settled current after supply ramps of 10 us and 1 ms (startup) | at least 2 mA | 10.12 | 7.18 | 9.35 | 9.65 |
+| Gain of a 1 GHz tone, transient (tone) | at least 12 dB | 22.30 | 22.14 | 22.21 | 21.28 |
+| Settled current after supply ramps of 10 us and 1 ms (startup) | at least 2 mA | 10.32 | 7.27 | 9.56 | 9.82 |
 | Model's gain error at 1 GHz (model) | within 0.5 dB | not built | | | |
 
 Every figure is schematic. Every binding row is met on the schematic except the model row, whose model is not
