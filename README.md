@@ -46,7 +46,7 @@ resistor's substrate terminal.
 
 | Bias output | Typical current | Direction | Feeds |
 |---|---|---|---|
-| ib_inv | 50 uA | sinks | Mp's reference (ratio 36) |
+| ib_inv | 50 uA | sinks | Mp's reference (ratio 40.5) |
 | ib_pu | 50 uA | sinks | M4's reference (ratio 105) |
 | ib_m2 | 100 uA | sources | M2's cascoded reference (ratio 61) |
 | ib_cas | 25 uA | sources | M2c's gate-level stack |
