@@ -11,7 +11,6 @@ from abaxo.noise import BOLTZMANN, T0
 from abaxo.raw import MeasurementError
 
 RS = 50.0
-PAD = 200e-15
 LOAD = 250e-15
 
 CORE = "xdut.xcore."
@@ -179,7 +178,7 @@ def design_point(op, table, corner, temperature):
         rf1=resistance["rf1"],
         rf2=resistance["rf2"],
         gate_bias=sum(gate_bias) / len(gate_bias),
-        cx=PAD + wire["cin"] + c["mn"]["gate"] + coupling["mp"] * c["mp"]["gate"],
+        cx=sizing.PAD + wire["cin"] + c["mn"]["gate"] + coupling["mp"] * c["mp"]["gate"],
         cxy=c["mn"]["cgd"] + coupling["mp"] * c["mp"]["cgd"],
         ca=wire["ctap"] + coupling["m2"] * (c["m2"]["gate"] + 2 * c["m2"]["cgd"]),
         cy=wire["cy"] + c["mn"]["cdb"] + c["mp"]["cdb"] + coupling["m3"] * c["m3"]["cgd"],
