@@ -2,7 +2,10 @@ Design notes
 ============
 
 Each note records a failure met while designing Abaxo, its cause and the fix. Figures are from ngspice at the
-typical corner unless a corner is named.
+typical corner unless a corner is named. Figures of the present cells come from ``signoff run signoff/abaxo.toml``
+and ``make sizing``. Figures of earlier states come from ``signoff sim`` runs of the same benches on the cells of
+that time, or from sweeps in design decks built on the ac and noise benches' fixture, which are not kept in the
+repository.
 
 Inverter output conductance cut the main gain
 ---------------------------------------------

@@ -96,7 +96,7 @@ On a fresh machine, after `bash .ci/run` has installed the Python packages into 
 | `make check` | the test command: pytest on the measurement code, then `signoff run signoff/abaxo.toml` whole, then `signoff/pending` |
 
 `make sizing` prints the sizing script's noise-factor terms beside the `.noise` contributions of the schematic.
-CI (`.ci/run`) installs what it uses and runs `make check`. On a clean clone with an empty HOME on 8 cores the whole CI run took 45 s, of which `make check` took 20 s (pytest 4 s, `signoff run` 16 s for its spec check).
+CI (`.ci/run`) installs what it uses and runs `make check`. On a clean clone with an empty HOME on 8 cores the whole CI run took 50 s, of which `make check` took 23 s (pytest 4 s, `signoff run` 18 s for its spec check).
 
 ## Layout of the repository
 
