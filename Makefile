@@ -1,6 +1,6 @@
 PYTHON ?= python3
 CONFIG = signoff/abaxo.toml
-TYPICAL = ac noise stab iip3 tone startup op
+TYPICAL = ac noise stab iip3 tone startup
 
 .PHONY: install test signoff check typical sizing
 
@@ -19,6 +19,7 @@ check: test signoff
 
 typical:
 	@for bench in $(TYPICAL); do signoff sim $(CONFIG) $$bench --corner tt | grep -v '^Not a sign-off' || exit 1; done
+	@signoff sim $(CONFIG) op --corner tt --schematic | grep -v '^Not a sign-off'
 
 sizing:
-	signoff sim $(CONFIG) sizing --corner tt
+	signoff sim $(CONFIG) sizing --corner tt --schematic

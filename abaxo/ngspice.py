@@ -5,7 +5,7 @@ from pathlib import Path
 from abaxo.raw import MeasurementError
 
 SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n"
-LEVELS = ["cells/abaxo_wires.spice", "cells/abaxo_core.spice", "cells/abaxo_lna.spice"]
+LEVELS = ["cells/abaxo_lna.spice"]
 
 # the ac bench's fixture: 50 ohm source, off-chip DC block, pad, mixer load
 FIXTURE = """

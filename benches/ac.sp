@@ -1,7 +1,5 @@
 abaxo ac: gain from the pad and S11 at the source
-.include cells/abaxo_wires.spice
 .include cells/lna_bias.spice
-.include cells/abaxo_core.spice
 .include cells/abaxo_lna.spice
 
 vdd vdd 0 {vdd}

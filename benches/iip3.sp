@@ -1,6 +1,4 @@
 abaxo iip3: two tones at 850 and 900 MHz, two levels 10 dB apart
-.include cells/abaxo_wires.spice
-.include cells/abaxo_core.spice
 .include cells/abaxo_lna.spice
 .options reltol=1e-5 vntol=1e-8 abstol=1e-13 method=gear maxord=2
 

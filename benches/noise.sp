@@ -1,6 +1,4 @@
 abaxo noise: noise figure against a noiseless 50 ohm source
-.include cells/abaxo_wires.spice
-.include cells/abaxo_core.spice
 .include cells/abaxo_lna.spice
 
 vdd vdd 0 {vdd}

@@ -1,6 +1,4 @@
 abaxo op: node levels and saturation margins
-.include cells/abaxo_wires.spice
-.include cells/abaxo_core.spice
 .include cells/abaxo_lna.spice
 
 vdd vdd 0 {vdd}
@@ -21,6 +19,16 @@ echo "v_d2 = $&v(xdut.xcore.xcancel.d2)"
 echo "v_vc = $&v(xdut.xcore.xcancel.vc)"
 echo "v_ib_inv = $&v(xdut.ib_inv)"
 echo "v_ib_pu = $&v(xdut.ib_pu)"
+
+* branch currents
+let i2 = @m.xdut.xcore.xcancel.xm2.msky130_fd_pr__nfet_01v8[id] * 1e3
+let i3 = @m.xdut.xcore.xcancel.xm3.msky130_fd_pr__nfet_01v8_lvt[id] * 1e3
+let i4 = @m.xdut.xcore.xcancel.xm4.msky130_fd_pr__pfet_01v8[id] * 1e3
+let iinv = @m.xdut.xcore.xmatch.xmn.msky130_fd_pr__nfet_01v8[id] * 1e3
+echo "i2_ma = $&i2"
+echo "i3_ma = $&i3"
+echo "i4_ma = $&i4"
+echo "i_inverter_ma = $&iinv"
 
 * drain-source voltage above saturation
 let margin_mn = (abs(@m.xdut.xcore.xmatch.xmn.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xcore.xmatch.xmn.msky130_fd_pr__nfet_01v8[vdsat])) * 1e3

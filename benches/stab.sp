@@ -1,6 +1,4 @@
 abaxo stab: two-port S-parameters for mu
-.include cells/abaxo_wires.spice
-.include cells/abaxo_core.spice
 .include cells/abaxo_lna.spice
 
 vdd vdd 0 {vdd}

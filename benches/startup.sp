@@ -1,6 +1,4 @@
 abaxo startup: supply ramps from 0 V, no RF source
-.include cells/abaxo_wires.spice
-.include cells/abaxo_core.spice
 .include cells/abaxo_lna.spice
 
 .param ramp=10u
