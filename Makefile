@@ -1,5 +1,6 @@
 PYTHON ?= python3
 CONFIG = signoff/abaxo.toml
+CONFIGS = signoff/abaxo.toml signoff/abaxo_core.toml
 TYPICAL = ac noise stab iip3 tone startup
 
 .PHONY: install test signoff check typical sizing
@@ -10,9 +11,9 @@ install:
 test:
 	$(PYTHON) -m pytest -q tests
 
-# the verdict stands, and the pending list is printed under it either way
+# every configuration runs, and the pending list is printed under the verdicts either way
 signoff:
-	signoff run $(CONFIG); status=$$?; \
+	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo "--- signoff/pending: what is not met or not built yet"; cat signoff/pending; exit $$status
 
 check: test signoff
