@@ -11,7 +11,10 @@ def noise_figure_db(inoise, rs=50.0):
     inoise = np.asarray(inoise)
     if np.iscomplexobj(inoise):
         inoise = np.abs(inoise)
-    if np.any(inoise < 0):
-        raise MeasurementError("negative noise density")
+    if inoise.size == 0 or not np.all(np.isfinite(inoise)):
+        raise MeasurementError("noise density missing or not finite")
+    # an amplifier adds noise, so a density of zero means a wrong or empty vector
+    if np.any(inoise <= 0):
+        raise MeasurementError("noise density of zero or below")
     factor = 1 + inoise ** 2 / (4 * BOLTZMANN * T0 * rs)
     return 10 * np.log10(factor)

@@ -4,7 +4,7 @@ import sys
 from pathlib import Path
 
 from abaxo.band import band_max, band_min, value_at
-from abaxo.iip3 import im3_slope, two_tone
+from abaxo.iip3 import check_levels, two_tone
 from abaxo.noise import noise_figure_db
 from abaxo.raw import MeasurementError, read_vectors
 from abaxo.sparam import db, mu, port_reflection, two_port
@@ -16,6 +16,8 @@ TONE_HIGH = 900e6
 TONE = 1e9
 STABILITY_LOW = 10e6
 STABILITY_HIGH = 10e9
+STABILITY_TOP = 20e9
+SETTLE = 200e-9
 
 
 def ac(folder):
@@ -55,21 +57,34 @@ def stab(folder):
     names = ["frequency", "S_1_1", "S_1_2", "S_2_1", "S_2_2"]
     vectors = read_vectors(folder / "stab.raw", names)
     network = two_port(*(vectors[name] for name in names), z0=RS)
-    factor, frequency = band_min(network.f, mu(network), STABILITY_LOW, STABILITY_HIGH)
-    return {"mu_min": factor, "mu_min_freq_ghz": frequency / 1e9}
+    factor = mu(network)
+    lowest, frequency = band_min(network.f, factor, STABILITY_LOW, STABILITY_HIGH)
+    above, above_frequency = band_min(network.f, factor, STABILITY_HIGH, STABILITY_TOP)
+    return {
+        "mu_min": lowest,
+        "mu_min_freq_ghz": frequency / 1e9,
+        "mu_min_above_10g": above,
+        "mu_min_above_10g_freq_ghz": above_frequency / 1e9,
+    }
 
 
 def iip3(folder):
     levels = []
     for name in ["iip3_lo.raw", "iip3_hi.raw"]:
         vectors = read_vectors(folder / name, ["time", "v(gen)", "v(out)"])
-        levels.append(two_tone(vectors["time"], vectors["v(gen)"], vectors["v(out)"], TONE_LOW, TONE_HIGH, RS))
+        level = two_tone(vectors["time"], vectors["v(gen)"], vectors["v(out)"], TONE_LOW, TONE_HIGH, RS)
+        if level.start < SETTLE * (1 - 1e-6):
+            raise MeasurementError(f"{name}: the record starts {level.start * 1e9:.1f} ns after the tones, "
+                                   f"before the couplings settle ({SETTLE * 1e9:g} ns)")
+        levels.append(level)
     low, high = levels
+    slope = check_levels(low, high)
     return {
         "iip3_dbm": min(low.iip3_dbm, high.iip3_dbm),
         "iip3_lo_dbm": low.iip3_dbm,
         "iip3_hi_dbm": high.iip3_dbm,
-        "im3_slope": im3_slope(low, high),
+        "im3_slope": slope,
+        "im3_above_empty_bins_db": min(level.im3_db - level.floor_db for level in levels),
     }
 
 

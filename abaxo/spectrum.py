@@ -29,9 +29,10 @@ class Record:
         self.start = time[-1] - self.duration
         self.time = time
 
-        # resample at about the simulator's own step, because a coarser grid
-        # lets linear interpolation put spurs near the IM3 level
-        self.points = int(np.count_nonzero(time >= self.start))
+        # resample at the simulator's mean step, because a coarser grid lets linear
+        # interpolation put spurs near the IM3 level; one point for each step keeps a
+        # fixed-step record on its own lattice, so the error does not spread into empty bins
+        self.points = int(np.count_nonzero(time >= self.start)) - 1
         self.grid = self.start + self.duration * np.arange(self.points) / self.points
 
     def samples(self, wave):

@@ -1,11 +1,11 @@
-abaxo iip3: two tones at 850 and 900 MHz, two levels 10 dB apart
+abaxo iip3: two tones at 850 and 900 MHz, -45 and -35 dBm available per tone
 .include cells/abaxo_wires.spice
 .include cells/abaxo_core.spice
 .include cells/abaxo_lna.spice
 .options reltol=1e-5 vntol=1e-8 abstol=1e-13 method=gear maxord=2
 
-* tone amplitude a: -40 dBm available per tone is 6.325 mV open circuit
-.param a=6.325m
+* tone amplitude a: -45 dBm available per tone is 3.5566 mV open circuit, -35 dBm 11.247 mV
+.param a=3.5566m
 vdd vdd 0 {vdd}
 vtone1 gen mid dc 0 sin(0 {a} 850meg)
 vtone2 mid 0 dc 0 sin(0 {a} 900meg)
@@ -16,12 +16,14 @@ xdut in out vdd 0 abaxo_lna
 cload out 0 250f
 
 .control
-* the first 20 ns settle the couplings; the record is the last two 20 ns periods
-tran 2p 60n 20n 2p
+* the gate couplings at g3, gb, vc and s shift with the tones for about 150 ns, so ten
+* 20 ns periods run before the record; the raw starts 2 ns early so that the last two
+* whole periods, 200 to 240 ns, lie inside it
+tran 2p 240n 198n 2p
 write iip3_lo.raw v(gen) v(out)
-alterparam a=20m
+alterparam a=11.247m
 reset
-tran 2p 60n 20n 2p
+tran 2p 240n 198n 2p
 write iip3_hi.raw v(gen) v(out)
 .endc
 .end

@@ -12,13 +12,20 @@ CASES = Path(__file__).resolve().parent / "cases"
 
 @pytest.fixture
 def simulate(tmp_path):
-    """Run a deck from tests/cases with ngspice in a fresh folder and return that folder."""
+    """Run a deck from tests/cases with ngspice in a fresh folder and return that folder.
 
-    def run(deck):
+    changes replaces text in the copy, for a variant of a case.
+    """
+
+    def run(deck, changes=None):
         ngspice = shutil.which("ngspice")
         if ngspice is None:
             pytest.fail("ngspice is not on PATH")
-        shutil.copy(CASES / deck, tmp_path)
+        text = (CASES / deck).read_text()
+        for old, new in (changes or {}).items():
+            assert old in text, f"{deck} holds no '{old}'"
+            text = text.replace(old, new)
+        (tmp_path / deck).write_text(text)
         result = subprocess.run([ngspice, "-b", deck], cwd=tmp_path, capture_output=True, text=True)
         assert result.returncode == 0, result.stdout + result.stderr
         return tmp_path

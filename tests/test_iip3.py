@@ -1,8 +1,9 @@
 import numpy as np
 import pytest
 
-from abaxo.iip3 import available_dbm, im3_slope, two_tone
+from abaxo.iip3 import TwoTone, available_dbm, check_levels, empty_bins, im3_slope, two_tone
 from abaxo.raw import MeasurementError
+from abaxo.spectrum import Record
 
 # y = a1 x + a3 x^3 on the open-circuit generator voltage x, with its IIP3 at
 # 0 dBm of available power from 50 ohm
@@ -87,3 +88,108 @@ def test_coarse_record_fails():
     x = 0.01 * np.cos(2 * np.pi * 850e6 * time) + 0.01 * np.cos(2 * np.pi * 900e6 * time)
     with pytest.raises(MeasurementError, match="too few"):
         two_tone(time, x, A1 * x + A3 * x ** 3, 850e6, 900e6)
+
+
+def fixed_steps(start=0.0, stop=240e-9, step=2e-12):
+    return start + step * np.arange(int(round((stop - start) / step)) + 1)
+
+
+def tones(time, amplitude, f1=850e6, f2=900e6):
+    return amplitude * np.cos(2 * np.pi * f1 * time + 0.3) + amplitude * np.cos(2 * np.pi * f2 * time + 1.1)
+
+
+def test_empty_bins_lie_between_the_products():
+    record = Record(fixed_steps(198e-9), 20e-9)
+    assert record.count == 2
+    assert empty_bins(record, 750e6, 1000e6) == pytest.approx([775e6, 825e6, 875e6, 925e6, 975e6])
+
+
+def test_fixed_step_record_keeps_the_empty_bins_clean():
+    time = fixed_steps(198e-9)
+    x = tones(time, amplitude_dbm(-45))
+    levels = two_tone(time, x, A1 * x + A3 * x ** 3, 850e6, 900e6)
+    assert levels.start == pytest.approx(200e-9)
+    assert levels.iip3_dbm == pytest.approx(0.0, abs=0.01)
+    assert levels.im3_db - levels.floor_db > 100
+
+
+def test_one_common_period_gives_no_empty_bin():
+    time = fixed_steps(219e-9)
+    x = tones(time, 0.01)
+    with pytest.raises(MeasurementError, match="no bin is empty"):
+        two_tone(time, x, A1 * x + A3 * x ** 3, 850e6, 900e6)
+
+
+def levels_of(polynomial, dbm_low=-45, dbm_high=-35):
+    time = fixed_steps(198e-9)
+    result = []
+    for dbm in (dbm_low, dbm_high):
+        x = tones(time, amplitude_dbm(dbm))
+        result.append(two_tone(time, x, polynomial(x), 850e6, 900e6))
+    return result
+
+
+def test_cubic_passes_the_level_checks():
+    low, high = levels_of(lambda x: A1 * x + A3 * x ** 3)
+    assert check_levels(low, high) == pytest.approx(3.0, abs=0.01)
+    assert check_levels(high, low) == pytest.approx(3.0, abs=0.01)
+
+
+def test_fifth_order_term_fails_the_slope():
+    # a5 sets an IIP3-like crossing near 0 dBm, but IM3 grows 5 dB per dB
+    a5 = A3 / IIP3_AMPLITUDE ** 2
+    low, high = levels_of(lambda x: A1 * x + a5 * x ** 5, -25, -15)
+    with pytest.raises(MeasurementError, match="slope"):
+        check_levels(low, high)
+
+
+def test_linear_amplifier_fails_on_the_empty_bins():
+    low, high = levels_of(lambda x: A1 * x)
+    with pytest.raises(MeasurementError, match="empty bins"):
+        check_levels(low, high)
+
+
+def test_unsettled_record_fails_on_the_empty_bins():
+    # an output that still settles by 45 uV across the record (1 mV at the start, 100 ns time
+    # constant) leaks into every bin
+    time = fixed_steps(198e-9)
+    low, high = [two_tone(time, x, A1 * x + A3 * x ** 3 + 1e-3 * np.exp(-time / 100e-9), 850e6, 900e6)
+                 for x in (tones(time, amplitude_dbm(-45)), tones(time, amplitude_dbm(-35)))]
+    with pytest.raises(MeasurementError, match="empty bins"):
+        check_levels(low, high)
+
+
+def level(pin_dbm, iip3_dbm):
+    # a slope-3 pair of levels with a chosen IIP3 at each
+    fund_db = pin_dbm + 20.0
+    return TwoTone(pin_dbm=pin_dbm, fund_db=fund_db, im3_db=fund_db - 2 * (iip3_dbm - pin_dbm),
+                   floor_db=-300.0, start=200e-9)
+
+
+@pytest.mark.parametrize("first, second", [(0.0, -1.2), (-1.2, 0.0)])
+def test_levels_more_than_1db_apart_fail_in_either_order(first, second):
+    with pytest.raises(MeasurementError, match="differ by"):
+        check_levels(level(-45, first), level(-35, second))
+    with pytest.raises(MeasurementError, match="differ by"):
+        check_levels(level(-35, second), level(-45, first))
+
+
+@pytest.mark.parametrize("first, second", [(0.0, -0.8), (-0.8, 0.0)])
+def test_levels_within_1db_pass_in_either_order(first, second):
+    # the slope of such a pair is 3 - 2 (0.8 / 10) = 2.84 or 3.16, inside 3 +- 0.3
+    slope = check_levels(level(-45, first), level(-35, second))
+    assert slope == pytest.approx(3 - 2 * (second - first) / 10, abs=1e-9)
+
+
+@pytest.mark.parametrize("im3_step, fails", [(26.9, True), (27.1, False), (32.9, False), (33.1, True)])
+def test_slope_limits(im3_step, fails):
+    low = TwoTone(pin_dbm=-45, fund_db=-25, im3_db=-105, floor_db=-300, start=200e-9)
+    high = TwoTone(pin_dbm=-35, fund_db=-15, im3_db=-105 + im3_step, floor_db=-300, start=200e-9)
+    if fails:
+        with pytest.raises(MeasurementError, match="slope"):
+            check_levels(low, high)
+    else:
+        try:
+            check_levels(low, high)
+        except MeasurementError as error:
+            assert "slope" not in str(error)

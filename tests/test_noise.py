@@ -2,13 +2,22 @@ import numpy as np
 import pytest
 
 from abaxo.noise import noise_figure_db
-from abaxo.raw import read_vectors
+from abaxo.raw import MeasurementError, read_vectors
 
 LOSS = 10 ** (3 / 10)
 
 
-def test_noiseless_input_reads_zero():
-    assert noise_figure_db(np.zeros(3)) == pytest.approx(np.zeros(3))
+@pytest.mark.parametrize("density", [[0.0], [1e-9, 0.0, 1e-9], [-1e-9], [], [np.nan], [1e-9, np.inf]])
+def test_zero_missing_or_garbled_noise_fails(density):
+    with pytest.raises(MeasurementError):
+        noise_figure_db(np.array(density, dtype=float))
+
+
+def test_known_density_reads_its_factor():
+    # inoise^2 = 3 (4 k T0 Rs) gives F = 4; half the density would read 2.43 dB, not 6.02
+    density = np.sqrt(3 * 4 * 1.380649e-23 * 290 * 50)
+    assert noise_figure_db([density, density / 2]) == pytest.approx([10 * np.log10(4), 10 * np.log10(1.75)],
+                                                                    abs=1e-9)
 
 
 def test_source_noise_doubles_factor():

@@ -13,33 +13,58 @@ def figures(result):
     return values
 
 
+def refused(result, message):
+    assert result.returncode != 0
+    assert message in result.stderr
+    assert result.stdout == ""
+
+
 def db(values):
     return 20 * np.log10(np.abs(values))
 
 
+# ac
+
+def ac_case(frequency):
+    """Gain from in and from port, and S11 seen at port and at in, of ac_network.sp."""
+    omega = 2 * np.pi * frequency
+    branch = 100 + 1 / (1j * omega * 10e-12)
+    pad = 1 / (1 / branch + 1 / 1e6)
+    load = 1 / (1j * omega * 5e-12) + pad
+    gain = 4 / (1 + 1j * omega * 100 * 1e-12)
+    return {
+        "gain": db(gain),
+        "gain_from_port": db(gain * pad / load),
+        "s11": db((load - 50) / (load + 50)),
+        "s11_at_in": db((pad - 50) / (pad + 50)),
+    }
+
+
 def test_ac(simulate, post):
     printed = figures(post("ac", simulate("ac_network.sp")))
+    case = ac_case(BAND)
 
-    # ac_network.sp: out is 4 v(in) behind a 100 ohm, 1 pF pole, s is 2 v(in)
-    def gain(frequency):
-        return db(4 / (1 + 2j * np.pi * frequency * 100 * 1e-12))
-
-    def s11(frequency):
-        omega = 2 * np.pi * frequency
-        branch = 100 + 1 / (1j * omega * 10e-12)
-        load = 1 / (1j * omega * 1e-6) + 1 / (1 / branch + 1 / 1e6)
-        return db((load - 50) / (load + 50))
-
-    assert printed["gain_min_db"] == pytest.approx(gain(BAND).min(), abs=0.01)
-    assert printed["gain_min_db"] == pytest.approx(gain(1.6e9), abs=0.01)
-    assert printed["gain_1g_db"] == pytest.approx(gain(1e9), abs=0.01)
-    assert printed["gain_0p4g_db"] == pytest.approx(gain(0.4e9), abs=0.01)
-    assert printed["gain_1p6g_db"] == pytest.approx(gain(1.6e9), abs=0.01)
+    # ac_network.sp: out is 4 v(in) behind a 100 ohm, 1 pF pole, s is 2 v(in), 5 pF DC block
+    assert printed["gain_min_db"] == pytest.approx(case["gain"].min(), abs=0.01)
+    assert printed["gain_min_db"] == pytest.approx(ac_case(1.6e9)["gain"], abs=0.01)
+    assert printed["gain_1g_db"] == pytest.approx(ac_case(1e9)["gain"], abs=0.01)
+    assert printed["gain_0p4g_db"] == pytest.approx(ac_case(0.4e9)["gain"], abs=0.01)
+    assert printed["gain_1p6g_db"] == pytest.approx(ac_case(1.6e9)["gain"], abs=0.01)
     assert printed["gain_s_1g_db"] == pytest.approx(db(2), abs=0.001)
-    assert printed["s11_max_db"] == pytest.approx(s11(BAND).max(), abs=0.01)
-    assert printed["s11_max_db"] == pytest.approx(s11(0.4e9), abs=0.01)
-    assert printed["s11_1g_db"] == pytest.approx(s11(1e9), abs=0.01)
+    assert printed["s11_max_db"] == pytest.approx(case["s11"].max(), abs=0.01)
+    assert printed["s11_max_db"] == pytest.approx(ac_case(0.4e9)["s11"], abs=0.01)
+    assert printed["s11_1g_db"] == pytest.approx(ac_case(1e9)["s11"], abs=0.01)
 
+
+def test_ac_case_tells_the_nodes_apart():
+    # the DC block must be no short, so that a figure taken from the wrong node misses by far more than 0.01 dB
+    for frequency in (0.4e9, 1e9, 1.6e9):
+        case = ac_case(frequency)
+        assert abs(case["gain_from_port"] - case["gain"]) > 0.3
+        assert abs(case["s11_at_in"] - case["s11"]) > 0.3
+
+
+# noise
 
 def test_noise(simulate, post):
     printed = figures(post("noise", simulate("noise_network.sp")))
@@ -56,41 +81,146 @@ def test_noise(simulate, post):
     assert printed["nf_1p6g_db"] == pytest.approx(nf(1.6e9), abs=0.01)
 
 
-def test_stab(simulate, post):
-    printed = figures(post("stab", simulate("stab_network.sp")))
+# stab
 
-    # stab_network.sp: 200 ohm shunt, series 2 nH, 1.407 pF and 5 ohm, 300 ohm shunt
-    frequency = np.linspace(10e6, 10e9, 100)
+def series_or_shunt(frequency, series=None, shunt=None):
+    count = len(frequency)
+    matrix = np.zeros((count, 2, 2), dtype=complex)
+    matrix[:, 0, 0] = matrix[:, 1, 1] = 1
+    if series is not None:
+        matrix[:, 0, 1] = series
+    if shunt is not None:
+        matrix[:, 1, 0] = shunt
+    return matrix
+
+
+def stab_case(frequency):
+    """mu of stab_network.sp from its ABCD matrix."""
+    frequency = np.atleast_1d(np.asarray(frequency, dtype=float))
     omega = 2 * np.pi * frequency
-    series = 1j * omega * 2e-9 + 1 / (1j * omega * 1.407e-12) + 5
-    a = 1 + series / 300
-    b = series
-    c = 1 / 200 + 1 / 300 + series / (200 * 300)
-    d = 1 + series / 200
+    inductive = 1j * omega * 2e-6 + 5
+    capacitive = 1 / (1j * omega * 0.2e-12) + 5
+    chain = (series_or_shunt(frequency, shunt=np.full(len(frequency), 1 / 200))
+             @ series_or_shunt(frequency, series=inductive * capacitive / (inductive + capacitive))
+             @ series_or_shunt(frequency, shunt=np.full(len(frequency), 1 / 300)))
+    a, b, c, d = chain[:, 0, 0], chain[:, 0, 1], chain[:, 1, 0], chain[:, 1, 1]
     denominator = a + b / 50 + c * 50 + d
     s11 = (a + b / 50 - c * 50 - d) / denominator
     s22 = (-a + b / 50 - c * 50 + d) / denominator
     s21 = 2 / denominator
     delta = s11 * s22 - s21 * s21
-    factor = (1 - np.abs(s11) ** 2) / (np.abs(s22 - delta * np.conj(s11)) + np.abs(s21 * s21))
+    return (1 - np.abs(s11) ** 2) / (np.abs(s22 - delta * np.conj(s11)) + np.abs(s21 * s21))
 
-    assert printed["mu_min"] == pytest.approx(factor.min(), abs=1e-4)
-    assert printed["mu_min_freq_ghz"] == pytest.approx(frequency[np.argmin(factor)] / 1e9, abs=1e-4)
-    assert 2.5 < printed["mu_min_freq_ghz"] < 3.5
+
+def test_stab(simulate, post):
+    printed = figures(post("stab", simulate("stab_network.sp")))
+
+    # stab_network.sp: mu is least at the row's top edge, and lower still below 10 MHz and above 10 GHz
+    inside = stab_case(np.geomspace(10e6, 10e9, 2001))
+    above = stab_case(np.geomspace(10e9, 20e9, 501))
+    assert np.argmin(inside) == len(inside) - 1
+    assert stab_case(2e6)[0] < inside.min() - 0.05
+    assert above.min() < inside.min() - 0.05
+
+    assert printed["mu_min"] == pytest.approx(inside.min(), abs=1e-3)
+    assert printed["mu_min_freq_ghz"] == pytest.approx(10.0, abs=1e-6)
+    assert printed["mu_min_above_10g"] == pytest.approx(above.min(), abs=1e-3)
+    assert printed["mu_min_above_10g_freq_ghz"] == pytest.approx(20.0, abs=1e-6)
+
+
+def test_stab_sweep_short_of_20ghz_fails(simulate, post):
+    folder = simulate("stab_network.sp", {"sp dec 40 2meg 20g": "sp dec 40 2meg 15g"})
+    refused(post("stab", folder), "outside the sweep")
+
+
+# iip3
+
+POLE = 1e9
+TONES = (850e6, 900e6)
+
+
+def cubic_case(amplitude, a1=4.0, a3=-160.0):
+    """Output phasors of iip3_cubic.sp: a matched divider, a pole, a1 u + a3 u^3 and a second pole."""
+
+    def pole(frequency):
+        return 1 / (1 + 1j * frequency / POLE)
+
+    f1, f2 = TONES
+    u1, u2 = pole(f1) * amplitude / 2, pole(f2) * amplitude / 2
+    return {
+        f1: pole(f1) * (a1 * u1 + a3 * (0.75 * abs(u1) ** 2 + 1.5 * abs(u2) ** 2) * u1),
+        f2: pole(f2) * (a1 * u2 + a3 * (0.75 * abs(u2) ** 2 + 1.5 * abs(u1) ** 2) * u2),
+        2 * f1 - f2: pole(2 * f1 - f2) * a3 * 0.75 * u1 ** 2 * np.conj(u2),
+        2 * f2 - f1: pole(2 * f2 - f1) * a3 * 0.75 * u2 ** 2 * np.conj(u1),
+        2 * f1 + f2: pole(2 * f1 + f2) * a3 * 0.75 * u1 ** 2 * u2,
+        f1 + 2 * f2: pole(f1 + 2 * f2) * a3 * 0.75 * u1 * u2 ** 2,
+    }
+
+
+def iip3_of(amplitude, tone, im3):
+    pin = 10 * np.log10(amplitude ** 2 / (8 * 50) / 1e-3)
+    return pin + (db(tone) - db(im3)) / 2
+
+
+def expected_iip3(amplitude):
+    # the weaker output tone against the stronger IM3
+    case = cubic_case(amplitude)
+    f1, f2 = TONES
+    return iip3_of(amplitude, min(abs(case[f1]), abs(case[f2])), max(abs(case[2 * f1 - f2]), abs(case[2 * f2 - f1])))
+
+
+LOW, HIGH = 3.5566e-3, 11.247e-3
 
 
 def test_iip3(simulate, post):
     printed = figures(post("iip3", simulate("iip3_cubic.sp")))
 
-    # iip3_cubic.sp: 4 v(in) - 160 v(in)^3 behind a matched 50 ohm divider
-    amplitude_in = np.sqrt(4 * 4 / (3 * 160))
-    expected = 10 * np.log10((2 * amplitude_in) ** 2 / (8 * 50) / 1e-3)
-
-    assert printed["iip3_lo_dbm"] == pytest.approx(expected, abs=0.02)
-    assert printed["iip3_hi_dbm"] == pytest.approx(expected, abs=0.06)
+    assert printed["iip3_lo_dbm"] == pytest.approx(expected_iip3(LOW), abs=0.02)
+    assert printed["iip3_hi_dbm"] == pytest.approx(expected_iip3(HIGH), abs=0.02)
     assert printed["iip3_dbm"] == min(printed["iip3_lo_dbm"], printed["iip3_hi_dbm"])
-    assert printed["im3_slope"] == pytest.approx(3.0, abs=0.02)
+    slope = (db(cubic_case(HIGH)[800e6]) - db(cubic_case(LOW)[800e6])) / (20 * np.log10(HIGH / LOW))
+    assert printed["im3_slope"] == pytest.approx(slope, abs=0.01)
+    assert printed["im3_above_empty_bins_db"] > 40
 
+
+def test_iip3_case_tells_the_frequencies_apart():
+    # IM3 or a tone read at the wrong frequency misses the case's IIP3 by far more than 0.02 dB
+    case = cubic_case(LOW)
+    f1, f2 = TONES
+    right = expected_iip3(LOW)
+    wrong = [
+        iip3_of(LOW, abs(case[f2]), abs(case[2 * f2 - f1])),
+        iip3_of(LOW, abs(case[f1]), abs(case[2 * f1 - f2])),
+        iip3_of(LOW, abs(case[f2]), abs(case[2 * f1 + f2])),
+        iip3_of(LOW, abs(case[f2]), abs(case[f1 + 2 * f2])),
+    ]
+    assert min(abs(value - right) for value in wrong) > 0.2
+
+
+def test_linear_amplifier_fails(simulate, post):
+    refused(post("iip3", simulate("iip3_linear.sp")), "empty bins")
+
+
+def test_iip3_record_before_the_couplings_settle_fails(simulate, post):
+    folder = simulate("iip3_cubic.sp", {"tran 2p 240n 198n 2p": "tran 2p 60n 18n 2p"})
+    refused(post("iip3", folder), "before the couplings settle")
+
+
+def test_iip3_levels_that_disagree_fail(simulate, post):
+    # at -10 dBm per tone the cubic compresses its own tones, so IIP3 reads 3 dB below the -25 dBm level's
+    assert expected_iip3(35.566e-3) - expected_iip3(0.2) > 2
+    folder = simulate("iip3_cubic.sp", {".param amplitude=3.5566m": ".param amplitude=35.566m",
+                                        "alterparam amplitude=11.247m": "alterparam amplitude=0.2"})
+    refused(post("iip3", folder), "differ by")
+
+
+def test_iip3_missing_level_fails(simulate, post):
+    folder = simulate("iip3_cubic.sp")
+    (folder / "iip3_hi.raw").unlink()
+    refused(post("iip3", folder), "no such raw file")
+
+
+# tone
 
 def test_tone(simulate, post):
     printed = figures(post("tone", simulate("tone_gain.sp")))

@@ -1,7 +1,7 @@
-ac bench sample on a resistor network
+ac bench sample on a resistor network behind a 5 pF DC block
 vgen gen 0 dc 0 ac 1
 rsource port gen 50
-cblock port in 1u
+cblock port in 5p
 rinput in shunt 100
 cinput shunt 0 10p
 rbias in 0 1meg
