@@ -6,7 +6,7 @@ import sys
 from pathlib import Path
 
 from abaxo import sizing
-from abaxo.ngspice import FIXTURE, LEVELS, run
+from abaxo.ngspice import BLOCKS, FIXTURE, LEVELS, run, typical_header
 from abaxo.noise import BOLTZMANN, T0
 from abaxo.raw import MeasurementError
 
@@ -24,7 +24,7 @@ DEVICES = {
     "buffer": ("xbuffer.xmf", "nfet_01v8_lvt"),
     "sink": ("xbuffer.xms", "nfet_01v8_lvt"),
 }
-QUANTITIES = ("id", "gm", "gds", "gmbs", "vds", "l", "cgg", "cgs", "cgd", "cgso", "cgdo", "cgbo", "capbd", "capbs")
+QUANTITIES = ("id", "gm", "gds", "gmbs", "vds", "vgs", "w", "l", "cgg", "cgs", "cgd", "cgso", "cgdo", "cgbo", "capbd", "capbs")
 COUPLINGS = {"mp": "xcbp", "m2": "xcb2", "m3": "xcb3", "buffer": "xcbb"}
 WIRES = ("cin", "ctap", "cy", "cs", "cout")
 FEEDBACK = {"rf1": "xmatch.xrf1", "rf2": "xmatch.xrf2"}
@@ -60,14 +60,14 @@ def op_vectors():
     return names
 
 
-def deck(header, netlist, root):
-    levels = "\n".join(f".include {root / level}" for level in LEVELS)
+def deck(header, netlists, root, noise=True):
+    includes = "\n".join(f".include {path}" for path in [*netlists, *(root / level for level in LEVELS)])
     lines = ["op", 'echo "begin op"', *(f"print {name}" for name in op_vectors()), 'echo "end"']
-    for frequency in sizing.BAND:
+    for frequency in sizing.BAND if noise else ():
         lines += [f"noise v(out) vgen lin 1 {frequency:g} {frequency:g} 1",
                   f'echo "begin noise {frequency:g}"', "print all", 'echo "end"']
     control = "\n".join(lines)
-    return f"abaxo sizing model against .noise\n{header}\n.include {netlist}\n{levels}\n{FIXTURE}\n.control\n{control}\n.endc\n.end\n"
+    return f"abaxo sizing model against .noise\n{header}\n{includes}\n{FIXTURE}\n.control\n{control}\n.endc\n.end\n"
 
 
 def sections(log):
@@ -196,6 +196,25 @@ def design_point(op, table, corner, temperature):
     return point
 
 
+def sizes(op):
+    """Width, length, fingers' current and bias of each device, as the cells and the operating point have them."""
+    return {name: {"w_um": op[mos(name, "w")] * 1e6, "l_um": op[mos(name, "l")] * 1e6,
+                   "id_ma": abs(op[mos(name, "id")]) * 1e3, "vgs": abs(op[mos(name, "vgs")]),
+                   "vds": abs(op[mos(name, "vds")]), "gm_id": op[mos(name, "gm")] / abs(op[mos(name, "id")])}
+            for name in DEVICES}
+
+
+def built_point(folder, root=None):
+    """Design point of the cells at the typical corner, from their operating point."""
+    root = Path(root) if root else Path(sizing.PACKAGE.parent)
+    text = deck(typical_header(), [root / block for block in BLOCKS], root, noise=False)
+    op = require(sections(run(folder, "built", text)).get("op", {}), op_vectors(), "operating point")
+    table = sizing.DeviceTable.load()
+    values = design_point(op, table, "tt", 27.0)
+    base, _ = sizing.derive_point(table, "tt")
+    return sizing.overlay(base, values, "the built cells"), sizes(op)
+
+
 # table
 
 def table_text(band, noise, corner, temperature):
@@ -234,7 +253,7 @@ def main():
         return 1
 
     try:
-        log = run(folder, "compare", deck(header, netlist, Path.cwd()))
+        log = run(folder, "compare", deck(header, [netlist], Path.cwd()))
         found = sections(log)
         op = require(found.get("op", {}), op_vectors(), "operating point")
         noise = [noise_terms(found.get(f"noise {frequency:g}", {})) for frequency in sizing.BAND]

@@ -10,6 +10,8 @@ from pathlib import Path
 
 import numpy as np
 
+from abaxo.raw import MeasurementError
+
 BOLTZMANN = 1.380649e-23
 SOURCE_TEMPERATURE = 290.0
 BAND = (0.4e9, 1.0e9, 1.6e9)
@@ -132,17 +134,26 @@ def distortion_cancel_gain(rs, rf1, rf2):
 
 
 def noise_cancel_gain(rs, rf1, rf2, gmi, go=0.0, gamma=1.0):
-    """Canceling weight at which the inverter's and Rf2's output noise together is least.
+    """Canceling weight at which the noise factor from the inverter, Rf1 and Rf2 is least.
 
-    Rf2's term carries (1 + gmi Rs)^2, which the output-noise sum in section 3 (i) of "A Power-Efficient
-    Noise Canceling Technique Using Signal-Suppression Feed-forward for Wideband LNAs" leaves out,
-    so this value lies below that paper's formula.
+    Each source's response at s and the signal's gain to s are linear in the weight, so F - 1 is a
+    quadratic over the square of a line and has one stationary point. The signal grows with the
+    weight too, so this lies above the weight at which the output noise alone is least (the
+    output-noise sum of section 3 (i) of "A Power-Efficient Noise Canceling Technique Using
+    Signal-Suppression Feed-forward for Wideband LNAs"), and above it again because that sum
+    leaves the factor (1 + gmi Rs)^2 off Rf2's noise.
     """
     p = rs + rf1 + rf2
     q = rs + rf2
     u = 1 + gmi * rs
     v = u + go * rf1
-    return (gamma * gmi * p * q + rf2 * u * v) / (gamma * gmi * q ** 2 + rf2 * v ** 2)
+    # (weight, value at zero weight, slope) of each source's response, and the signal's line
+    sources = [(gamma * gmi, p, q), (rf1, u, -go * q), (rf2, u, v)]
+    signal, slope = 1 - gmi * (rf1 + rf2), 1 + go * rf1 - gmi * rf2
+    alpha = sum(weight * c * c for weight, c, _ in sources)
+    beta = sum(weight * c * d for weight, c, d in sources)
+    gamma_sum = sum(weight * d * d for weight, _, d in sources)
+    return (beta * signal - alpha * slope) / (gamma_sum * signal - beta * slope)
 
 
 def gain_to_s(follower_gain, avc, main, tap):
@@ -316,6 +327,9 @@ def noise_figure_db(terms):
 
 # canceling weight
 
+MATCHING_TERMS = ("Mn, Mp", "Rf1", "Rf2")
+
+
 def cancel_gains(point, frequency=1e9):
     e = effective(point)
     return {
@@ -326,22 +340,61 @@ def cancel_gains(point, frequency=1e9):
 
 
 def canceling_weight(point):
-    """Avc over the follower's gain gm3/Gs, which is what the cancel gains are met by.
+    """The weight g2/g3 with which s adds the tap to y, which the cancel gains are met by.
 
-    The follower gives less than 1 from y to s, so Avc = gm2/Gs alone would cancel
-    at gm3/Gs times the gains above.
+    It is Avc = gM2/gM3 times the gate couplings' ratio and M2c's share of M2's current.
     """
     e = effective(point)
     return e.g2 / e.g3
+
+
+def avc(point):
+    """Avc = gM2/gM3 of the specification, from the devices' own transconductances."""
+    return point.m2.gm / point.m3.gm
+
+
+def with_weight(point, weight):
+    e = effective(point)
+    gm2 = weight * e.g3 / (point.coupling_m2 * e.kappa)
+    return dataclasses.replace(point, m2=dataclasses.replace(point.m2, gm=gm2))
+
+
+def noise_optimum(point, frequency=1e9, names=None):
+    """Canceling weight at which the named F - 1 terms of the nodal solution add up to the least.
+
+    M2's own noise moves with its gm, so with every term counted the optimum lies below the
+    noise-cancel gain.
+    """
+    def total(weight):
+        terms = nodal(with_weight(point, weight), frequency)["terms"]
+        return sum(value for name, value in terms.items() if names is None or name in names)
+
+    # golden-section search; F - 1 has a single minimum for positive weights
+    start, stop = 0.5, 3 * distortion_cancel_gain(point.rs, point.rf1, point.rf2)
+    low, high = start, stop
+    ratio = (math.sqrt(5) - 1) / 2
+    a, b = high - ratio * (high - low), low + ratio * (high - low)
+    fa, fb = total(a), total(b)
+    while high - low > 1e-7 * high:
+        if fa < fb:
+            high, b, fb = b, a, fa
+            a = high - ratio * (high - low)
+            fa = total(a)
+        else:
+            low, a, fa = a, b, fb
+            b = low + ratio * (high - low)
+            fb = total(b)
+    weight = (low + high) / 2
+    if weight < start * (1 + 1e-4) or weight > stop * (1 - 1e-4):
+        raise SizingError(f"noise optimum runs to the end of the search at {weight:.3f}")
+    return weight
 
 
 def place_avc(point, frequency=1e9):
     """Set gm2 so that the canceling weight sits at cancel_position from the noise-cancel gain."""
     gains = cancel_gains(point, frequency)
     weight = gains["noise"] + point.cancel_position * (gains["distortion"] - gains["noise"])
-    e = effective(point)
-    gm2 = weight * e.g3 / (point.coupling_m2 * e.kappa)
-    return dataclasses.replace(point, m2=dataclasses.replace(point.m2, gm=gm2))
+    return with_weight(point, weight)
 
 
 # device table
@@ -773,32 +826,38 @@ def read_point(path, base):
     if not isinstance(values, dict):
         raise SizingError(f"point file {path} must hold one JSON object")
 
+    point = overlay(base, values, f"point file {path}")
+    placed = "gm" not in values.get("m2", {})
+    return (place_avc(point) if placed else point), placed
+
+
+def overlay(base, values, source):
+    """A design point with the values of a dict (as a point file holds them) laid over base."""
     fields = {field.name for field in dataclasses.fields(DesignPoint)}
     device_fields = {field.name for field in dataclasses.fields(Transistor)}
     changes = {}
     for name, value in values.items():
         if name not in fields:
-            raise SizingError(f"point file {path}: unknown field '{name}'")
+            raise SizingError(f"{source}: unknown field '{name}'")
         if name in TRANSISTORS:
             if not isinstance(value, dict):
-                raise SizingError(f"point file {path}: '{name}' must be an object of {sorted(device_fields)}")
+                raise SizingError(f"{source}: '{name}' must be an object of {sorted(device_fields)}")
             for key, number in value.items():
                 if key not in device_fields:
-                    raise SizingError(f"point file {path}: unknown field '{name}.{key}'")
-                check_number(path, f"{name}.{key}", number)
+                    raise SizingError(f"{source}: unknown field '{name}.{key}'")
+                check_number(source, f"{name}.{key}", number)
             changes[name] = dataclasses.replace(getattr(base, name), **value)
         else:
-            check_number(path, name, value)
+            check_number(source, name, value)
             changes[name] = float(value)
     point = dataclasses.replace(base, **changes)
-    check_point(point, path)
-    placed = "gm" not in values.get("m2", {})
-    return (place_avc(point) if placed else point), placed
+    check_point(point, source)
+    return point
 
 
-def check_number(path, name, value):
+def check_number(source, name, value):
     if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-        raise SizingError(f"point file {path}: '{name}' must be a finite number, not {value!r}")
+        raise SizingError(f"{source}: '{name}' must be a finite number, not {value!r}")
 
 
 def check_point(point, source):
@@ -822,22 +881,25 @@ def decibels(value):
     return 20 * math.log10(abs(value))
 
 
-def results(point, sized=None, placed=True):
+def results(point, sized=None, placed=True, built=None):
     e = effective(point)
     gains = cancel_gains(point)
     span = gains["distortion"] - gains["noise"]
+    weight = canceling_weight(point)
     lf = low_frequency(point)
     tap = tap_resistance(e.gmi, e.go, point.rs, point.rf1, point.rf2)
     summary = {
         "cancel": {
             "noise_cancel_gain": gains["noise"],
             "distortion_cancel_gain": gains["distortion"],
-            "canceling_weight": canceling_weight(point),
-            "position": (canceling_weight(point) - gains["noise"]) / span if span else None,
+            "nf_optimum": noise_optimum(point),
+            "canceling_weight": weight,
+            "position": (weight - gains["noise"]) / span if span else None,
             "placed": placed,
-            "avc": e.g2 / e.gs,
-            "follower_gain": e.g3 / e.gs,
+            "avc": avc(point),
+            "avc_per_weight": avc(point) / weight,
             "gm2": point.m2.gm,
+            "gm3": point.m3.gm,
             "gs": e.gs,
         },
         "low_frequency": {
@@ -866,6 +928,8 @@ def results(point, sized=None, placed=True):
             "terms": solution["terms"],
             "nf_db": noise_figure_db(solution["terms"]),
         })
+    if built:
+        summary["built"] = built
     if sized:
         summary["devices"] = {
             name: {"model": item.role.model, "length": item.role.length, "current": item.role.current,
@@ -877,6 +941,7 @@ def results(point, sized=None, placed=True):
 
 def print_report(summary, source, sized=None, out=sys.stdout):
     point = summary["point"]
+    built = summary.get("built")
 
     def write(text=""):
         print(text, file=out)
@@ -888,6 +953,8 @@ def print_report(summary, source, sized=None, out=sys.stdout):
     header = f"  {'device':7} {'gm mS':>7} {'gds mS':>7} {'gamma':>6} {'fc MHz':>7}"
     if sized:
         header += f" {'model':14} {'L':>5} {'I mA':>5} {'gm/Id':>6} {'W um':>7} {'VGS':>6} {'fT GHz':>6}"
+    elif built:
+        header += f" {'W um':>7} {'L um':>5} {'I mA':>6} {'gm/Id':>6} {'VGS':>6} {'VDS':>6}"
     write(header)
     for name in TRANSISTORS:
         device = point[name]
@@ -897,6 +964,10 @@ def print_report(summary, source, sized=None, out=sys.stdout):
             item = sized[name]
             line += (f" {item.role.model:14} {item.role.length:5.2f} {item.role.current * 1e3:5.1f} "
                      f"{item.gm_id:6.2f} {item.width:7.1f} {item.vgs:6.3f} {item.ft / 1e9:6.1f}")
+        elif built:
+            item = built[name]
+            line += (f" {item['w_um']:7.1f} {item['l_um']:5.2f} {item['id_ma']:6.2f} {item['gm_id']:6.2f} "
+                     f"{item['vgs']:6.3f} {item['vds']:6.3f}")
         write(line)
     if sized:
         held = [name for name, item in sized.items()
@@ -912,14 +983,19 @@ def print_report(summary, source, sized=None, out=sys.stdout):
     write()
 
     cancel = summary["cancel"]
-    write(f"noise-cancel gain       {cancel['noise_cancel_gain']:.3f}")
-    write(f"distortion-cancel gain  {cancel['distortion_cancel_gain']:.3f}")
-    how = "placed" if cancel["placed"] else "from the point file"
-    where = f", {cancel['position']:.2f} of the way to the distortion-cancel gain" if cancel["position"] is not None else ""
-    write(f"canceling weight        {cancel['canceling_weight']:.3f} ({how}{where})")
-    write(f"Avc = gm2/Gs            {cancel['avc']:.3f} (follower gain gm3/Gs {cancel['follower_gain']:.3f}, "
-          f"Gs {cancel['gs'] * 1e3:.2f} mS)")
-    write(f"gm2                     {cancel['gm2'] * 1e3:.1f} mS")
+    scale = cancel["avc_per_weight"]
+    write(f"  {'cancel point':38} {'weight g2/g3':>12} {'gM2/gM3':>8}")
+    for key, label in (("noise_cancel_gain", "noise-cancel gain (Mn, Mp, Rf1, Rf2)"),
+                       ("nf_optimum", "NF optimum at 1 GHz, every device"),
+                       ("distortion_cancel_gain", "distortion-cancel gain")):
+        write(f"  {label:38} {cancel[key]:12.3f} {cancel[key] * scale:8.3f}")
+    how = "placed" if cancel["placed"] else "built"
+    write(f"  {'Avc, ' + how:38} {cancel['canceling_weight']:12.3f} {cancel['avc']:8.3f}")
+    if cancel["position"] is not None:
+        write(f"  Avc sits at {cancel['position']:.2f} of the window (0 at the noise-cancel gain, 1 at the "
+              f"distortion-cancel gain)")
+    write(f"  gM2 {cancel['gm2'] * 1e3:.1f} mS, gM3 {cancel['gm3'] * 1e3:.2f} mS, Gs {cancel['gs'] * 1e3:.2f} mS; "
+          f"the weight is gM2/gM3 times the gate couplings and M2c's share ({1 / scale:.3f})")
     write()
     lf = summary["low_frequency"]
     write(f"Rin {lf['rin']:.1f} ohm, gmi {lf['gmi'] * 1e3:.1f} mS, go {lf['go'] * 1e3:.2f} mS, "
@@ -943,13 +1019,15 @@ def print_report(summary, source, sized=None, out=sys.stdout):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m abaxo.sizing",
                                      description="Sizing of the noise-canceling LNA from its small-signal model.")
-    parser.add_argument("--point", help="JSON file of design-point values laid over the defaults")
+    parser.add_argument("--plan", action="store_true",
+                        help="size the plan's roles from the device table instead of reading the built cells")
+    parser.add_argument("--point", help="JSON file of design-point values laid over the design point")
     parser.add_argument("--json", action="store_true", help="print the results as JSON")
     parser.add_argument("--table", default=str(TABLE_PATH), help="device table (default abaxo/devices.json)")
     parser.add_argument("--characterise", action="store_true",
                         help="run the device decks and write the device table")
     parser.add_argument("--headers", help="folder with the corner headers (tt.spice, ss_cold.spice) and spiceinit")
-    parser.add_argument("--run-dir", help="folder for the characterisation runs")
+    parser.add_argument("--run-dir", help="folder for the ngspice runs (default build/sizing for the built cells)")
     arguments = parser.parse_args(argv)
 
     try:
@@ -962,15 +1040,24 @@ def main(argv=None):
             print(f"wrote {arguments.table}")
             return 0
 
-        point, sized = derive_point(DeviceTable.load(arguments.table))
-        source = "devices.json at tt"
-        placed = True
+        table = DeviceTable.load(arguments.table)
+        built = None
+        if arguments.plan:
+            point, sized = derive_point(table)
+            source = "the plan's roles in devices.json at tt"
+            placed = True
+        else:
+            from abaxo import compare
+
+            point, built = compare.built_point(arguments.run_dir or PACKAGE.parent / "build" / "sizing")
+            source = "the cells' operating point at tt"
+            sized, placed = None, False
         if arguments.point:
             point, placed = read_point(arguments.point, point)
-            source = arguments.point
+            source = f"{arguments.point} over {source}"
             sized = None
-        summary = results(point, sized, placed)
-    except SizingError as error:
+        summary = results(point, sized, placed, built)
+    except (SizingError, MeasurementError) as error:
         print(f"sizing: {error}", file=sys.stderr)
         return 2
 

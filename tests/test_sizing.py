@@ -47,24 +47,49 @@ def test_distortion_cancel_gain_counts_rf2_with_the_source():
 
 
 def test_noise_cancel_gain_by_hand():
-    # p = 420, q = 70, u = v = 2: (0.02*420*70 + 20*4) / (0.02*70^2 + 20*4) = 668/178
+    # p = 420, q = 70, u = v = 2: alpha = 5008, beta = 668, gamma = 178 against the signal line
+    # -6.4 + 0.6 Avc, so (668 (-6.4) - 5008 (0.6)) / (178 (-6.4) - 668 (0.6)) = 52/11
     value = sizing.noise_cancel_gain(50.0, 350.0, 20.0, gmi=0.02, go=0.0, gamma=1.0)
-    assert value == pytest.approx(668 / 178, rel=1e-12)
+    assert value == pytest.approx(52 / 11, rel=1e-12)
+
+    # the least output noise, 668/178, lies below it, because the signal grows with the weight too
+    assert value > 668 / 178 * 1.2
     assert value < sizing.distortion_cancel_gain(50.0, 350.0, 20.0)
+
+
+def quiet_canceling_path(**changes):
+    """hand_point without capacitance, so the nodal solution at 1 GHz is the closed form."""
+    return hand_point(cx=0.0, cxy=0.0, ca=0.0, cy=0.0, cys=0.0, cd2=0.0, cs=0.0, **changes)
+
+
+@pytest.mark.parametrize("rf2", [1.0, 9.7, 20.0])
+@pytest.mark.parametrize("rf1", [350.0, 744.0])
+def test_noise_cancel_gain_is_where_the_matching_noise_factor_is_least(rf1, rf2):
+    point = quiet_canceling_path(rf1=rf1, rf2=rf2)
+    searched = sizing.noise_optimum(point, 1e9, sizing.MATCHING_TERMS)
+    assert sizing.cancel_gains(point)["noise"] == pytest.approx(searched, rel=1e-5)
 
 
 @pytest.mark.parametrize("go", [0.0, 3e-3])
 @pytest.mark.parametrize("gamma", [0.7, 1.5])
-def test_noise_cancel_gain_equals_distortion_cancel_gain_without_rf2(go, gamma):
+def test_noise_cancel_gain_lies_above_the_inverter_cancel_point_without_rf2(go, gamma):
+    # the inverter's noise alone cancels at 1 + Rf1/Rs, but Rf1's noise shrinks as the signal grows
     value = sizing.noise_cancel_gain(50.0, 350.0, 0.0, gmi=0.03, go=go, gamma=gamma)
-    assert value == pytest.approx(1 + 350.0 / 50.0, rel=1e-12)
+    assert value > 1.05 * (1 + 350.0 / 50.0)
 
 
 @pytest.mark.parametrize("rf2", [5.0, 20.0, 40.0])
 def test_noise_cancel_gain_lies_below_distortion_cancel_gain(rf2):
-    # a weighted mean of 1 + Rf1/(Rs + Rf2) and a value below 1
+    # Rf2's noise grows with the weight and holds the optimum below 1 + Rf1/(Rs + Rf2)
     value = sizing.noise_cancel_gain(50.0, 350.0, rf2, gmi=0.03, go=2e-3, gamma=1.3)
     assert 1.0 < value < sizing.distortion_cancel_gain(50.0, 350.0, rf2)
+
+
+def test_canceling_path_noise_pulls_the_optimum_down_and_fixed_noise_at_s_pushes_it_up():
+    point = quiet_canceling_path()
+    matching = sizing.noise_optimum(point, 1e9, sizing.MATCHING_TERMS)
+    assert sizing.noise_optimum(point, 1e9, sizing.MATCHING_TERMS + ("M2",)) < matching
+    assert sizing.noise_optimum(point, 1e9, sizing.MATCHING_TERMS + ("M4", "buffer")) > matching
 
 
 def test_gains_reduce_to_the_ideal_relations():
@@ -120,11 +145,19 @@ def test_place_avc_puts_the_weight_between_the_cancel_gains(position):
     assert sizing.canceling_weight(point) == pytest.approx(expected, rel=1e-9)
 
 
-def test_default_point_keeps_avc_between_the_cancel_gains():
+def test_plan_point_keeps_avc_between_the_cancel_gains():
     point, sized = sizing.derive_point(sizing.DeviceTable.load())
     gains = sizing.cancel_gains(point)
     assert gains["noise"] < sizing.canceling_weight(point) < gains["distortion"]
     assert sized["m2"].device.gm == pytest.approx(point.m2.gm, rel=1e-9)
+
+
+def test_avc_is_gm2_over_gm3_and_the_weight_carries_the_couplings():
+    point = hand_point(coupling_m2=0.9, coupling_m3=0.95)
+    assert sizing.avc(point) == pytest.approx(65 / 15, rel=1e-12)
+    e = sizing.effective(point)
+    assert sizing.canceling_weight(point) == pytest.approx(65 / 15 * 0.9 * e.kappa / 0.95, rel=1e-12)
+    assert sizing.canceling_weight(sizing.with_weight(point, 7.5)) == pytest.approx(7.5, rel=1e-12)
 
 
 # device table
@@ -160,19 +193,37 @@ def test_lookup_outside_the_table_fails():
 
 # command line and point files
 
-def test_command_prints_the_band_table():
+def test_command_prints_the_built_point():
     result = run_cli()
     assert result.returncode == 0, result.stderr
+    assert "the cells' operating point at tt" in result.stdout
     assert "noise-cancel gain" in result.stdout
     assert "distortion-cancel gain" in result.stdout
     assert "NF dB" in result.stdout
+
+    # the cells' own devices and resistors: m2 of 550 um, Rf1 near 744 ohm
+    summary = json.loads(run_cli("--json").stdout)
+    assert summary["built"]["m2"]["w_um"] == pytest.approx(550.0, rel=1e-6)
+    assert summary["point"]["rf1"] == pytest.approx(744.0, rel=0.02)
+    assert summary["cancel"]["placed"] is False
+    assert summary["cancel"]["avc"] == pytest.approx(summary["point"]["m2"]["gm"] / summary["point"]["m3"]["gm"],
+                                                     rel=1e-12)
+
+
+def test_plan_option_prints_the_plan_point():
+    result = run_cli("--plan", "--json")
+    assert result.returncode == 0, result.stderr
+    summary = json.loads(result.stdout)
+    assert summary["point"]["rf1"] == 350.0
+    assert summary["point"]["rf2"] == 20.0
+    assert summary["cancel"]["placed"] is True
 
 
 def test_point_file_values_reach_the_results(tmp_path):
     values = {"rf1": 450.0, "m2": {"gm": 0.07}, "m3": {"gm": 0.016, "gds": 0.001}}
     path = tmp_path / "point.json"
     path.write_text(json.dumps(values))
-    result = run_cli("--point", str(path), "--json")
+    result = run_cli("--plan", "--point", str(path), "--json")
     assert result.returncode == 0, result.stderr
     summary = json.loads(result.stdout)
     assert summary["point"]["rf1"] == 450.0
