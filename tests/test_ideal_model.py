@@ -179,3 +179,25 @@ def test_tolerances_catch_a_factor_of_two(reference):
     halved = dict(REFERENCE, gamma_i=0.5)
     point = ideal_point(halved, 1.0)
     assert abs(sizing.cancel_gains(point)["noise"] / optimum - 1) > 10 * GAIN_TOLERANCE
+
+
+def main():
+    import tempfile
+    from pathlib import Path
+
+    folder = Path(tempfile.mkdtemp(prefix="ideal_model_"))
+    parameters, weight = built_parameters(folder / "built_op")
+    print(f"{'point':10} {'':8} {'F least, Mi Rf1 Rf2':>20} {'F least, with M2 M3':>20} {'Mi cancels':>11}")
+    for name, values in (("reference", REFERENCE), ("built", parameters)):
+        model = Model(folder / name, values)
+        point = ideal_point(values, 1.0)
+        gains = sizing.cancel_gains(point)
+        print(f"{name:10} {'ngspice':8} {model.least(MATCHING):20.3f} {model.least(MATCHING + ('M2', 'M3')):20.3f} "
+              f"{model.least(['Mn, Mp']):11.3f}")
+        print(f"{'':10} {'script':8} {gains['noise']:20.3f} {sizing.noise_optimum(point):20.3f} "
+              f"{gains['distortion']:11.3f}")
+    print(f"built weight g2/g3 {weight:.3f}")
+
+
+if __name__ == "__main__":
+    main()
