@@ -30,7 +30,7 @@ against the tens of mS per mA of a 90 nm device) could not reach the cancel gain
 dominating. A larger Rf1 raises the main gain, which divides every later stage's noise, and a smaller Rf2
 lowers Rf2's noise, which the canceling path multiplies by Avc - 1. Rf1 = 744 ohm and Rf2 = 12 ohm gave
 3.2 dB at 1 GHz. The input resistance stays near 50 ohm because the lower output conductance holds
-(1 + go Rf) / (gmi + go) there. The cost is that Avc = gM2/Gs of about 6 now sits below the noise-cancel
+(1 + go Rf) / (gmi + go) there. The cost is that Avc = gM2/gM3 of about 7 now sits below the noise-cancel
 gain of this circuit, so the inverter's noise and distortion are only partly canceled.
 
 M2's mirror delivered 3.8 mA instead of 5.5 mA
@@ -84,35 +84,142 @@ The plan held I3 at 3 mA or more for M3's linearity. With s's swing as the real 
 the better IIP3 at every corner, and the mismatch runs show that the difference of two mirrored currents still
 keeps the gain spread inside the row.
 
+Two-tone record began before the couplings settled
+--------------------------------------------------
+
+The first ``iip3`` bench recorded from 20 to 60 ns at -40 and -30 dBm per tone. The gate couplings at g3, gb,
+vc and s (50 to 90 ns) shift with the tones' rectified swing for about 150 ns, so the record held a drift that
+leaked into the IM3 bins, and the -30 dBm level already lay past the region of slope 3. The bench now runs
+200 ns of tones, records the last two 20 ns periods and drives -45 and -35 dBm. ``abaxo.post iip3`` fails
+unless the record starts at 200 ns or later, IM3 stands at least 20 dB above the window's empty bins (those
+that no mixing product of 850 and 900 MHz reaches), the slope lies within 0.3 of 3, and the two levels' IIP3
+agree within 1 dB. The record is resampled on the simulator's own 2 ps lattice, so a settled record leaves
+its empty bins 40 to 50 dB under IM3 at -45 dBm.
+
+.. list-table:: IIP3 in dBm and IM3 slope (present bench: ``signoff sim signoff/abaxo.toml iip3 --corner X``)
+   :header-rows: 1
+
+   * - Corner
+     - IIP3, first bench
+     - IIP3, present bench
+     - Slope, first bench
+     - Slope, present bench
+   * - tt
+     - -4.51
+     - -3.79
+     - 3.05
+     - 3.07
+   * - ss_cold
+     - -8.04
+     - -6.68
+     - 3.28
+     - 3.10
+   * - ss_hot
+     - -8.46
+     - -7.34
+     - 3.22
+     - 3.08
+   * - ff_cold
+     - -3.03
+     - -2.08
+     - 2.91
+     - 3.06
+
+The first bench's figures are those of the README before the change, from ``signoff run``. IIP3 rose by 0.7
+to 1.4 dB. In copies of the present deck at ff_cold, the settled record alone moved the -30 dBm level from
+-3.03 to -2.40 dBm, and the lower levels gave the remaining 0.3 dB. The present drive with the first bench's
+20 ns start left IM3 at -45 dBm only 3 dB above the empty bins, with a slope of 2.4, which the post refuses.
+With the step halved to 1 ps and reltol at 1e-6, IIP3 at -45 dBm moved by 0.13 dB at tt, so the bench's step
+and tolerances resolve IM3 there. Each corner takes about 45 s of one thread.
+
 Avc lies below the noise-cancel gain
 ------------------------------------
 
-With Rf1 = 744 ohm and Rf2 = 9.7 ohm, the noise-cancel gain of this circuit is 8.6 and the distortion-cancel
-gain 13.5 at the typical corner (``make sizing``). Avc = gM2/Gs is 5.7, below both. Raising Avc by M3's width or
-current alone moved noise from Mn into M2 and left NF flat, because M2's share of F - 1 grows as Avc^2/gM2.
-Reaching the window needs more gM2, which means more current than the 0.9 mA left under the supply-current row,
-or a smaller Rf1 with the gain and NF that it costs (Rf1 = 372 ohm gave 5.4 dB NF at ss_hot). The inverter's
-noise is therefore partly canceled, Mn and Mp keep 0.26 of F - 1 at 1 GHz, and the placement is listed as open
-in ``signoff/pending``.
+With Rf1 = 744 ohm and Rf2 = 9.7 ohm the cells give Avc = gM2/gM3 = 7.09 at tt (83.3 and 11.75 mS). The
+noise-cancel gain is 11.13 and the distortion-cancel gain 14.15, both as gM2/gM3 (``python3 -m abaxo.sizing``).
+The sizing script meets the cancel conditions with the weight g2/g3, at which s adds the tap to y. It is 0.951
+of gM2/gM3 as built, because of the gate couplings and M2c's share of M2's current, so the same placement
+reads 6.74 against 10.58 and 13.46 in weights. With every device counted at 1 GHz, F is least at a weight of
+12.40, above the noise-cancel gain, because the noise that M3, M4 and the buffer add at s is divided by a
+signal that grows with Avc.
+
+An earlier version of the script gave a noise-cancel gain of 8.6 and set gM2/Gs (5.7) against it. It took the
+weight at which the output noise was least, and it compared a ratio to Gs with gains that hold for gM2/gM3.
+
+Raising Avc by M3's width or current alone moved noise from Mn into M2 and left NF flat, because M2's share of
+F - 1 grows as Avc^2/gM2. Reaching the window needs more gM2, which means more current than the 0.9 mA left
+under the supply-current row, or a smaller Rf1 with the gain and NF that it costs (Rf1 = 372 ohm gave 5.4 dB
+NF at ss_hot). The inverter's noise is therefore partly canceled, Mn and Mp keep 0.26 of F - 1 at 1 GHz in
+``.noise`` (``make sizing``), and the placement is listed as open in ``signoff/pending``.
 
 Where the reference's formulas differ from this circuit
 -------------------------------------------------------
 
 The sizing script (``abaxo.sizing``) uses terms derived for Abaxo rather than those of "A Power-Efficient Noise
-Canceling Technique Using Signal-Suppression Feed-forward for Wideband LNAs". Four differences matter.
+Canceling Technique Using Signal-Suppression Feed-forward for Wideband LNAs". Its cancel gains and F - 1 terms
+agree with an ideal small-signal model of the canceling path in ngspice (next note). Four differences matter.
 
 - Section 3 (i) divides every noise-factor term by the main amplifier's gain alone. Abaxo's gain to s includes
   the canceling path, 1 - gmi (Rf1 + Rf2) - Avc (1 - gmi Rf2), so each term is referred through the whole gain.
-- The output-noise sum of section 3 (i) leaves the factor (1 + gmi Rs)^2 off Rf2's noise. With that factor the
-  noise-cancel gain falls to about 3.2, where the paper gives 4.83 for 350 and 20 ohm.
-- The canceling weight is Avc = gM2 / Gs, where Gs counts gM3 and every conductance at s. Distortion cancels
-  where gM2 / gM3, not gM2 / Gs, equals 1 + Rf1 / (Rs + Rf2).
+- Section 3 (i) takes the noise-cancel gain where the output noise is least. Because the signal's gain to s
+  grows with Avc as well, F is least at a higher Avc. The paper's output-noise sum also leaves the factor
+  (1 + gmi Rs)^2 off Rf2's noise. At the paper's point (Rs 50, Rf1 350, Rf2 20 ohm, gMi 20.6 mS, ro 10 kohm,
+  gamma 1) the least output noise with that factor lies at 3.70, while F is least at 4.67 from Mi, Rf1 and
+  Rf2 alone and at 4.50 with the noise of M2 and M3 (gM3 of 20 mS), near the paper's 4.83.
+- Avc is gM2/gM3, as the specification writes it. Gs, the whole conductance at s, scales the signal and every
+  noise at s alike and drops out of both cancel conditions. Mi's channel noise and its distortion enter at the
+  same node, so both cancel at exactly 1 + Rf1/(Rs + Rf2) (6.00 at the paper's point).
 - The inverter's output conductance go enters the input resistance (1 + go Rf) / (gmi + go), the main gain
   (1 - gmi Rf) / (1 + go Rf) and the tap gain. At L = 0.15 um go is near 3 mS, so the 22 to 25 mS of gmi that
   the plan assumed gives about 75 ohm, not 50 ohm.
 
-The reference's Table 1 lists the noise-cancel and distortion-cancel gains the other way round from its text.
-The values (NF lowest at 4.83, IIP3 best at 6.00) agree with the formulas above.
+The paper's text names the two conditions the other way round (noise canceling at 6 and distortion at 4.83).
+Its Table 1 (NF lowest at 4.83, IIP3 best at 6.00) agrees with the ideal model.
+
+Ideal small-signal model of the canceling path
+----------------------------------------------
+
+``tests/cases/canceling_ideal.sp`` holds the canceling path as controlled sources: Mi from x to y with its
+output conductance, M2 from the tap into s, and M3 following y into s. Each device's channel noise is the noise
+current of a resistor of 1/(gamma gm), shorted by a sense source and copied into its drain, so a device's
+noise can be read alone or left out. The feedback resistors are ordinary noisy resistors, the source resistor
+is noiseless, and ``.noise`` runs at 1 GHz and 290 K with F = 1 + inoise^2 / (4 k 290 K Rs).
+``tests/test_ideal_model.py`` runs it at the paper's point and at the built point (the cells' transconductances,
+output conductances, channel-noise factors and resistors at tt) and finds each optimum by a golden-section
+search on ngspice runs. The script's cancel gains must agree within 0.2 % and its F - 1 terms within 0.1 %,
+which a factor of 2 or a wrong sign would miss by far.
+
+.. list-table:: Canceling weights of the ideal model (``python3 tests/test_ideal_model.py``)
+   :header-rows: 1
+
+   * - Point
+     - Source
+     - F least, Mi, Rf1, Rf2
+     - F least, with M2 and M3
+     - Mi's noise cancels
+   * - paper's
+     - ngspice
+     - 4.666
+     - 4.503
+     - 6.000
+   * -
+     - script
+     - 4.667
+     - 4.501
+     - 6.000
+   * - built
+     - ngspice
+     - 10.578
+     - 9.960
+     - 13.458
+   * -
+     - script
+     - 10.581
+     - 9.957
+     - 13.458
+
+The built point of the ideal model leaves out the capacitances, M4, the buffer and the gate bias, which is
+why its optimum with M2 and M3 lies below the noise-cancel gain while the whole circuit's lies above it.
 
 Simulator traps
 ---------------

@@ -3,7 +3,10 @@ Design review
 
 The plan was reviewed before design work by reviewers who had no part in it, and again later from the
 requirements and the plan alone. Each finding below was worked through on the plan's own numbers, and the plan
-was changed where it failed. The last column names the row, bench or test that covers the finding now.
+was changed where it failed. Findings 13 to 22 come from the review of the first transistor cut, which read its
+netlists, benches and measurement code and simulated an ideal small-signal model of the canceling path. The last
+column names the row, bench or test that covers the finding now. A covering run marked as planned has not been
+run yet.
 
 .. list-table::
    :header-rows: 1
@@ -47,7 +50,8 @@ was changed where it failed. The last column names the row, bench or test that c
      - The plan held I3 at 3 mA or more. The first cut showed s's swing, not M3's current, as the limit at
        1.62 V, so M3 was made wider and longer, M4 takes most of M2's current, and s gained 150 to 240 mV of
        headroom. I3 is about 1.2 mA. The ``iip3`` bench runs two levels and prints the IM3 slope.
-     - row ``iip3`` at every corner; ``im3_slope`` printed by the ``iip3`` bench and I3 by the ``tone`` bench
+     - row ``iip3`` at every corner; ``im3_slope`` printed and judged by the ``iip3`` bench, I3 printed by the
+       ``tone`` bench
    * - 6
      - ngspice sets a resistor's noise temperature through the circuit's nominal temperature, so a "290 K"
        source sat at 317 K and NF read 0.13 to 0.25 dB wrong.
@@ -90,3 +94,92 @@ was changed where it failed. The last column names the row, bench or test that c
      - The extracted core must carry wire, contact and poly-gate resistance on in, tap, y, M2's gate and
        source and the supplies.
      - not built yet: ``abaxo_core_rc_extraction`` in ``signoff/pending``
+   * - 13
+     - Rf2 (9.7 ohm on an 8 um wide body) takes about 22 poly contacts a row. At 152 ohm a contact, each end
+       adds about 7 ohm, so the drawn Rf2 comes to about 23 ohm, and its noise term, the tap gain and the window
+       of Avc move with it. Rf1 is 2 um wide and gains about 110 ohm (15 %) the same way. Neither the model of
+       ``res_generic_po`` nor a capacitance extraction sees the contacts.
+     - blocks
+     - Each feedback resistor is drawn so that its contacts add at most 10 % of its value (about 300 contacts
+       an end for 9.7 ohm, in rows across a wide body), or its body is sized so that body and contacts give the
+       value. The layout script prints each feedback resistor's contact count and contact resistance.
+     - planned, not run yet: the drawn core's extracted rows, the contact resistances printed by the layout
+       script, and a ``make rc`` run with the drawn series resistance
+   * - 14
+     - M2's 5 um fingers at L = 0.15 um hold 33 squares of 48 ohm gate poly, about 530 ohm a finger from one
+       end and 5 ohm for the device. That is close to 1/gM2 (12 ohm) and adds a quarter or more to M2's noise
+       term. The kit's MOS models carry no gate resistance, and Mn and Mp are drawn alike.
+     - costs margin
+     - The gates of M2, M2c, Mn and Mp are contacted at both ends, or the fingers shortened, so that each
+       gate's resistance stays below a tenth of 1/gm. The layout script prints it.
+     - planned, not run yet: the gate resistances printed by the layout script and the ``make rc`` run with
+       the drawn series resistance
+   * - 15
+     - The two-tone record began at 20 ns, while the gate couplings at g3, gb, vc and s (50 to 90 ns) moved for
+       about 150 ns after the tones started, and the -30 dBm level lay past the region of slope 3. IIP3 read 1.1
+       to 1.9 dB low at ss_hot. A linear amplifier read +58 dBm and passed, because the slope was printed and
+       never judged.
+     - costs margin
+     - The ``iip3`` bench runs 200 ns of tones before a record of two 20 ns periods and drives -45 and -35 dBm
+       per tone. ``abaxo.post iip3`` fails on a record that starts before 200 ns, an IM3 less than 20 dB above
+       the spectrum's empty bins, a slope more than 0.3 from 3, or two levels whose IIP3 differ by more than
+       1 dB.
+     - row ``iip3`` at every corner, with ``im3_slope`` and ``im3_above_empty_bins_db`` printed;
+       ``tests/test_post.py``, where a linear amplifier, two levels that disagree and an early record must fail;
+       ``tests/test_iip3.py``
+   * - 16
+     - A noise density of zero read as 0 dB NF, and a test asserted it, so an empty or wrong vector would pass.
+     - minor
+     - ``noise_figure_db`` raises on a density of zero or below, on an empty vector and on a non-finite value.
+     - ``tests/test_noise.py``: zero, negative, empty and non-finite densities must fail
+   * - 17
+     - Three test circuits could not tell right from wrong. The cubic had no frequency dependence, so IM3 read
+       at the sum frequencies passed. The 1 uF DC block made v(port) equal v(in), so gain or S11 taken from the
+       wrong node passed. The stability network's minimum lay mid-band, so the band limits went untested.
+     - minor
+     - The cubic sits between two 1 GHz poles, the DC block is 5 pF, and the stability network's mu is least
+       at the row's 10 GHz edge and lower still below 10 MHz and above 10 GHz. Each test also shows that the
+       wrong reading misses by far more than its tolerance.
+     - ``tests/test_post.py`` with ``iip3_cubic.sp``, ``iip3_linear.sp``, ``ac_network.sp`` and
+       ``stab_network.sp`` in ``tests/cases/``
+   * - 18
+     - The lowest mu fell on the sweep's top edge at 10 GHz, so the true minimum could lie above it.
+     - minor
+     - The ``stab`` bench sweeps from 2 MHz to 20 GHz. ``abaxo.post stab`` prints ``mu_min_above_10g`` (10 to
+       20 GHz) beside ``mu_min``, which still covers 10 MHz to 10 GHz.
+     - the ``stab`` bench; ``tests/test_post.py``, where a sweep that stops short of 20 GHz must fail
+   * - 19
+     - The canceling weight lies below its window. As built, gM2/gM3 is 7.1 against a noise-cancel gain of
+       11.1 and a distortion-cancel gain of 14.2 (both as gM2/gM3, with Rf1 = 744 ohm), so the inverter's
+       channel noise and distortion are only partly canceled, and the 22 dB of gain sets IIP3 by the swing at s
+       and out. The window moves down with Rf1, since 1 + Rf1/(Rs + Rf2) is 9.4 at 500 ohm.
+     - blocks
+     - Two more recorded attempts, each by a different approach, to place Avc between the cancel gains with
+       every row kept. Otherwise the row stays pending with its best figure.
+     - planned: the recorded Avc attempts in ``doc/design_notes.rst`` and the ``avc_window`` row of
+       ``signoff/pending`` until the window is reached; the placement of the built cells is printed by
+       ``python3 -m abaxo.sizing``
+   * - 20
+     - ``python -m abaxo.sizing`` printed the plan's 350 and 20 ohm point, not the built one.
+     - minor
+     - By default the script reads the cells' operating point at tt in ngspice and prints their widths,
+       lengths, currents and small-signal values. ``--plan`` gives the plan's point.
+     - ``tests/test_sizing.py``, where the default must show M2 at 550 um and Rf1 near 744 ohm; ``make sizing``
+   * - 21
+     - At 0 dBm of input the AC-coupled gates g3 and gb rise to 2.4 V, above the rating of the 1.8 V devices.
+     - minor
+     - No row. The datasheet gives the largest input at which every gate stays within 1.98 V.
+     - planned: the datasheet, which is not written yet (``datasheet`` in ``signoff/pending``)
+   * - 22
+     - The sizing script took the noise-cancel gain where the output noise of Mi and Rf2 is least, not where F
+       is least, although the signal's gain to s grows with Avc as well. At the first reference's point (Rs 50,
+       Rf1 350, Rf2 20 ohm, gMi 20.6 mS, ro 10 kohm, gamma 1) it gave 3.70, while an ideal model in ngspice puts
+       the NF optimum at gM2/gM3 = 4.67 without M2's and M3's noise and 4.50 with it. Mi's noise and distortion
+       both cancel at exactly 6.00. The built design was also placed in mixed units, with gM2/Gs set against
+       cancel gains that hold for gM2/gM3.
+     - blocks
+     - The noise-cancel gain is the weight at which F from the inverter, Rf1 and Rf2 is least (closed form),
+       and the NF optimum with every device is found by a search on the nodal solution. The placement is
+       printed as gM2/gM3 beside the weight g2/g3, which carries the gate couplings and M2c.
+     - ``tests/test_ideal_model.py``: ``tests/cases/canceling_ideal.sp`` in ngspice against the script's cancel
+       gains and F - 1 terms at the reference's point and at the built point; ``make sizing``

@@ -67,15 +67,19 @@ from `build/signoff/abaxo/spec/values.csv` after one run of `signoff run signoff
 | S11, highest in band (ac) | at most -8 dB | -11.48 | -10.20 | -9.24 | -12.34 |
 | NF, highest in band (noise) | at most 4.5 dB | 3.13 | 2.76 | 4.06 | 2.55 |
 | NF at 1 GHz (noise) | at most 3.0 dB at tt (stretch) | 2.75 | 2.37 | 3.54 | 2.28 |
-| IIP3, 850 and 900 MHz (iip3) | at least -10 dBm, -5 dBm at tt (stretch) | -4.51 | -8.04 | -8.46 | -3.03 |
-| IM3 slope between -40 and -30 dBm (iip3) | | 3.05 | 3.28 | 3.22 | 2.91 |
+| IIP3, 850 and 900 MHz (iip3) | at least -10 dBm, -5 dBm at tt (stretch) | -3.79 | -6.68 | -7.34 | -2.08 |
+| IM3 slope between -45 and -35 dBm (iip3) | within 0.3 of 3 (the bench's own check) | 3.07 | 3.10 | 3.08 | 3.06 |
 | Gain at 1 GHz less typical nominal, 20 mismatch samples (spread) | within 1.5 dB | -0.06 to 0.20 | -0.29 to 0.08 | -0.13 to 0.05 | -1.14 to -0.78 |
 | Supply current (tone) | at most 11 mA at tt | 10.33 | | | |
 | Stability factor mu, lowest from 10 MHz to 10 GHz (stab) | above 1 | 1.78 | 1.71 | 1.63 | 1.90 |
+| mu, lowest from 10 to 20 GHz (stab), at 20 GHz | | 1.25 | 1.23 | 1.20 | 1.29 |
 | Gain of a 1 GHz tone, transient (tone) | at least 12 dB | 22.30 | 22.14 | 22.21 | 21.28 |
 | Settled current after supply ramps of 10 us and 1 ms (startup) | at least 2 mA | 10.32 | 7.27 | 9.56 | 9.82 |
 | Model's gain error at 1 GHz (model) | within 0.5 dB | not built | | | |
 
+The iip3 and stab rows come from `signoff sim signoff/abaxo.toml iip3` (and `stab`) `--corner X` at each corner,
+run after the two-tone bench moved to a settled record at -45 and -35 dBm and the stability sweep to 20 GHz.
+The iip3 bench fails when the slope or the agreement of its two levels is off (`doc/design_notes.rst`).
 Every figure is schematic. Every binding row is met on the schematic except the model row, whose model is not
 built yet; both stretch rows are met at tt.
 
@@ -96,6 +100,9 @@ On a fresh machine, after `bash .ci/run` has installed the Python packages into 
 | `make check` | the test command: pytest on the measurement code, then `signoff run signoff/abaxo.toml` whole, then `signoff/pending` |
 
 `make sizing` prints the sizing script's noise-factor terms beside the `.noise` contributions of the schematic.
+`python3 -m abaxo.sizing` reads the cells' operating point at tt in ngspice and prints the sizing script's view of
+the built design: each device's size and bias, the cancel gains beside Avc = gM2/gM3, and the F - 1 terms.
+`--plan` prints the plan's point instead.
 CI (`.ci/run`) installs what it uses and runs `make check`. On a clean clone with an empty HOME on 8 cores the whole CI run took 50 s, of which `make check` took 23 s (pytest 4 s, `signoff run` 18 s for its spec check).
 
 ## Layout of the repository
