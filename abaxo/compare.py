@@ -24,7 +24,8 @@ DEVICES = {
     "buffer": ("xbuffer.xmf", "nfet_01v8_lvt"),
     "sink": ("xbuffer.xms", "nfet_01v8_lvt"),
 }
-QUANTITIES = ("id", "gm", "gds", "gmbs", "vds", "vgs", "w", "l", "cgg", "cgs", "cgd", "cgso", "cgdo", "cgbo", "capbd", "capbs")
+QUANTITIES = ("id", "gm", "gds", "gmbs", "vds", "vgs", "w", "l", "cgg", "cgs", "cgd", "cgso", "cgdo", "cgbo", "capbd",
+              "capbs")
 COUPLINGS = {"mp": "xcbp", "m2": "xcb2", "m3": "xcb3", "buffer": "xcbb"}
 WIRES = ("cin", "ctap", "cy", "cs", "cout")
 FEEDBACK = {"rf1": "xmatch.xrf1", "rf2": "xmatch.xrf2"}
@@ -197,7 +198,7 @@ def design_point(op, table, corner, temperature):
 
 
 def sizes(op):
-    """Width, length, fingers' current and bias of each device, as the cells and the operating point have them."""
+    """Width, length, drain current and bias of each device, as the cells and their operating point have them."""
     return {name: {"w_um": op[mos(name, "w")] * 1e6, "l_um": op[mos(name, "l")] * 1e6,
                    "id_ma": abs(op[mos(name, "id")]) * 1e3, "vgs": abs(op[mos(name, "vgs")]),
                    "vds": abs(op[mos(name, "vds")]), "gm_id": op[mos(name, "gm")] / abs(op[mos(name, "id")])}

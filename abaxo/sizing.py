@@ -138,10 +138,9 @@ def noise_cancel_gain(rs, rf1, rf2, gmi, go=0.0, gamma=1.0):
 
     Each source's response at s and the signal's gain to s are linear in the weight, so F - 1 is a
     quadratic over the square of a line and has one stationary point. The signal grows with the
-    weight too, so this lies above the weight at which the output noise alone is least (the
-    output-noise sum of section 3 (i) of "A Power-Efficient Noise Canceling Technique Using
-    Signal-Suppression Feed-forward for Wideband LNAs"), and above it again because that sum
-    leaves the factor (1 + gmi Rs)^2 off Rf2's noise.
+    weight too, so this lies above the weight at which the output noise alone is least, which
+    section 3 (i) of "A Power-Efficient Noise Canceling Technique Using Signal-Suppression
+    Feed-forward for Wideband LNAs" takes as the noise-cancel gain.
     """
     p = rs + rf1 + rf2
     q = rs + rf2
@@ -362,8 +361,8 @@ def with_weight(point, weight):
 def noise_optimum(point, frequency=1e9, names=None):
     """Canceling weight at which the named F - 1 terms of the nodal solution add up to the least.
 
-    M2's own noise moves with its gm, so with every term counted the optimum lies below the
-    noise-cancel gain.
+    M2's own noise grows with its gm and pulls the optimum down, while noise that enters at s at a
+    fixed level (M3, M4, the buffer) is divided by a signal that grows with the weight and pushes it up.
     """
     def total(weight):
         terms = nodal(with_weight(point, weight), frequency)["terms"]

@@ -33,6 +33,8 @@ class Record:
         # interpolation put spurs near the IM3 level; one point for each step keeps a
         # fixed-step record on its own lattice, so the error does not spread into empty bins
         self.points = int(np.count_nonzero(time >= self.start)) - 1
+        if self.points < 2:
+            raise MeasurementError(f"{self.points + 1} time points in a window of {self.duration:.4g} s")
         self.grid = self.start + self.duration * np.arange(self.points) / self.points
 
     def samples(self, wave):

@@ -104,6 +104,8 @@ On a fresh machine, after `bash .ci/run` has installed the Python packages into 
 the built design: each device's size and bias, the cancel gains beside Avc = gM2/gM3, and the F - 1 terms.
 `--plan` prints the plan's point instead.
 CI (`.ci/run`) installs what it uses and runs `make check`. On a clean clone with an empty HOME on 8 cores the whole CI run took 50 s, of which `make check` took 23 s (pytest 4 s, `signoff run` 18 s for its spec check).
+That run predates the two-tone bench's 200 ns of settling (about 45 s of one thread a corner, against 16 s before)
+and the ideal-model and sizing tests (pytest now takes about 17 s); CI has not been timed since.
 
 ## Layout of the repository
 
