@@ -162,9 +162,9 @@ def iip3_of(amplitude, tone, im3):
     return pin + (db(tone) - db(im3)) / 2
 
 
-def expected_iip3(amplitude):
+def expected_iip3(amplitude, a3=-160.0):
     # the weaker output tone against the stronger IM3
-    case = cubic_case(amplitude)
+    case = cubic_case(amplitude, a3=a3)
     f1, f2 = TONES
     return iip3_of(amplitude, min(abs(case[f1]), abs(case[f2])), max(abs(case[2 * f1 - f2]), abs(case[2 * f2 - f1])))
 
@@ -181,6 +181,23 @@ def test_iip3(simulate, post):
     slope = (db(cubic_case(HIGH)[800e6]) - db(cubic_case(LOW)[800e6])) / (20 * np.log10(HIGH / LOW))
     assert printed["im3_slope"] == pytest.approx(slope, abs=0.01)
     assert printed["im3_above_empty_bins_db"] > 40
+
+
+@pytest.mark.parametrize("a3, lower", [(-160.0, "iip3_hi_dbm"), (160.0, "iip3_lo_dbm")])
+def test_iip3_takes_the_lower_level(simulate, post, a3, lower):
+    # at -25 and -15 dBm a compressing cubic reads 0.7 dB lower at the high level, an expanding one at the low
+    low, high = 35.566e-3, 0.11247
+    folder = simulate("iip3_cubic.sp", {".param amplitude=3.5566m": f".param amplitude={low}",
+                                        "alterparam amplitude=11.247m": f"alterparam amplitude={high}",
+                                        "4*v(u) - 160*v(u)": f"4*v(u) {'+' if a3 > 0 else '-'} {abs(a3):g}*v(u)"})
+    printed = figures(post("iip3", folder))
+
+    expected = {"iip3_lo_dbm": expected_iip3(low, a3), "iip3_hi_dbm": expected_iip3(high, a3)}
+    assert abs(expected["iip3_lo_dbm"] - expected["iip3_hi_dbm"]) > 0.5
+    for name, value in expected.items():
+        assert printed[name] == pytest.approx(value, abs=0.02), name
+    assert printed["iip3_dbm"] == pytest.approx(expected[lower], abs=0.02)
+    assert printed["iip3_dbm"] == min(printed["iip3_lo_dbm"], printed["iip3_hi_dbm"])
 
 
 def test_iip3_case_tells_the_frequencies_apart():

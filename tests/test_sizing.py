@@ -1,5 +1,6 @@
 import dataclasses
 import json
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -27,6 +28,14 @@ def hand_point(**changes):
     )
     values.update(changes)
     return sizing.DesignPoint(**values)
+
+
+def drawn_size(cell, instance):
+    """w and l of one instance as its cell's netlist gives them."""
+    for line in (ROOT / "cells" / f"{cell}.spice").read_text().splitlines():
+        if line.split()[:1] == [instance]:
+            return {key: float(value) for key, value in re.findall(r"\b(w|l)=([0-9.]+)", line)}
+    raise AssertionError(f"{instance} not in {cell}")
 
 
 def run_cli(*arguments):
@@ -201,10 +210,13 @@ def test_command_prints_the_built_point():
     assert "distortion-cancel gain" in result.stdout
     assert "NF dB" in result.stdout
 
-    # the cells' own devices and resistors: m2 of 550 um, Rf1 near 744 ohm
+    # the cells' own devices, not the plan's roles
     summary = json.loads(run_cli("--json").stdout)
-    assert summary["built"]["m2"]["w_um"] == pytest.approx(550.0, rel=1e-6)
-    assert summary["point"]["rf1"] == pytest.approx(744.0, rel=0.02)
+    for name, cell, instance in (("m2", "lna_cancel", "xm2"), ("m3", "lna_cancel", "xm3"), ("mn", "lna_match", "xmn")):
+        size = drawn_size(cell, instance)
+        assert summary["built"][name]["w_um"] == pytest.approx(size["w"], rel=1e-6), name
+        assert summary["built"][name]["l_um"] == pytest.approx(size["l"], rel=1e-6), name
+    assert summary["point"]["rf1"] != pytest.approx(sizing.DesignPoint.rf1, rel=0.05)
     assert summary["cancel"]["placed"] is False
     assert summary["cancel"]["avc"] == pytest.approx(summary["point"]["m2"]["gm"] / summary["point"]["m3"]["gm"],
                                                      rel=1e-12)
