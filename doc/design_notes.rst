@@ -2,8 +2,9 @@ Design notes
 ============
 
 Each note records a failure met while designing Abaxo, its cause and the fix. Figures are from ngspice at the
-typical corner unless a corner is named. Figures of the present cells come from ``signoff run signoff/abaxo.toml``
-and ``make sizing``. Figures of earlier states come from ``signoff sim`` runs of the same benches on the cells of
+typical corner unless a corner is named. Figures of the present cells come from ``signoff run signoff/abaxo.toml``,
+from ``signoff sim`` runs of single benches, from ``make sizing`` and from ``python3 -m abaxo.sizing``, as each note
+names them. Figures of earlier states come from ``signoff sim`` runs of the same benches on the cells of
 that time, or from sweeps in design decks built on the ac and noise benches' fixture, which are not kept in the
 repository.
 
@@ -143,8 +144,9 @@ reads 6.74 against 10.58 and 13.46 in weights. With every device counted at 1 GH
 12.40, above the noise-cancel gain, because the noise that M3, M4 and the buffer add at s is divided by a
 signal that grows with Avc.
 
-An earlier version of the script gave a noise-cancel gain of 8.6 and set gM2/Gs (5.7) against it. It took the
-weight at which the output noise was least, and it compared a ratio to Gs with gains that hold for gM2/gM3.
+This note formerly gave a noise-cancel gain of 8.6, from an earlier version of the script, and set gM2/Gs (5.7)
+against it. That script took the weight at which the output noise was least, and a ratio to Gs cannot be set
+against gains that hold for gM2/gM3.
 
 Raising Avc by M3's width or current alone moved noise from Mn into M2 and left NF flat, because M2's share of
 F - 1 grows as Avc^2/gM2. Reaching the window needs more gM2, which means more current than the 0.9 mA left
@@ -163,8 +165,8 @@ agree with an ideal small-signal model of the canceling path in ngspice (next no
   the canceling path, 1 - gmi (Rf1 + Rf2) - Avc (1 - gmi Rf2), so each term is referred through the whole gain.
 - Section 3 (i) takes the noise-cancel gain where the output noise is least. Because the signal's gain to s
   grows with Avc as well, F is least at a higher Avc. The paper's output-noise sum also leaves the factor
-  (1 + gmi Rs)^2 off Rf2's noise. At the paper's point (Rs 50, Rf1 350, Rf2 20 ohm, gMi 20.6 mS, ro 10 kohm,
-  gamma 1) the least output noise with that factor lies at 3.70, while F is least at 4.67 from Mi, Rf1 and
+  (1 + gmi Rs)^2 off Rf2's noise. At the paper's resistors with ideal devices (Rs 50, Rf1 350, Rf2 20 ohm,
+  gMi 20.6 mS, ro 10 kohm, gamma 1) the least output noise with that factor lies at 3.70, while F is least at 4.67 from Mi, Rf1 and
   Rf2 alone and at 4.50 with the noise of M2 and M3 (gM3 of 20 mS), near the paper's 4.83.
 - Avc is gM2/gM3, as the specification writes it. Gs, the whole conductance at s, scales the signal and every
   noise at s alike and drops out of both cancel conditions. Mi's channel noise and its distortion enter at the
