@@ -39,5 +39,17 @@ let margin_follower = (abs(@m.xdut.xcore.xbuffer.xmf.msky130_fd_pr__nfet_01v8_lv
 echo "margin_follower_mv = $&margin_follower"
 let margin_sink = (abs(@m.xdut.xcore.xbuffer.xms.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xcore.xbuffer.xms.msky130_fd_pr__nfet_01v8_lvt[vdsat])) * 1e3
 echo "margin_sink_mv = $&margin_sink"
+
+* transconductances
+let gmn_ms = @m.xdut.xcore.xmatch.xmn.msky130_fd_pr__nfet_01v8[gm] * 1e3
+echo "gmn_ms = $&gmn_ms"
+let gmp_ms = @m.xdut.xcore.xmatch.xmp.msky130_fd_pr__pfet_01v8[gm] * 1e3
+echo "gmp_ms = $&gmp_ms"
+let gm2_ms = @m.xdut.xcore.xcancel.xm2.msky130_fd_pr__nfet_01v8[gm] * 1e3
+echo "gm2_ms = $&gm2_ms"
+let gm3_ms = @m.xdut.xcore.xcancel.xm3.msky130_fd_pr__nfet_01v8_lvt[gm] * 1e3
+echo "gm3_ms = $&gm3_ms"
+let gm2_gm3 = gm2_ms / gm3_ms
+echo "gm2_gm3 = $&gm2_gm3"
 .endc
 .end
