@@ -15,7 +15,7 @@ xrvc ibc vc vss sky130_fd_pr__res_high_po w=0.35 l=30 $ 31 kohm with xcvc, casco
 xcvc vc vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pF, holds vc at rf ground
 
 * m3 follower in its own p-well
-xm3 vdd g3 s s sky130_fd_pr__nfet_01v8_lvt w=45 l=0.2 nf=18 ad=6.525 as=7.25 pd=5.22 ps=10.8 $ 12 mS at 1.2 mA; low vgs leaves s its swing at 1.62 V
+xm3 vdd g3 s s sky130_fd_pr__nfet_01v8_lvt w=40 l=0.2 nf=16 ad=5.8 as=6.525 pd=4.64 ps=10.22 $ 11 mS at 1.2 mA; low vgs leaves s its swing at 1.62 V
 
 * m3 gate level
 xm3r vb3 vb3 vr3 vr3 sky130_fd_pr__nfet_01v8_lvt w=0.6 l=0.15 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ sets g3 at 230 mV or more below the rail at ss_cold
