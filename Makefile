@@ -1,8 +1,10 @@
 PYTHON ?= python3
 CONFIG = signoff/abaxo.toml
 TYPICAL = ac noise stab iip3 tone startup op
+CROSSINGS_CONFIG = crossings/abaxo_crossings.toml
+CROSSINGS = ss_cold_hv ff_hot_lv ss_cold_low ss_hot_low ff_cold_high ff_hot_high
 
-.PHONY: install test signoff check typical sizing
+.PHONY: install test signoff check typical sizing crossings
 
 install:
 	$(PYTHON) -m pip install -q -e '.[test]'
@@ -22,3 +24,10 @@ typical:
 
 sizing:
 	signoff sim $(CONFIG) sizing --corner tt
+
+# outside CI: each block's shortest bench once at every crossing, every run even after a failure
+crossings:
+	@status=0; for corner in $(CROSSINGS); do \
+	  for bench in bias ac startup; do signoff sim $(CROSSINGS_CONFIG) $$bench --corner $$corner || status=1; done; \
+	  signoff sim $(CROSSINGS_CONFIG) op --corner $$corner --schematic || status=1; \
+	done; exit $$status
