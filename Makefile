@@ -1,8 +1,9 @@
 PYTHON ?= python3
+PYTHON_EXE ?= /opt/eda/bin/python3
 CONFIG = signoff/abaxo.toml
 TYPICAL = ac noise stab iip3 tone startup op
 
-.PHONY: install test signoff check typical sizing
+.PHONY: install test signoff check typical sizing gds picture
 
 install:
 	$(PYTHON) -m pip install -q -e '.[test]'
@@ -22,3 +23,9 @@ typical:
 
 sizing:
 	signoff sim $(CONFIG) sizing --corner tt
+
+gds:
+	$(PYTHON_EXE) layout/core.py build/gds/abaxo_core.gds
+
+picture: gds
+	$(PYTHON_EXE) layout/picture.py build/gds/abaxo_core.gds doc/abaxo_core.png

@@ -6,5 +6,5 @@ xms out gs vss vss sky130_fd_pr__nfet_01v8_lvt w=160 l=0.3 nf=32 ad=23.2 as=24.6
 
 * one current sets both levels: follower replica over the sink reference
 xmfr vbg vbg vbs vbs sky130_fd_pr__nfet_01v8_lvt w=60 l=0.18 nf=6 ad=8.7 as=11.6 pd=1.74 ps=22.32 $ wide, so vbg stays 280 mV under the rail at ss_cold
-xmsr vbs vbs vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.3 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1/40 of the sink, 2 mA from 50 uA
+xmsr vbs vbs vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.3 nf=2 ad=0.58 as=1.16 pd=0.58 ps=5.16 $ 1/40 of the sink, 2 mA from 50 uA
 .ends

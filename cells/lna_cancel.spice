@@ -1,12 +1,12 @@
 .subckt lna_cancel g2 g3 g4 s vb2 vb3 vb4 ibc vdd vss
 
 * m2 and its cascoded reference
-xm2 d2 g2 vss vss sky130_fd_pr__nfet_01v8 w=550 l=0.15 nf=110 ad=79.75 as=81.2 pd=31.9 ps=42.48 $ 83 mS at 6 mA, moderate inversion
+xm2 d2 g2 vss vss sky130_fd_pr__nfet_01v8 w=550 l=0.15 nf=220 ad=79.75 as=80.475 pd=63.8 ps=69.38 $ 83 mS at 6 mA, moderate inversion
 xm2r d2r vb2 vss vss sky130_fd_pr__nfet_01v8 w=9 l=0.15 nf=2 ad=1.305 as=2.61 pd=0.58 ps=10.16 $ 1/61 of m2, 6.1 mA from 100 uA
 xm2rc vb2 vc d2r vss sky130_fd_pr__nfet_01v8 w=9 l=0.15 nf=2 ad=1.305 as=2.61 pd=0.58 ps=10.16 $ holds d2r at m2's drain level, so the copy is exact
 
 * m2c cascode
-xm2c s vc d2 vss sky130_fd_pr__nfet_01v8 w=550 l=0.15 nf=110 ad=79.75 as=81.2 pd=31.9 ps=42.48 $ as m2, so its vdsat matches and d2 sits low
+xm2c s vc d2 vss sky130_fd_pr__nfet_01v8 w=550 l=0.15 nf=220 ad=79.75 as=80.475 pd=63.8 ps=69.38 $ as m2, so its vdsat matches and d2 sits low
 
 * m2c gate level
 xm2cr ibc ibc vcm vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ m2c's density at 25 uA
@@ -23,5 +23,5 @@ xrs vr3 vss vss sky130_fd_pr__res_high_po w=0.69 l=24 $ 11.8 kohm: the level of 
 
 * m4 pull-up
 xm4 s g4 vdd vdd sky130_fd_pr__pfet_01v8 w=210 l=0.3 nf=42 ad=30.45 as=31.9 pd=12.18 ps=22.76 $ carries 4.9 of m2's 6.1 mA, so m3 runs at a low gm
-xm4r vb4 vb4 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.3 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1/105 of m4 from 50 uA
+xm4r vb4 vb4 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.3 nf=2 ad=0.29 as=0.58 pd=0.58 ps=3.16 $ 1/105 of m4 from 50 uA
 .ends

@@ -1,0 +1,591 @@
+import os
+import sys
+
+import klayout.db as db
+
+# transistors: total width w, length l and fingers nf (um)
+MOS = {
+    "mn": dict(kind="nfet", w=150, l=0.2, nf=60),
+    "mp": dict(kind="pfet", w=150, l=0.25, nf=60),
+    "mpr": dict(kind="pfet", w=3.7, l=0.25, nf=2),
+    "m2": dict(kind="nfet", w=550, l=0.15, nf=220),
+    "m2r": dict(kind="nfet", w=9, l=0.15, nf=2),
+    "m2rc": dict(kind="nfet", w=9, l=0.15, nf=2),
+    "m2c": dict(kind="nfet", w=550, l=0.15, nf=220),
+    "m2cr": dict(kind="nfet", w=2.5, l=0.15, nf=1),
+    "m3": dict(kind="lvt", w=45, l=0.2, nf=18),
+    "m3r": dict(kind="lvt", w=0.6, l=0.15, nf=1),
+    "m4": dict(kind="pfet", w=210, l=0.3, nf=42),
+    "m4r": dict(kind="pfet", w=2, l=0.3, nf=2),
+    "mf": dict(kind="lvt", w=144, l=0.18, nf=48),
+    "mfr": dict(kind="lvt", w=60, l=0.18, nf=6),
+    "ms": dict(kind="lvt", w=160, l=0.3, nf=32),
+    "msr": dict(kind="lvt", w=4, l=0.3, nf=2),
+}
+
+# poly resistors: width w and body length l (um)
+RES = {
+    "rf2": dict(kind="generic", w=30, l=6, rows=4),
+    "rf1": dict(kind="generic", w=2, l=30, rows=2),
+    "rcm": dict(kind="high", w=0.69, l=26),
+    "rvc": dict(kind="high", w=0.35, l=30),
+    "rs": dict(kind="high", w=0.69, l=24),
+    "rbp": dict(kind="high", w=0.69, l=45),
+    "rb2": dict(kind="high", w=0.69, l=45),
+    "rb3": dict(kind="high", w=0.69, l=45),
+    "rbb": dict(kind="high", w=0.69, l=45),
+    "rf4": dict(kind="high", w=0.35, l=55),
+    "rfs": dict(kind="high", w=0.35, l=55),
+}
+
+# MIM units: count, width w (x) and length l (y) of each (um)
+MIM = {
+    "cbp": dict(units=3, w=22.36, l=30),
+    "cb2": dict(units=8, w=29.86, l=30),
+    "cb3": dict(units=1, w=22, l=22),
+    "cbb": dict(units=2, w=20.32, l=30),
+    "cf4": dict(units=2, w=16.97, l=30),
+    "cfs": dict(units=2, w=16.97, l=30),
+    "cvc": dict(units=1, w=30, l=30),
+}
+
+# gm at tt (S) of the gates whose resistance is budgeted
+GM = {"m2": 0.083, "m2c": 0.083, "mn": 0.025, "mp": 0.0116}
+
+# series resistance of the kit (Magic's tech file)
+POLY_SQ = 48.2
+LICON_POLY = 152.0
+MET1_SQ = 0.125
+MET2_SQ = 0.125
+
+LAYERS = {
+    "dnw": (64, 18), "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44),
+    "poly": (66, 20), "polyres": (66, 13), "licon": (66, 44), "npc": (95, 20),
+    "nsdm": (93, 44), "psdm": (94, 20), "lvtn": (125, 44), "rpm": (86, 20),
+    "li": (67, 20), "mcon": (67, 44), "m1": (68, 20), "via1": (68, 44),
+    "m2": (69, 20), "via2": (69, 44), "m3": (70, 20), "via3": (70, 44),
+    "m4": (71, 20), "capm": (89, 44), "m4label": (71, 5),
+}
+
+SD = 290          # source/drain strip between gates
+LINE = 400        # m3 drop width
+TRACK = 600       # m4 track width
+SUPPLY_TRACK = 3000
+
+
+def nm(value):
+    return int(round(value * 1000))
+
+
+class Drawing:
+    def __init__(self, name):
+        self.layout = db.Layout()
+        self.layout.dbu = 0.001
+        self.cell = self.layout.create_cell(name)
+        self.index = {key: self.layout.layer(*value) for key, value in LAYERS.items()}
+        self.drops = []        # (net, x, y) start of an m3 line to the net's track
+        self.report = []
+
+    # shapes
+    def box(self, layer, x0, y0, x1, y1):
+        x0, x1 = sorted((x0, x1))
+        y0, y1 = sorted((y0, y1))
+        for value in (x0, y0, x1, y1):
+            assert value % 5 == 0, (layer, x0, y0, x1, y1)
+        assert x1 > x0 and y1 > y0, (layer, x0, y0, x1, y1)
+        self.cell.shapes(self.index[layer]).insert(db.Box(x0, y0, x1, y1))
+
+    def frame(self, layer, x0, y0, x1, y1, width):
+        self.box(layer, x0, y0, x1, y0 + width)
+        self.box(layer, x0, y1 - width, x1, y1)
+        self.box(layer, x0, y0, x0 + width, y1)
+        self.box(layer, x1 - width, y0, x1, y1)
+
+    def label(self, text, x, y):
+        self.cell.shapes(self.index["m4label"]).insert(db.Text(text, db.Trans(x, y)))
+
+    def cuts(self, layer, x0, y0, x1, y1, size, pitch_x, pitch_y=None):
+        """Array of square cuts centred in a box; returns the count."""
+        pitch_y = pitch_y or pitch_x
+        x0, x1 = sorted((x0, x1))
+        y0, y1 = sorted((y0, y1))
+        count_x = max(0, (x1 - x0 - size) // pitch_x + 1)
+        count_y = max(0, (y1 - y0 - size) // pitch_y + 1)
+        start_x = x0 + ((x1 - x0 - size - (count_x - 1) * pitch_x) // 10) * 5
+        start_y = y0 + ((y1 - y0 - size - (count_y - 1) * pitch_y) // 10) * 5
+        for i in range(count_x):
+            for j in range(count_y):
+                x = start_x + i * pitch_x
+                y = start_y + j * pitch_y
+                self.box(layer, x, y, x + size, y + size)
+        return count_x * count_y
+
+    def via2_drop(self, net, x, y):
+        """via2 on m2 at (x, y) and an m3 line from there to the net's track."""
+        self.box("via2", x - 100, y - 100, x + 100, y + 100)
+        self.box("m2", x - 140, y - 185, x + 140, y + 185)
+        self.drops.append((net, x, y))
+
+    def m1_drop(self, net, x, y):
+        """via1 and via2 stacked off an m1 shape at (x, y)."""
+        self.box("via1", x - 75, y - 75, x + 75, y + 75)
+        self.box("m1", x - 160, y - 160, x + 160, y + 160)
+        self.via2_drop(net, x, y)
+
+    # transistors
+    def mos(self, name, x0, y0, nets, dummies=False, diode=False):
+        """Multi-finger transistor with its gate contacted at both ends.
+
+        nets is (drain, gate, source). Returns the bounding box of what was drawn.
+        """
+        size = MOS[name]
+        kind = size["kind"]
+        length = nm(size["l"])
+        finger = nm(size["w"] / size["nf"])
+        nf = size["nf"]
+        pitch = SD + length
+        gates = nf + (2 if dummies else 0)
+        strips = gates + 1
+        right = gates * pitch + SD
+        top = finger
+
+        def X(value):
+            return x0 + value
+
+        def Y(value):
+            return y0 + value
+
+        # strip roles: s, d; dummy outer strips are source
+        roles = []
+        for index in range(strips):
+            real = index - (1 if dummies else 0)
+            if dummies and (index == 0 or index == strips - 1):
+                roles.append("s")
+            else:
+                roles.append("s" if real % 2 == 0 else "d")
+
+        # diffusion, implants and threshold layers
+        self.box("diff", X(0), Y(0), X(right), Y(top))
+        implant = "psdm" if kind == "pfet" else "nsdm"
+        self.box(implant, X(-125), Y(-125), X(right + 125), Y(top + 125))
+        if kind == "lvt":
+            self.box("lvtn", X(-180), Y(-180), X(right + 180), Y(top + 180))
+
+        # gate fingers and the contact bars at both ends
+        bar_lo, bar_hi = 170, 500
+        first_real = 1 if dummies else 0
+        last_real = gates - 1 - (1 if dummies else 0)
+        for k in range(gates):
+            gx = SD + k * pitch
+            if first_real <= k <= last_real:
+                self.box("poly", X(gx), Y(-bar_hi), X(gx + length), Y(top + bar_hi))
+            else:
+                self.box("poly", X(gx), Y(-130), X(gx + length), Y(top + 130))
+        bar_x0 = SD + first_real * pitch
+        bar_x1 = SD + last_real * pitch + length
+        if bar_x1 - bar_x0 < 330:
+            grow = (330 - (bar_x1 - bar_x0) + 9) // 10 * 5
+            bar_x0, bar_x1 = bar_x0 - grow, bar_x1 + grow
+        licon_count = 0
+        for sign in (1, -1):
+            def YB(value):
+                return Y(top + value) if sign > 0 else Y(-value)
+            self.box("poly", X(bar_x0), YB(bar_lo), X(bar_x1), YB(bar_hi))
+            row = self.cuts("licon", X(bar_x0 + 50), YB(250), X(bar_x1 - 50), YB(420), 170, 340)
+            licon_count += row
+            self.box("li", X(bar_x0 + 50 - 80), YB(250), X(bar_x1 - 50 + 80), YB(420))
+            self.cuts("mcon", X(bar_x0 + 50), YB(250), X(bar_x1 - 50), YB(420), 170, 360)
+            self.box("m1", X(-1165), YB(220), X(right + 1165), YB(735))
+            self.cuts("via1", X(bar_x0), YB(500), X(bar_x1), YB(650), 150, 320)
+            self.box("m2", X(-1165), YB(445), X(right + 1165), YB(1445))
+        self.box("npc", X(min(bar_x0 + 50, 190) - 100), Y(top + 150),
+                 X(max(bar_x1 - 50, right - 190) + 100), Y(top + 520))
+        self.box("npc", X(min(bar_x0 + 50, 190) - 100), Y(-520),
+                 X(max(bar_x1 - 50, right - 190) + 100), Y(-150))
+        # side straps join the two bars in m1
+        self.box("m1", X(-1165), Y(-735), X(-165), Y(top + 735))
+        self.box("m1", X(right + 165), Y(-735), X(right + 1165), Y(top + 735))
+
+        # dummy gates tied to the outer source strip
+        if dummies:
+            for side in ("left", "right"):
+                if side == "left":
+                    gx = SD
+                    pad = (gx + length - 330, gx + length)
+                    strip_x = 0
+                else:
+                    gx = SD + (gates - 1) * pitch
+                    pad = (gx, gx + 330)
+                    strip_x = (strips - 1) * pitch
+                self.box("poly", X(pad[0]), Y(top + 130), X(pad[1]), Y(top + 500))
+                self.box("poly", X(pad[0]), Y(top + 170), X(pad[1]), Y(top + 500))
+                self.box("licon", X(pad[0] + 80), Y(top + 250), X(pad[0] + 250), Y(top + 420))
+                li_x0 = min(pad[0], strip_x + 60)
+                li_x1 = max(pad[1], strip_x + 230)
+                self.box("li", X(li_x0), Y(top + 250), X(li_x1), Y(top + 420))
+                self.box("li", X(strip_x + 60), Y(top), X(strip_x + 230), Y(top + 420))
+
+        # source and drain strips
+        for index, role in enumerate(roles):
+            sx = index * pitch
+            self.cuts("licon", X(sx + 60), Y(60), X(sx + 230), Y(top - 60), 170, 340)
+            self.box("li", X(sx + 60), Y(-20), X(sx + 230), Y(top + 20))
+            self.cuts("mcon", X(sx + 60), Y(60), X(sx + 230), Y(top - 60), 170, 360)
+            self.box("m1", X(sx + 15), Y(0), X(sx + 275), Y(top))
+            if diode and role == "d":
+                self.box("li", X(sx + 60), Y(-420), X(sx + 230), Y(top + 420))
+
+        # m2 bands over the fingers: source below, drain above
+        if diode:
+            bands = {"s": (30, top - 30)}
+        else:
+            middle = (top // 2 // 5) * 5
+            bands = {"s": (30, middle - 70), "d": (middle + 70, top - 30)}
+        for role, (lo, hi) in bands.items():
+            assert hi - lo >= 280, (name, role, lo, hi)
+            self.box("m2", X(-100), Y(lo), X(right + 100), Y(hi))
+            for index, strip_role in enumerate(roles):
+                if strip_role == role:
+                    sx = index * pitch
+                    self.cuts("via1", X(sx + 70), Y(lo + 55), X(sx + 220), Y(hi - 55), 150, 320)
+
+        # drops: every other gate centre takes a terminal in turn
+        drain, gate, source = nets
+        terms = ["s", "g"] if diode else ["s", "d", "g"]
+        step = 2 if gates < 40 else 4
+        centres = [SD + k * pitch + length // 2 for k in range(0, gates, step)]
+        band_y = {role: (lo + hi) // 2 // 5 * 5 for role, (lo, hi) in bands.items()}
+        gate_count = 0
+        for count, cx in enumerate(centres):
+            role = terms[count % len(terms)]
+            if role == "g":
+                self.via2_drop(gate, X(cx), Y(-945) if gate_count % 2 == 0 else Y(top + 945))
+                gate_count += 1
+            else:
+                self.via2_drop(source if role == "s" else drain, X(cx), Y(band_y[role]))
+        self.via2_drop(gate, X(-665), Y(-945))
+        self.via2_drop(gate, X(right + 665), Y(-945))
+
+        # gate resistance: fingers contacted at both ends, bars fed at the drops
+        squares = finger / length
+        fingers_r = POLY_SQ * squares / 12 / nf
+        contacts_r = LICON_POLY / licon_count
+        # each m2 strap (1 um tall) is fed at its own drops and at the side straps
+        feeds = max(1, (gate_count + 1) // 2) + 1
+        segment = (right + 2330) / feeds / 1000
+        strap_r = MET2_SQ * segment / 12 / feeds
+        bar_r = strap_r / 2
+        self.report.append((name, fingers_r, contacts_r, bar_r, licon_count))
+        return (X(-1165), Y(-1445), X(right + 1165), Y(top + 1445))
+
+    # taps
+    def ring(self, box, kind, net, margin=500, drops="down"):
+        """Tap ring round box, in li and m1, with a drop at each lower corner.
+
+        With drops="up" the drops leave the top side at free places instead.
+        """
+        x0, y0, x1, y1 = box
+        x0 -= margin + 290
+        y0 -= margin + 290
+        x1 += margin + 290
+        y1 += margin + 290
+        self.frame("tap", x0, y0, x1, y1, 290)
+        self.frame("psdm" if kind == "p" else "nsdm", x0 - 125, y0 - 125, x1 + 125, y1 + 125, 540)
+        self.cuts("licon", x0 + 400, y0 + 60, x1 - 400, y0 + 230, 170, 340)
+        self.cuts("licon", x0 + 400, y1 - 230, x1 - 400, y1 - 60, 170, 340)
+        self.cuts("licon", x0 + 60, y0 + 400, x0 + 230, y1 - 400, 170, 340)
+        self.cuts("licon", x1 - 230, y0 + 400, x1 - 60, y1 - 400, 170, 340)
+        self.frame("li", x0 + 60, y0 + 60, x1 - 60, y1 - 60, 170)
+        self.cuts("mcon", x0 + 400, y0 + 60, x1 - 400, y0 + 230, 170, 360)
+        self.cuts("mcon", x0 + 400, y1 - 230, x1 - 400, y1 - 60, 170, 360)
+        self.frame("m1", x0, y0, x1, y1, 290)
+        if drops == "down":
+            self.m1_drop(net, x0 + 145, y0 + 145)
+            self.m1_drop(net, x1 - 145, y0 + 145)
+        else:
+            for wanted in (x0 + 1000, x1 - 1000):
+                self.m1_drop(net, self.free_x(wanted, x0 + 400, x1 - 400), y1 - 145)
+        return (x0, y0, x1, y1)
+
+    def nwell_group(self, box):
+        """pfets: n-tap ring to vdd in an n-well, then a substrate ring."""
+        ring = self.ring(box, "n", "vdd")
+        well = (ring[0] - 300, ring[1] - 300, ring[2] + 300, ring[3] + 300)
+        self.box("nwell", *well)
+        return self.ring(well, "p", "vss", margin=300)
+
+    def pocket(self, box, body):
+        """Isolated p-well over deep n-well, n-well ring to vdd, substrate ring."""
+        inner = self.ring(box, "p", body, margin=500)
+        # n-well ring from 0.4 um outside to 1.03 um inside the deep n-well
+        hole = (inner[0] - 500, inner[1] - 500, inner[2] + 500, inner[3] + 500)
+        dnw = (hole[0] - 1030, hole[1] - 1030, hole[2] + 1030, hole[3] + 1030)
+        outer = (dnw[0] - 400, dnw[1] - 400, dnw[2] + 400, dnw[3] + 400)
+        self.box("dnw", *dnw)
+        self.frame("nwell", *outer, 1430)
+        tap = (outer[0] + 570, outer[1] + 570, outer[2] - 570, outer[3] - 570)
+        self.ring((tap[0] + 790, tap[1] + 790, tap[2] - 790, tap[3] - 790), "n", "vdd")
+        return self.ring(outer, "p", "vss", margin=300)
+
+    # resistors
+    def res_generic(self, name, x0, y0, top_net, bottom_net):
+        """res_generic_po along y, with rows of contacts across each head."""
+        size = RES[name]
+        width, length, rows = nm(size["w"]), nm(size["l"]), size["rows"]
+        head = 200 + rows * 340 - 170 + 80
+        self.box("poly", x0, y0 - head, x0 + width, y0 + length + head)
+        self.box("polyres", x0, y0, x0 + width, y0 + length)
+        contacts = 0
+        for net, lo, hi in ((top_net, y0 + length + 200, y0 + length + head - 80),
+                            (bottom_net, y0 - head + 80, y0 - 200)):
+            count = self.cuts("licon", x0 + 80, lo, x0 + width - 80, hi, 170, 340)
+            contacts = count
+            self.box("npc", x0 - 20, lo - 100, x0 + width + 20, hi + 100)
+            self.box("li", x0, lo - 80, x0 + width, hi + 80)
+            self.cuts("mcon", x0 + 80, lo, x0 + width - 80, hi, 170, 360)
+            self.box("m1", x0, lo - 80, x0 + width, hi + 80)
+            self.cuts("via1", x0 + 100, lo + 10, x0 + width - 100, hi - 10, 150, 340)
+            self.box("m2", x0, lo - 80, x0 + width, hi + 80)
+        ohms = POLY_SQ * length / width
+        self.report.append((name, ohms, contacts, LICON_POLY / contacts))
+        head_y = {top_net: y0 + length + head // 2 // 5 * 5, bottom_net: y0 - head // 2 // 5 * 5}
+        return head, head_y
+
+    def res_high(self, name, x0, y0, top_net, bottom_net):
+        """res_high_po along y from y0 up; heads of 2.16 um with one contact slot."""
+        size = RES[name]
+        width, length = nm(size["w"]), nm(size["l"])
+        head = 2160
+        self.box("poly", x0, y0 - head, x0 + width, y0 + length + head)
+        self.box("polyres", x0, y0, x0 + width, y0 + length)
+        grow = max(200, (1270 - width + 9) // 10 * 5)
+        self.box("rpm", x0 - grow, y0 - head - 200, x0 + width + grow, y0 + length + head + 200)
+        self.box("psdm", x0 - 110, y0 - head - 110, x0 + width + 110, y0 + length + head + 110)
+        self.box("npc", x0 - 95, y0 - head - 95, x0 + width + 95, y0 + length + head + 95)
+        centre = x0 + width // 2 // 5 * 5
+        ends = {}
+        for net, lo in ((top_net, y0 + length), (bottom_net, y0 - head)):
+            self.box("licon", centre - 95, lo + 80, centre + 95, lo + 2080)
+            self.box("li", centre - 175, lo, centre + 175, lo + head)
+            self.cuts("mcon", centre - 85, lo + 80, centre + 85, lo + 2080, 170, 360)
+            self.box("m1", centre - 175, lo + 20, centre + 175, lo + head - 20)
+            ends[net] = lo + head // 2
+        # the lower head's drop steps 1 um aside so that it passes the upper head
+        low = y0 - head
+        self.box("m1", centre - 175, low + 800, centre + 1160, low + 1360)
+        self.m1_drop(top_net, centre, ends[top_net])
+        self.m1_drop(bottom_net, centre + 1000, low + 1080)
+        return centre
+
+    # capacitors
+    def mim(self, x0, y0, width, length, top_net, bottom_net, top_x, bottom_x):
+        """cap_mim_m3_1 unit; the bottom plate and the top plate's island rise as m3 lines."""
+        self.box("capm", x0, y0, x0 + width, y0 + length)
+        self.box("m3", x0 - 500, y0 - 500, x0 + width + 500, y0 + length + 500)
+        self.box("m4", x0 + 200, y0 + 200, x0 + width - 200, y0 + length - 200)
+        self.cuts("via3", x0 + 340, y0 + 340, x0 + width - 340, y0 + length - 340, 200, 1000)
+        # top plate strap in m4 to an m3 island clear of the bottom plate
+        self.box("m4", top_x - 1000, y0 + length - 1000, top_x + 1000, y0 + length + 3000)
+        self.box("m3", top_x - 1000, y0 + length + 2000, top_x + 1000, y0 + length + 3000)
+        self.cuts("via3", top_x - 900, y0 + length + 2100, top_x + 900, y0 + length + 2900, 200, 400)
+        self.drops.append((top_net, top_x, y0 + length + 2500))
+        self.drops.append((bottom_net, bottom_x, y0 + length + 500))
+
+    # channel
+    def channel(self, tracks, top, wide=("vdd", "vss")):
+        """One m4 track a net below y=top; every drop runs in m3 to its track."""
+        y = top
+        track_y = {}
+        for net in tracks:
+            width = SUPPLY_TRACK if net in wide else TRACK
+            y -= 600 + width
+            track_y[net] = (y, y + width)
+        spans = {}
+        for net, x, start in self.drops:
+            lo, hi = track_y[net]
+            centre = (lo + hi) // 2 // 5 * 5
+            if start > hi:
+                self.box("m3", x - 200, centre - 200, x + 200, start + 165)
+            else:
+                self.box("m3", x - 200, start - 165, x + 200, centre + 200)
+            self.box("via3", x - 100, centre - 100, x + 100, centre + 100)
+            spans.setdefault(net, []).append(x)
+        for net, xs in spans.items():
+            lo, hi = track_y[net]
+            self.box("m4", min(xs) - 400, lo, max(xs) + 400, hi)
+        return track_y, spans
+
+    def free_x(self, wanted, low=None, high=None, clearance=800):
+        """Nearest x on the 5 nm grid no closer than clearance to an existing drop."""
+        taken = [x for _, x, _ in self.drops]
+        low = wanted - 40000 if low is None else low
+        high = wanted + 40000 if high is None else high
+        for offset in range(0, 80000, 5):
+            for x in (wanted + offset, wanted - offset):
+                if low <= x <= high and all(abs(x - other) >= clearance for other in taken):
+                    return x
+        raise RuntimeError("no free x near %d" % wanted)
+
+    def write(self, path):
+        os.makedirs(os.path.dirname(path), exist_ok=True)
+        self.layout.write(path)
+
+
+TRACKS = ["vdd", "in", "tap", "y", "gp", "ib_inv", "g2", "ib_m2", "d2r", "d2", "vc", "ib_cas",
+          "vcm", "s", "g3", "ib_m3", "vr3", "g4", "ib_pu", "gs", "vbs", "ib_buf", "gb", "out", "vss"]
+PORTS = ["in", "out", "ib_inv", "ib_m2", "ib_m3", "ib_pu", "ib_cas", "ib_buf", "vdd", "vss"]
+
+# transistor groups of the upper row: (devices, well); each device is
+# (name, (drain, gate, source), dummies, diode)
+GROUPS = [
+    ([("mpr", ("ib_inv", "ib_inv", "vdd"), True, True),
+      ("mp", ("y", "gp", "vdd"), True, False)], "nwell"),
+    ([("mn", ("y", "in", "vss"), True, False)], "vss"),
+    ("feedback", None),
+    ([("m2r", ("d2r", "ib_m2", "vss"), True, False),
+      ("m2", ("d2", "g2", "vss"), True, False),
+      ("m2rc", ("ib_m2", "vc", "d2r"), True, False)], "vss"),
+    ([("m2c", ("s", "vc", "d2"), False, False),
+      ("m2cr", ("ib_cas", "ib_cas", "vcm"), False, True)], "vss"),
+    ([("m3", ("vdd", "g3", "s"), False, False)], "pocket:s"),
+    ([("m3r", ("ib_m3", "ib_m3", "vr3"), False, True)], "pocket:vr3"),
+    ([("m4r", ("ib_pu", "ib_pu", "vdd"), True, True),
+      ("m4", ("s", "g4", "vdd"), True, False)], "nwell"),
+    ([("msr", ("vbs", "vbs", "vss"), True, True),
+      ("ms", ("out", "gs", "vss"), True, False)], "vss"),
+    ([("mf", ("vdd", "gb", "out"), False, False)], "pocket:out"),
+    ([("mfr", ("ib_buf", "ib_buf", "vbs"), False, True)], "pocket:vbs"),
+]
+
+# lower row: MIM units (top plate, bottom plate) and the bias resistors (upper, lower head)
+CAPS = [("cbp", "in", "gp"), ("cb2", "tap", "g2"), ("cb3", "y", "g3"), ("cvc", "vc", "vss"),
+        ("cf4", "vdd", "g4"), ("cbb", "s", "gb"), ("cfs", "vss", "gs")]
+BIAS_RES = [("rcm", "vcm", "vss"), ("rvc", "ib_cas", "vc"), ("rs", "vr3", "vss"),
+            ("rbp", "ib_inv", "gp"), ("rb2", "ib_m2", "g2"), ("rb3", "ib_m3", "g3"),
+            ("rbb", "ib_buf", "gb"), ("rf4", "ib_pu", "g4"), ("rfs", "vbs", "gs")]
+
+GAP = 5000
+ROW_Y = 0
+DEVICE_Y = ROW_Y + 4755
+
+
+def mos_width(name, dummies):
+    size = MOS[name]
+    gates = size["nf"] + (2 if dummies else 0)
+    return gates * (SD + nm(size["l"])) + SD + 2330
+
+
+def feedback(drawing, x):
+    """Rf2 and Rf1 side by side in a substrate ring."""
+    rf2, rf1 = RES["rf2"], RES["rf1"]
+    head2 = 200 + rf2["rows"] * 340 - 170 + 80
+    head1 = 200 + rf1["rows"] * 340 - 170 + 80
+    base = ROW_Y + 290 + 1500 + 290
+    x2 = x + 290 + 1500
+    _, heads2 = drawing.res_generic("rf2", x2, base + head2, "in", "tap")
+    width2 = nm(rf2["w"])
+    for offset in range(500, width2 - 400, 2000):
+        drawing.via2_drop("in", x2 + offset, heads2["in"])
+        drawing.via2_drop("tap", x2 + offset + 1000, heads2["tap"])
+    x1 = x2 + width2 + 3000
+    _, heads1 = drawing.res_generic("rf1", x1, base + head1, "tap", "y")
+    drawing.via2_drop("tap", x1 + 500, heads1["tap"])
+    drawing.via2_drop("y", x1 + nm(rf1["w"]) - 500, heads1["y"])
+    top = max(base + 2 * head2 + nm(rf2["l"]), base + 2 * head1 + nm(rf1["l"]))
+    ring = drawing.ring((x2, base, x1 + nm(rf1["w"]), top), "p", "vss", margin=1500)
+    return ring[2]
+
+
+def draw_row(drawing):
+    x = 0
+    for devices, well in GROUPS:
+        if devices == "feedback":
+            x = feedback(drawing, x) + GAP
+            continue
+        inset = {"nwell": 1680, "vss": 790}.get(well, 3310)
+        cursor = x + inset + 1165
+        boxes = []
+        for name, nets, dummies, diode in devices:
+            boxes.append(drawing.mos(name, cursor, DEVICE_Y, nets, dummies=dummies, diode=diode))
+            cursor += mos_width(name, dummies) + 1000
+        box = (min(b[0] for b in boxes), min(b[1] for b in boxes),
+               max(b[2] for b in boxes), max(b[3] for b in boxes))
+        if well == "nwell":
+            outer = drawing.nwell_group(box)
+        elif well == "vss":
+            outer = drawing.ring(box, "p", "vss")
+        else:
+            outer = drawing.pocket(box, well.split(":")[1])
+        x = outer[2] + GAP
+
+
+def draw_lower(drawing, top):
+    x = 0
+    for name, top_net, bottom_net in CAPS:
+        size = MIM[name]
+        width, length = nm(size["w"]), nm(size["l"])
+        for unit in range(size["units"]):
+            y0 = top - 3000 - length
+            island = drawing.free_x(x + width - 2500, x + 1200, x + width - 1200)
+            plate = drawing.free_x(x + 800, x - 300, island - 2600)
+            drawing.mim(x, y0, width, length, top_net, bottom_net, island, plate)
+            x += width + 3000
+    # bias resistors in one substrate ring
+    ring_x = x
+    x += 290 + 1500
+    bottom = top
+    for name, upper, lower in BIAS_RES:
+        length = nm(RES[name]["l"])
+        while True:
+            centre = drawing.free_x(x + 345)
+            if all(abs(centre + 1000 - other) >= 800 for _, other, _ in drawing.drops):
+                break
+            x = centre + 5
+        x0 = centre - nm(RES[name]["w"]) // 2 // 5 * 5
+        y0 = top - 2500 - 2160 - length
+        drawing.res_high(name, x0, y0, upper, lower)
+        bottom = min(bottom, y0 - 2160)
+        x = centre + 3000
+    drawing.ring((ring_x + 790, bottom, x - 1500, top - 2500), "p", "vss", margin=1500, drops="up")
+
+
+def build():
+    drawing = Drawing("abaxo_core")
+    draw_row(drawing)
+    channel_top = ROW_Y - 2000
+    height = sum(600 + (SUPPLY_TRACK if net in ("vdd", "vss") else TRACK) for net in TRACKS)
+    lower_top = channel_top - height - 1500
+    draw_lower(drawing, lower_top)
+    tracks, spans = drawing.channel(TRACKS, channel_top)
+    for net in PORTS:
+        lo, hi = tracks[net]
+        drawing.label(net, min(spans[net]), (lo + hi) // 2 // 5 * 5)
+    return drawing
+
+
+def print_budget(drawing):
+    print("feedback resistors (contacts at each end, licon on poly %.0f ohm)" % LICON_POLY)
+    for entry in drawing.report:
+        if entry[0] in ("rf1", "rf2"):
+            name, ohms, contacts, per_end = entry
+            print("  %-4s body %7.2f ohm  %4d contacts an end  %6.2f ohm an end  %5.1f %% of the body"
+                  % (name, ohms, contacts, per_end, 200 * per_end / ohms))
+    print("gate resistance against a tenth of 1/gm")
+    for entry in drawing.report:
+        if entry[0] in GM:
+            name, fingers, contacts, bars, licons = entry
+            total = fingers + contacts + bars
+            print("  %-4s fingers %5.2f  contacts %5.2f (%d)  straps %5.2f  total %5.2f ohm  limit %5.2f ohm"
+                  % (name, fingers, contacts, licons, bars, total, 0.1 / GM[name]))
+
+
+def main():
+    drawing = build()
+    path = sys.argv[1] if len(sys.argv) > 1 else "build/gds/abaxo_core.gds"
+    drawing.write(path)
+    print_budget(drawing)
+    print("wrote %s" % path)
+
+
+if __name__ == "__main__":
+    main()
