@@ -431,8 +431,9 @@ class Drawing:
         self.layout.write(path)
 
 
-TRACKS = ["vdd", "in", "tap", "y", "gp", "ib_inv", "g2", "ib_m2", "d2r", "d2", "vc", "ib_cas",
-          "vcm", "s", "g3", "ib_m3", "vr3", "g4", "ib_pu", "gs", "vbs", "ib_buf", "gb", "out", "vss"]
+# y is the inverter's output: its track is kept short and apart from in, tap and gp
+TRACKS = ["y", "g3", "vdd", "in", "gp", "ib_inv", "tap", "g2", "ib_m2", "d2r", "d2", "vc", "ib_cas",
+          "vcm", "s", "ib_m3", "vr3", "g4", "ib_pu", "gs", "vbs", "ib_buf", "gb", "out", "vss"]
 PORTS = ["in", "out", "ib_inv", "ib_m2", "ib_m3", "ib_pu", "ib_cas", "ib_buf", "vdd", "vss"]
 
 # transistor groups of the upper row: (devices, well); each device is
@@ -442,13 +443,13 @@ GROUPS = [
       ("mp", ("y", "gp", "vdd"), True, False)], "nwell"),
     ([("mn", ("y", "in", "vss"), True, False)], "vss"),
     ("feedback", None),
+    ([("m3", ("vdd", "g3", "s"), False, False)], "pocket:s"),
+    ([("m3r", ("ib_m3", "ib_m3", "vr3"), False, True)], "pocket:vr3"),
     ([("m2r", ("d2r", "ib_m2", "vss"), True, False),
       ("m2", ("d2", "g2", "vss"), True, False),
       ("m2rc", ("ib_m2", "vc", "d2r"), True, False)], "vss"),
     ([("m2c", ("s", "vc", "d2"), False, False),
       ("m2cr", ("ib_cas", "ib_cas", "vcm"), False, True)], "vss"),
-    ([("m3", ("vdd", "g3", "s"), False, False)], "pocket:s"),
-    ([("m3r", ("ib_m3", "ib_m3", "vr3"), False, True)], "pocket:vr3"),
     ([("m4r", ("ib_pu", "ib_pu", "vdd"), True, True),
       ("m4", ("s", "g4", "vdd"), True, False)], "nwell"),
     ([("msr", ("vbs", "vbs", "vss"), True, True),
@@ -457,12 +458,22 @@ GROUPS = [
     ([("mfr", ("ib_buf", "ib_buf", "vbs"), False, True)], "pocket:vbs"),
 ]
 
-# lower row: MIM units (top plate, bottom plate) and the bias resistors (upper, lower head)
-CAPS = [("cbp", "in", "gp"), ("cb2", "tap", "g2"), ("cb3", "y", "g3"), ("cvc", "vc", "vss"),
-        ("cf4", "vdd", "g4"), ("cbb", "s", "gb"), ("cfs", "vss", "gs")]
-BIAS_RES = [("rcm", "vcm", "vss"), ("rvc", "ib_cas", "vc"), ("rs", "vr3", "vss"),
-            ("rbp", "ib_inv", "gp"), ("rb2", "ib_m2", "g2"), ("rb3", "ib_m3", "g3"),
-            ("rbb", "ib_buf", "gb"), ("rf4", "ib_pu", "g4"), ("rfs", "vbs", "gs")]
+# lower row: MIM units (top plate, bottom plate) and bias resistors (upper, lower head),
+# each resistor group in its own substrate ring beside the MIM that it biases
+LOWER = [
+    ("cap", "cbp", "in", "gp"),
+    ("res", [("rbp", "ib_inv", "gp")]),
+    ("cap", "cb3", "y", "g3"),
+    ("res", [("rb3", "ib_m3", "g3"), ("rs", "vr3", "vss")]),
+    ("cap", "cb2", "tap", "g2"),
+    ("res", [("rb2", "ib_m2", "g2"), ("rcm", "vcm", "vss"), ("rvc", "ib_cas", "vc")]),
+    ("cap", "cvc", "vc", "vss"),
+    ("cap", "cf4", "vdd", "g4"),
+    ("res", [("rf4", "ib_pu", "g4")]),
+    ("cap", "cbb", "s", "gb"),
+    ("res", [("rbb", "ib_buf", "gb"), ("rfs", "vbs", "gs")]),
+    ("cap", "cfs", "vss", "gs"),
+]
 
 GAP = 5000
 ROW_Y = 0
@@ -484,9 +495,9 @@ def feedback(drawing, x):
     x2 = x + 290 + 1500
     _, heads2 = drawing.res_generic("rf2", x2, base + head2, "in", "tap")
     width2 = nm(rf2["w"])
-    for offset in range(500, width2 - 400, 2000):
+    for offset in range(500, width2 - 2400, 4000):
         drawing.via2_drop("in", x2 + offset, heads2["in"])
-        drawing.via2_drop("tap", x2 + offset + 1000, heads2["tap"])
+        drawing.via2_drop("tap", x2 + offset + 2000, heads2["tap"])
     x1 = x2 + width2 + 3000
     _, heads1 = drawing.res_generic("rf1", x1, base + head1, "tap", "y")
     drawing.via2_drop("tap", x1 + 500, heads1["tap"])
@@ -521,32 +532,36 @@ def draw_row(drawing):
 
 def draw_lower(drawing, top):
     x = 0
-    for name, top_net, bottom_net in CAPS:
-        size = MIM[name]
-        width, length = nm(size["w"]), nm(size["l"])
-        for unit in range(size["units"]):
-            y0 = top - 3000 - length
-            island = drawing.free_x(x + width - 2500, x + 1200, x + width - 1200)
-            plate = drawing.free_x(x + 800, x - 300, island - 2600)
-            drawing.mim(x, y0, width, length, top_net, bottom_net, island, plate)
-            x += width + 3000
-    # bias resistors in one substrate ring
-    ring_x = x
-    x += 290 + 1500
-    bottom = top
-    for name, upper, lower in BIAS_RES:
-        length = nm(RES[name]["l"])
-        while True:
-            centre = drawing.free_x(x + 345)
-            if all(abs(centre + 1000 - other) >= 800 for _, other, _ in drawing.drops):
-                break
-            x = centre + 5
-        x0 = centre - nm(RES[name]["w"]) // 2 // 5 * 5
-        y0 = top - 2500 - 2160 - length
-        drawing.res_high(name, x0, y0, upper, lower)
-        bottom = min(bottom, y0 - 2160)
-        x = centre + 3000
-    drawing.ring((ring_x + 790, bottom, x - 1500, top - 2500), "p", "vss", margin=1500, drops="up")
+    for item in LOWER:
+        if item[0] == "cap":
+            _, name, top_net, bottom_net = item
+            size = MIM[name]
+            width, length = nm(size["w"]), nm(size["l"])
+            for unit in range(size["units"]):
+                y0 = top - 3000 - length
+                island = drawing.free_x(x + width - 2500, x + 1200, x + width - 1200)
+                plate = drawing.free_x(x + 800, x - 300, island - 2600)
+                drawing.mim(x, y0, width, length, top_net, bottom_net, island, plate)
+                x += width + 3000
+            continue
+        ring_x = x
+        x += 290 + 1500 + 500
+        bottom = top
+        for name, upper, lower in item[1]:
+            length = nm(RES[name]["l"])
+            while True:
+                centre = drawing.free_x(x + 345, low=x + 345)
+                if all(abs(centre + 1000 - other) >= 800 for _, other, _ in drawing.drops):
+                    break
+                x = centre + 5
+            x0 = centre - nm(RES[name]["w"]) // 2 // 5 * 5
+            y0 = top - 2500 - 2160 - length
+            drawing.res_high(name, x0, y0, upper, lower)
+            bottom = min(bottom, y0 - 2160)
+            x = centre + 3000
+        ring = drawing.ring((ring_x + 790, bottom, x - 1500, top - 2500), "p", "vss",
+                            margin=1500, drops="up")
+        x = ring[2] + 3000
 
 
 def build():
