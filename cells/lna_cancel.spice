@@ -2,8 +2,8 @@
 
 * m2 and its cascoded reference
 xm2 d2 g2 vss vss sky130_fd_pr__nfet_01v8 w=550 l=0.15 nf=220 ad=79.75 as=80.475 pd=63.8 ps=69.38 $ 83 mS at 6 mA, moderate inversion
-xm2r d2r vb2 vss vss sky130_fd_pr__nfet_01v8 w=9 l=0.15 nf=2 ad=1.305 as=2.61 pd=0.58 ps=10.16 $ 1/61 of m2, 6.1 mA from 100 uA
-xm2rc vb2 vc d2r vss sky130_fd_pr__nfet_01v8 w=9 l=0.15 nf=2 ad=1.305 as=2.61 pd=0.58 ps=10.16 $ holds d2r at m2's drain level, so the copy is exact
+xm2r d2r vb2 vss vss sky130_fd_pr__nfet_01v8 w=9 l=0.15 nf=4 ad=1.305 as=1.9575 pd=1.16 ps=6.24 $ 1/61 of m2, 6.1 mA from 100 uA
+xm2rc vb2 vc d2r vss sky130_fd_pr__nfet_01v8 w=9 l=0.15 nf=4 ad=1.305 as=1.9575 pd=1.16 ps=6.24 $ holds d2r at m2's drain level, so the copy is exact
 
 * m2c cascode
 xm2c s vc d2 vss sky130_fd_pr__nfet_01v8 w=550 l=0.15 nf=220 ad=79.75 as=80.475 pd=63.8 ps=69.38 $ as m2, so its vdsat matches and d2 sits low

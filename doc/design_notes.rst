@@ -95,6 +95,68 @@ or a smaller Rf1 with the gain and NF that it costs (Rf1 = 372 ohm gave 5.4 dB N
 noise is therefore partly canceled, Mn and Mp keep 0.26 of F - 1 at 1 GHz, and the placement is listed as open
 in ``signoff/pending``.
 
+Feedback resistor contacts outweighed Rf2
+-----------------------------------------
+
+Drawn at 8 um by 1.6 um, Rf2 took about 22 poly contacts a row, and at 152 ohm each its contacts added about
+7 ohm at each end to a 9.7 ohm body. Rf2 is now 30 um by 6 um, the same 0.2 squares, with four rows of contacts
+across each head. ``make gds`` prints 352 contacts an end, 0.43 ohm an end, 9.0 % of the body in all. Rf1 (2 um
+by 30 um) has two rows of five, 15.2 ohm an end, 4.2 % of its 723 ohm body.
+
+Gate resistance of the wide fingers
+-----------------------------------
+
+With 5 um fingers at L = 0.15 um, M2's poly alone came to about 1.2 ohm with both ends contacted, against a
+budget of a tenth of 1/gm (1.2 ohm at 83 mS), and its contacts added 0.7 ohm. Mn, Mp, M2 and M2c now have
+2.5 um fingers (60, 60, 220 and 220 of them, total widths unchanged), contacted on poly bars at both ends and
+strapped in met2. ``make gds`` gives 0.58 ohm for M2 and M2c, 1.74 ohm for Mn (limit 4.0) and 1.49 ohm for Mp
+(limit 8.6), counting the fingers, the poly contacts and the straps. These figures are computed from the drawn
+geometry and the kit's sheet values, since sign-off extracts capacitance only.
+
+MIM couplings larger than the kit's unit
+----------------------------------------
+
+The kit's MIM is at most 30 by 30 um, and the couplings of m2 (85 by 85 um), mp (45 by 45 um), the buffer
+(35 by 35 um) and the two mirror filters (32 by 32 um) were larger. Each is now a set of repeated units of
+30 um length whose total, area and perimeter terms counted, is within 0.01 % of the old value: 8 units of
+29.86 um for m2, 3 of 22.36 um for mp, 2 of 20.32 um for the buffer and 2 of 16.97 um for each filter. Since the
+unit counts differ from use to use, the core uses one fixed gate-bias subcircuit for each use, defined in
+``cells/abaxo_core.spice`` after the core itself. They stay out of ``cells/lna_gatebias.spice`` because
+``signoff/abaxo.toml`` reads that file as the cell ``lna_gatebias`` and takes that subcircuit alone from it.
+The parameterised ``lna_gatebias`` is left in its file and is no longer used by the core.
+
+Layout: via enclosure on the narrow reference fingers
+-----------------------------------------------------
+
+The first core drawing failed the kit's m2.5 and Magic's met2.5 on M4's reference, whose 1 um fingers left the
+first via1 55 nm from the end of its met2 band and 75 nm from the band's lower edge, so two adjacent edges had
+less than 0.085 um. The met2 bands now run 0.1 um past the ends of every array.
+
+Layout: a MIM's bottom plate shorted to its top plate
+-----------------------------------------------------
+
+In the single-device trial, the MIM's top-plate line ran down in met3 across the bottom plate, which shorted the
+two plates (LVS: "the ports ca and cb are shorted"). Every line of the MIM row now leaves a unit's upper edge,
+and the top plate reaches met3 through an island 2 um clear of the capacitor.
+
+Extracted gain fell by 4.9 dB at 1.6 GHz
+----------------------------------------
+
+The first placement of the drawn core gave a lowest gain of 16.68 dB at tt, against 21.58 dB for the same
+cells as a schematic, with the loss growing toward 1.6 GHz. The same extracted netlist without its capacitors
+gave 21.74 dB, so the loss came from wiring capacitance, not from the devices. Removing the capacitors of one
+net at a time showed y, the inverter's output, as the most sensitive node (1.6 dB), then s (1.0 dB), g3
+(0.7 dB) and gb (0.5 dB). The y track ran 360 um from the inverter to M3's coupling MIM, next to the tracks of
+in, tap and gp. Because y swings about 13 times the input in opposite phase, its 14 to 20 fF of coupling to in
+and gp acts as a Miller load on the pad.
+
+M3 and its coupling MIM were moved next to the inverter, the y track was placed at the channel's edge beside
+g3, which follows y, and each bias resistor was placed beside the MIM that it biases. The lowest gain rose to
+17.64 dB at tt and 16.22 dB at ss_hot, and stayed near 14.4 dB at ff_cold, all above the 12 dB row. What remains
+is mostly the coupling of the fingered devices' own strips (s to M2's drain 149 fF, y to the supplies 89 fF),
+which the schematic's wire estimates did not hold. These figures come from ``signoff run
+signoff/abaxo_core.toml`` and from design decks built on its extracted netlist, which are not kept.
+
 Where the reference's formulas differ from this circuit
 -------------------------------------------------------
 

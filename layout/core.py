@@ -9,8 +9,8 @@ MOS = {
     "mp": dict(kind="pfet", w=150, l=0.25, nf=60),
     "mpr": dict(kind="pfet", w=3.7, l=0.25, nf=2),
     "m2": dict(kind="nfet", w=550, l=0.15, nf=220),
-    "m2r": dict(kind="nfet", w=9, l=0.15, nf=2),
-    "m2rc": dict(kind="nfet", w=9, l=0.15, nf=2),
+    "m2r": dict(kind="nfet", w=9, l=0.15, nf=4),
+    "m2rc": dict(kind="nfet", w=9, l=0.15, nf=4),
     "m2c": dict(kind="nfet", w=550, l=0.15, nf=220),
     "m2cr": dict(kind="nfet", w=2.5, l=0.15, nf=1),
     "m3": dict(kind="lvt", w=45, l=0.2, nf=18),
@@ -303,8 +303,15 @@ class Drawing:
             self.m1_drop(net, x0 + 145, y0 + 145)
             self.m1_drop(net, x1 - 145, y0 + 145)
         else:
+            placed = 0
             for wanted in (x0 + 1000, x1 - 1000):
-                self.m1_drop(net, self.free_x(wanted, x0 + 400, x1 - 400), y1 - 145)
+                try:
+                    x = self.free_x(wanted, x0 + 700, x1 - 700)
+                except RuntimeError:
+                    continue
+                self.m1_drop(net, x, y1 - 145)
+                placed += 1
+            assert placed, ("ring without a drop", box)
         return (x0, y0, x1, y1)
 
     def nwell_group(self, box):
