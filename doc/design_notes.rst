@@ -125,6 +125,17 @@ unit counts differ from use to use, the core uses one fixed gate-bias subcircuit
 ``signoff/abaxo.toml`` reads that file as the cell ``lna_gatebias`` and takes that subcircuit alone from it.
 The parameterised ``lna_gatebias`` is left in its file and is no longer used by the core.
 
+Shorter M2 fingers moved M2 into another model bin
+--------------------------------------------------
+
+The kit's nfet model is binned by finger width. With M2 at 2.5 um fingers (bin 2 to 3 um) and its references
+still at 4.5 um (bin 3 to 5 um), the mirror ratio moved, and because M3 carries the difference of M2's and M4's
+currents, s rose to 1.59 V at ff_cold. There NF read 8.86 dB, IIP3 -13.8 dBm and the gain spread -8.66 dB
+(``signoff run signoff/abaxo.toml``), with every other corner still met. M2's reference and its cascode replica
+are now four fingers of 2.25 um (total width 9 um as before), in M2's bin, and s sits at 0.58 V at ff_cold
+and 0.71 V at tt (op bench). On the same run every binding row of the model configuration is met again, with
+NF 2.40 dB, IIP3 -2.45 dBm and a supply current of 10.61 mA at tt.
+
 Layout: via enclosure on the narrow reference fingers
 -----------------------------------------------------
 
@@ -152,7 +163,10 @@ and gp acts as a Miller load on the pad.
 
 M3 and its coupling MIM were moved next to the inverter, the y track was placed at the channel's edge beside
 g3, which follows y, and each bias resistor was placed beside the MIM that it biases. The lowest gain rose to
-17.64 dB at tt and 16.22 dB at ss_hot, and stayed near 14.4 dB at ff_cold, all above the 12 dB row. What remains
+17.64 dB at tt and 16.22 dB at ss_hot. With M2's references in M2's bin (see above) it is 17.86 dB at tt,
+16.51 dB at ss_hot and 18.25 dB at ff_cold, all above the 12 dB row. The highest S11 in the band on the
+extracted core is -8.24 dB at tt, -6.82 dB at ss_hot and -8.90 dB at ff_cold, so the S11 row of -8 dB is not
+yet met extracted at ss_hot. What remains
 is mostly the coupling of the fingered devices' own strips (s to M2's drain 149 fF, y to the supplies 89 fF),
 which the schematic's wire estimates did not hold. These figures come from ``signoff run
 signoff/abaxo_core.toml`` and from design decks built on its extracted netlist, which are not kept.

@@ -218,7 +218,6 @@ class Drawing:
                     pad = (gx, gx + 330)
                     strip_x = (strips - 1) * pitch
                 self.box("poly", X(pad[0]), Y(top + 130), X(pad[1]), Y(top + 500))
-                self.box("poly", X(pad[0]), Y(top + 170), X(pad[1]), Y(top + 500))
                 self.box("licon", X(pad[0] + 80), Y(top + 250), X(pad[0] + 250), Y(top + 420))
                 li_x0 = min(pad[0], strip_x + 60)
                 li_x1 = max(pad[1], strip_x + 230)
