@@ -106,8 +106,8 @@ by 30 um) has two rows of five, 15.2 ohm an end, 4.2 % of its 723 ohm body.
 Gate resistance of the wide fingers
 -----------------------------------
 
-With 5 um fingers at L = 0.15 um, M2's poly alone came to about 1.2 ohm with both ends contacted, against a
-budget of a tenth of 1/gm (1.2 ohm at 83 mS), and its contacts added 0.7 ohm. Mn, Mp, M2 and M2c now have
+With 5 um fingers at L = 0.15 um, M2's poly alone came to 1.22 ohm with both ends contacted, above the budget
+of a tenth of 1/gm (1.2 ohm at 83 mS) before any contact resistance. Mn, Mp, M2 and M2c now have
 2.5 um fingers (60, 60, 220 and 220 of them, total widths unchanged), contacted on poly bars at both ends and
 strapped in met2. ``make gds`` gives 0.58 ohm for M2 and M2c, 1.74 ohm for Mn (limit 4.0) and 1.49 ohm for Mp
 (limit 8.6), counting the fingers, the poly contacts and the straps. These figures are computed from the drawn
@@ -156,20 +156,32 @@ Extracted gain fell by 4.9 dB at 1.6 GHz
 The first placement of the drawn core gave a lowest gain of 16.68 dB at tt, against 21.58 dB for the same
 cells as a schematic, with the loss growing toward 1.6 GHz. The same extracted netlist without its capacitors
 gave 21.74 dB, so the loss came from wiring capacitance, not from the devices. Removing the capacitors of one
-net at a time showed y, the inverter's output, as the most sensitive node (1.6 dB), then s (1.0 dB), g3
-(0.7 dB) and gb (0.5 dB). The y track ran 360 um from the inverter to M3's coupling MIM, next to the tracks of
-in, tap and gp. Because y swings about 13 times the input in opposite phase, its 14 to 20 fF of coupling to in
-and gp acts as a Miller load on the pad.
+net at a time showed y, the inverter's output, as the most sensitive node (2.3 dB), then s (1.0 dB), g3
+(0.8 dB) and gb (0.5 dB). The y track ran about 350 um from the inverter to M3's coupling MIM, next to the
+tracks of tap and gp, and y had 43 fF to gp, 22 fF to tap and 17 fF to in. Because y swings about 13 times the
+input in opposite phase, this coupling acts as a Miller load on the pad.
 
 M3 and its coupling MIM were moved next to the inverter, the y track was placed at the channel's edge beside
 g3, which follows y, and each bias resistor was placed beside the MIM that it biases. The lowest gain rose to
-17.64 dB at tt and 16.22 dB at ss_hot. With M2's references in M2's bin (see above) it is 17.86 dB at tt,
-16.51 dB at ss_hot and 18.25 dB at ff_cold, all above the 12 dB row. The highest S11 in the band on the
-extracted core is -8.24 dB at tt, -6.82 dB at ss_hot and -8.90 dB at ff_cold, so the S11 row of -8 dB is not
-yet met extracted at ss_hot. What remains
+17.64 dB at tt and 16.22 dB at ss_hot. With M2's references in M2's bin (see above) it was 17.86 dB at tt,
+16.51 dB at ss_hot and 18.25 dB at ff_cold, all above the 12 dB row. What remains
 is mostly the coupling of the fingered devices' own strips (s to M2's drain 149 fF, y to the supplies 89 fF),
 which the schematic's wire estimates did not hold. These figures come from ``signoff run
 signoff/abaxo_core.toml`` and from design decks built on its extracted netlist, which are not kept.
+
+Wiring resistance of the supplies and the input
+-----------------------------------------------
+
+Sign-off extracts capacitance only. One run of the core's configuration with ``parasitics = "rc"`` (a scratch
+copy of ``signoff/abaxo_core.toml``, not kept) gave a lowest gain of 15.13 dB at tt and 13.72 dB at ss_hot,
+2.7 to 2.8 dB below the capacitance-only figures. Shorting the extracted resistors of one net at a time at tt
+showed vss (0.9 dB), in (0.65 dB) and s (0.5 dB) as the nets that mattered, while the resistance of the gate nets
+g2, gp and gb moved the gain by less than 0.05 dB. The vss track ran 580 um at 3 um width with its port label
+at one end. The vss and vdd tracks were widened to 6 um, the tracks of in, tap, y, s, out and M2's drain to
+1.5 um, and every port label moved to the middle of its track. The run with resistance then gave 15.59, 14.21
+and 16.06 dB at tt, ss_hot and ff_cold. The capacitance-only sign-off gives 17.51, 16.09 and 17.95 dB, which is
+0.35 dB below the narrow tracks, and its highest S11 in the band is -8.00 dB at tt, -6.70 dB at ss_hot and
+-8.58 dB at ff_cold. The S11 row of -8 dB is therefore not yet met on the extracted core at ss_hot.
 
 Where the reference's formulas differ from this circuit
 -------------------------------------------------------

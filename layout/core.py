@@ -68,9 +68,10 @@ LAYERS = {
 }
 
 SD = 290          # source/drain strip between gates
-LINE = 400        # m3 drop width
 TRACK = 600       # m4 track width
-SUPPLY_TRACK = 3000
+# wider tracks: the supplies, and the signal nets that carry the signal current
+TRACK_WIDTH = {"vdd": 6000, "vss": 6000, "in": 1500, "tap": 1500, "y": 1500, "s": 1500,
+               "out": 1500, "d2": 1500}
 
 
 def nm(value):
@@ -155,7 +156,7 @@ class Drawing:
         def Y(value):
             return y0 + value
 
-        # strip roles: s, d; dummy outer strips are source
+        # strip roles, with the dummies' outer strips as source
         roles = []
         for index in range(strips):
             real = index - (1 if dummies else 0)
@@ -265,7 +266,7 @@ class Drawing:
         self.via2_drop(gate, X(-665), Y(-945))
         self.via2_drop(gate, X(right + 665), Y(-945))
 
-        # gate resistance: fingers contacted at both ends, bars fed at the drops
+        # gate resistance of fingers contacted at both ends
         squares = finger / length
         fingers_r = POLY_SQ * squares / 12 / nf
         contacts_r = LICON_POLY / licon_count
@@ -398,12 +399,12 @@ class Drawing:
         self.drops.append((bottom_net, bottom_x, y0 + length + 500))
 
     # channel
-    def channel(self, tracks, top, wide=("vdd", "vss")):
+    def channel(self, tracks, top):
         """One m4 track a net below y=top; every drop runs in m3 to its track."""
         y = top
         track_y = {}
         for net in tracks:
-            width = SUPPLY_TRACK if net in wide else TRACK
+            width = TRACK_WIDTH.get(net, TRACK)
             y -= 600 + width
             track_y[net] = (y, y + width)
         spans = {}
@@ -574,13 +575,14 @@ def build():
     drawing = Drawing("abaxo_core")
     draw_row(drawing)
     channel_top = ROW_Y - 2000
-    height = sum(600 + (SUPPLY_TRACK if net in ("vdd", "vss") else TRACK) for net in TRACKS)
+    height = sum(600 + TRACK_WIDTH.get(net, TRACK) for net in TRACKS)
     lower_top = channel_top - height - 1500
     draw_lower(drawing, lower_top)
     tracks, spans = drawing.channel(TRACKS, channel_top)
+    # each port is labelled at the middle of its track, which halves the longest run from the pin
     for net in PORTS:
         lo, hi = tracks[net]
-        drawing.label(net, min(spans[net]), (lo + hi) // 2 // 5 * 5)
+        drawing.label(net, (min(spans[net]) + max(spans[net])) // 10 * 5, (lo + hi) // 2 // 5 * 5)
     return drawing
 
 

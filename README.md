@@ -92,8 +92,8 @@ fault caught, and the following figures from the ac bench on the extracted core 
 
 | Figure (ac bench, extracted core) | Limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
-| Gain, lowest from 0.4 to 1.6 GHz | at least 12 dB | 17.86 | 16.51 | 18.25 |
-| S11, highest in band | at most -8 dB (row not yet in the core's configuration) | -8.24 | -6.82 | -8.90 |
+| Gain, lowest from 0.4 to 1.6 GHz | at least 12 dB | 17.51 | 16.09 | 17.95 |
+| S11, highest in band | at most -8 dB (row not yet in the core's configuration) | -8.00 | -6.70 | -8.58 |
 
 `make gds` also prints the feedback resistors' contact resistance (Rf2 352 contacts an end, 9.0 % of its body;
 Rf1 10 contacts an end, 4.2 %) and the gate resistance of M2, M2c, Mn and Mp beside a tenth of their 1/gm
