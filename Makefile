@@ -1,11 +1,12 @@
 PYTHON ?= python3
+PYTHON_EXE ?= /opt/eda/bin/python3
 CONFIG = signoff/abaxo.toml
 CONFIGS = signoff/abaxo.toml signoff/abaxo_core.toml
 TYPICAL = ac noise stab iip3 tone startup
 CROSSINGS_CONFIG = crossings/abaxo_crossings.toml
 CROSSINGS = ss_cold_hv ff_hot_lv ss_cold_low ss_hot_low ff_cold_high ff_hot_high
 
-.PHONY: install test signoff check typical sizing crossings
+.PHONY: install test signoff check typical sizing crossings gds picture
 
 install:
 	$(PYTHON) -m pip install -q -e '.[test]'
@@ -33,3 +34,9 @@ crossings:
 	  for bench in bias ac startup; do signoff sim $(CROSSINGS_CONFIG) $$bench --corner $$corner || status=1; done; \
 	  signoff sim $(CROSSINGS_CONFIG) op --corner $$corner --schematic || status=1; \
 	done; exit $$status
+
+gds:
+	$(PYTHON_EXE) layout/core.py build/gds/abaxo_core.gds
+
+picture: gds
+	$(PYTHON_EXE) layout/picture.py build/gds/abaxo_core.gds doc/abaxo_core.png
