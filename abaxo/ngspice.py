@@ -7,7 +7,7 @@ from abaxo.raw import MeasurementError
 SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n"
 LEVELS = ["cells/abaxo_lna.spice"]
 BLOCKS = ["cells/lna_match.spice", "cells/lna_cancel.spice", "cells/lna_gatebias.spice", "cells/lna_buffer.spice",
-          "cells/lna_bias.spice", "cells/abaxo_wires.spice", "cells/abaxo_core.spice"]
+          "cells/lna_bias.spice", "cells/abaxo_core.spice"]
 
 # the ac bench's fixture: 50 ohm source, off-chip DC block, pad, mixer load
 FIXTURE = """
