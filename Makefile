@@ -6,7 +6,7 @@ TYPICAL = ac noise stab iip3 tone startup
 CROSSINGS_CONFIG = crossings/abaxo_crossings.toml
 CROSSINGS = ss_cold_hv ff_hot_lv ss_cold_low ss_hot_low ff_cold_high ff_hot_high
 
-.PHONY: install test signoff check typical sizing crossings gds picture
+.PHONY: install test signoff check typical sizing crossings rc gds picture
 
 install:
 	$(PYTHON) -m pip install -q -e '.[test]'
@@ -40,3 +40,9 @@ gds:
 
 picture: gds
 	$(PYTHON_EXE) layout/picture.py build/gds/abaxo_core.gds doc/abaxo_core.png
+
+# outside CI: the ac and noise benches once on the core extracted with its wire, contact and gate resistance
+rc: gds
+	@status=0; for corner in tt ss_hot; do \
+	  for bench in ac noise; do signoff sim $(CONFIG) $$bench --corner $$corner -D parasitics=rc || status=1; done; \
+	done; exit $$status

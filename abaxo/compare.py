@@ -27,7 +27,6 @@ DEVICES = {
 QUANTITIES = ("id", "gm", "gds", "gmbs", "vds", "vgs", "w", "l", "cgg", "cgs", "cgd", "cgso", "cgdo", "cgbo", "capbd",
               "capbs")
 COUPLINGS = {"mp": "xcbp", "m2": "xcb2", "m3": "xcb3", "buffer": "xcbb"}
-WIRES = ("cin", "ctap", "cy", "cs", "cout")
 FEEDBACK = {"rf1": "xmatch.xrf1", "rf2": "xmatch.xrf2"}
 
 # groups of .noise contributions, named as the sizing script's terms
@@ -52,10 +51,37 @@ def mos(name, quantity):
     return f"@m.{CORE}{path}.msky130_fd_pr__{model}[{quantity}]"
 
 
-def op_vectors():
+def mim_units(root=None):
+    """The MIM units of each coupling, as lna_gatebias.spice repeats them for the kit's 30 um limit."""
+    root = Path(root) if root else Path(sizing.PACKAGE.parent)
+    networks, current = {}, None
+    for line in (root / "cells/lna_gatebias.spice").read_text().splitlines():
+        words = line.split()
+        if words[:1] == [".subckt"]:
+            current = networks.setdefault(words[1], [])
+        elif words[:1] == [".ends"]:
+            current = None
+        elif current is not None and words and words[-1:] != [] and "cap_mim_m3_1" in line:
+            current.append(words[0])
+    uses = {}
+    for line in (root / "cells/abaxo_core.spice").read_text().splitlines():
+        words = line.split("$")[0].split()
+        if words and words[0] in COUPLINGS.values():
+            uses[words[0]] = networks.get(words[-1], [])
+    missing = [block for block in COUPLINGS.values() if not uses.get(block)]
+    if missing:
+        raise MeasurementError(f"no MIM units found for {', '.join(missing)}")
+    return uses
+
+
+def mim_names(block, units):
+    return [f"@c.{CORE}{block}.{unit}.c1[capacitance]" for unit in units[block]]
+
+
+def op_vectors(units=None):
+    units = units or mim_units()
     names = [mos(name, quantity) for name in DEVICES for quantity in QUANTITIES]
-    names += [f"@c.{CORE}{block}.xc.c1[capacitance]" for block in COUPLINGS.values()]
-    names += [f"@c.{CORE}xwires.{wire}[capacitance]" for wire in WIRES]
+    names += [name for block in COUPLINGS.values() for name in mim_names(block, units)]
     names += [f"@r.{CORE}{path}.rsky130_fd_pr__res_generic_po[resistance]" for path in FEEDBACK.values()]
     names += [f"@r.{CORE}{block}.xr.{part}[resistance]" for block in COUPLINGS.values() for part in ("rbody", "rhead")]
     return names
@@ -158,8 +184,8 @@ def capacitances(op, name):
 
 def design_point(op, table, corner, temperature):
     c = {name: capacitances(op, name) for name in DEVICES}
-    mim = {name: op[f"@c.{CORE}{block}.xc.c1[capacitance]"] for name, block in COUPLINGS.items()}
-    wire = {name: op[f"@c.{CORE}xwires.{name}[capacitance]"] for name in WIRES}
+    units = mim_units()
+    mim = {name: sum(op[unit] for unit in mim_names(block, units)) for name, block in COUPLINGS.items()}
     resistance = {name: op[f"@r.{CORE}{path}.rsky130_fd_pr__res_generic_po[resistance]"]
                   for name, path in FEEDBACK.items()}
     gate_bias = [op[f"@r.{CORE}{block}.xr.rbody[resistance]"] + op[f"@r.{CORE}{block}.xr.rhead[resistance]"]
@@ -179,16 +205,16 @@ def design_point(op, table, corner, temperature):
         rf1=resistance["rf1"],
         rf2=resistance["rf2"],
         gate_bias=sum(gate_bias) / len(gate_bias),
-        cx=sizing.PAD + wire["cin"] + c["mn"]["gate"] + coupling["mp"] * c["mp"]["gate"],
+        cx=sizing.PAD + c["mn"]["gate"] + coupling["mp"] * c["mp"]["gate"],
         cxy=c["mn"]["cgd"] + coupling["mp"] * c["mp"]["cgd"],
-        ca=wire["ctap"] + coupling["m2"] * (c["m2"]["gate"] + 2 * c["m2"]["cgd"]),
-        cy=wire["cy"] + c["mn"]["cdb"] + c["mp"]["cdb"] + coupling["m3"] * c["m3"]["cgd"],
+        ca=coupling["m2"] * (c["m2"]["gate"] + 2 * c["m2"]["cgd"]),
+        cy=c["mn"]["cdb"] + c["mp"]["cdb"] + coupling["m3"] * c["m3"]["cgd"],
         cys=coupling["m3"] * c["m3"]["gate"],
         cd2=c["m2"]["cdb"] + c["m2"]["cgd"] + c["m2c"]["cgs"] + c["m2c"]["csb"],
         # m3 sits in its own p-well tied to s, so its drain junction loads s
-        cs=(wire["cs"] + c["m2c"]["cdb"] + c["m2c"]["cgd"] + c["m4"]["cdb"] + c["m4"]["cgd"] + c["m3"]["cdb"]
+        cs=(c["m2c"]["cdb"] + c["m2c"]["cgd"] + c["m4"]["cdb"] + c["m4"]["cgd"] + c["m3"]["cdb"]
             + coupling["buffer"] * (c["buffer"]["cgd"] + (1 - follower) * c["buffer"]["gate"])),
-        cout=LOAD + wire["cout"] + c["buffer"]["cdb"] + c["sink"]["cdb"] + c["sink"]["cgd"],
+        cout=LOAD + c["buffer"]["cdb"] + c["sink"]["cdb"] + c["sink"]["cgd"],
         coupling_mp=coupling["mp"],
         coupling_m2=coupling["m2"],
         coupling_m3=coupling["m3"],

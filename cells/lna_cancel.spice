@@ -23,5 +23,5 @@ xrs vr3 vss vss sky130_fd_pr__res_high_po w=0.69 l=24 $ 11.8 kohm: the level of 
 
 * m4 pull-up
 xm4 s g4 vdd vdd sky130_fd_pr__pfet_01v8 w=210 l=0.3 nf=42 ad=30.45 as=31.9 pd=12.18 ps=22.76 $ carries 4.9 of m2's 6.1 mA, so m3 runs at a low gm
-xm4r vb4 vb4 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.3 nf=2 ad=0.29 as=0.58 pd=0.58 ps=3.16 $ 1/105 of m4 from 50 uA
+xm4r vb4 vb4 vdd vdd sky130_fd_pr__pfet_01v8 w=1.8 l=0.3 nf=2 ad=0.261 as=0.522 pd=0.58 ps=2.96 $ 0.9 um fingers in another bin than m4's 5 um, so 1.8 um copies 5.1 mA from 50 uA
 .ends

@@ -321,6 +321,16 @@ are now four fingers of 2.25 um (total width 9 um as before), in M2's bin, and s
 and 0.71 V at tt (op bench). On the same run every binding row of the model configuration is met again, with
 NF 2.40 dB, IIP3 -2.45 dBm and a supply current of 10.61 mA at tt.
 
+Two fingers on M4's reference moved I3
+--------------------------------------
+
+M4's reference was split into two fingers so that its dummies tie to its source at both ends. Its 1 um fingers
+fall in another pfet bin than M4's 5 um fingers, so M4 copied 4.57 mA instead of 4.87 mA at tt, and I3, the
+difference of I2 and I4, rose from 1.21 to 1.62 mA. gM3 rose with it, and Avc fell from 7.60 to 6.60
+(``signoff sim signoff/abaxo.toml op --corner tt --schematic``). The reference was narrowed to 1.8 um, which gives
+I4 = 5.09 mA, I3 = 1.12 mA and Avc = 7.69 at tt, and 6.47, 8.21 and 6.80 at ss_cold, ss_hot and ff_cold, the
+same placement as before the split within 0.3 except at ff_cold, where it is 0.7 lower.
+
 Layout: via enclosure on the narrow reference fingers
 -----------------------------------------------------
 

@@ -16,7 +16,7 @@ MOS = {
     "m3": dict(kind="lvt", w=40, l=0.2, nf=16),
     "m3r": dict(kind="lvt", w=0.6, l=0.15, nf=1),
     "m4": dict(kind="pfet", w=210, l=0.3, nf=42),
-    "m4r": dict(kind="pfet", w=2, l=0.3, nf=2),
+    "m4r": dict(kind="pfet", w=1.8, l=0.3, nf=2),
     "mf": dict(kind="lvt", w=144, l=0.18, nf=48),
     "mfr": dict(kind="lvt", w=60, l=0.18, nf=6),
     "ms": dict(kind="lvt", w=160, l=0.3, nf=32),
