@@ -2,8 +2,8 @@
 
 * m2 and its cascoded reference
 xm2 d2 g2 vss vss sky130_fd_pr__nfet_01v8 w=550 l=0.15 nf=220 ad=79.75 as=80.475 pd=63.8 ps=69.38 $ 83 mS at 6 mA, moderate inversion
-xm2r d2r vb2 vss vss sky130_fd_pr__nfet_01v8 w=9 l=0.15 nf=4 ad=1.305 as=1.9575 pd=1.16 ps=6.24 $ 1/61 of m2, 6.1 mA from 100 uA
-xm2rc vb2 vc d2r vss sky130_fd_pr__nfet_01v8 w=9 l=0.15 nf=4 ad=1.305 as=1.9575 pd=1.16 ps=6.24 $ holds d2r at m2's drain level, so the copy is exact
+xm2r d2r vb2 vss vss sky130_fd_pr__nfet_01v8 w=9.2 l=0.15 nf=4 ad=1.334 as=2.001 pd=1.16 ps=6.36 $ 2.3 um fingers in m2's bin, 6.1 mA from 100 uA
+xm2rc vb2 vc d2r vss sky130_fd_pr__nfet_01v8 w=9.2 l=0.15 nf=4 ad=1.334 as=2.001 pd=1.16 ps=6.36 $ holds d2r at m2's drain level, so the copy is exact
 
 * m2c cascode
 xm2c s vc d2 vss sky130_fd_pr__nfet_01v8 w=550 l=0.15 nf=220 ad=79.75 as=80.475 pd=63.8 ps=69.38 $ as m2, so its vdsat matches and d2 sits low
@@ -23,5 +23,5 @@ xrs vr3 vss vss sky130_fd_pr__res_high_po w=0.69 l=24 $ 11.8 kohm: the level of 
 
 * m4 pull-up
 xm4 s g4 vdd vdd sky130_fd_pr__pfet_01v8 w=210 l=0.3 nf=42 ad=30.45 as=31.9 pd=12.18 ps=22.76 $ carries 4.9 of m2's 6.1 mA, so m3 runs at a low gm
-xm4r vb4 vb4 vdd vdd sky130_fd_pr__pfet_01v8 w=1.8 l=0.3 nf=2 ad=0.261 as=0.522 pd=0.58 ps=2.96 $ 0.9 um fingers in another bin than m4's 5 um, so 1.8 um copies 5.1 mA from 50 uA
+xm4r vb4 vb4 vdd vdd sky130_fd_pr__pfet_01v8 w=1.85 l=0.3 nf=2 ad=0.268 as=0.537 pd=0.58 ps=3.01 $ 0.925 um fingers in another bin than m4's 5 um, so 1.85 um copies 5.0 mA from 50 uA
 .ends

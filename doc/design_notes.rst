@@ -327,9 +327,12 @@ Two fingers on M4's reference moved I3
 M4's reference was split into two fingers so that its dummies tie to its source at both ends. Its 1 um fingers
 fall in another pfet bin than M4's 5 um fingers, so M4 copied 4.57 mA instead of 4.87 mA at tt, and I3, the
 difference of I2 and I4, rose from 1.21 to 1.62 mA. gM3 rose with it, and Avc fell from 7.60 to 6.60
-(``signoff sim signoff/abaxo.toml op --corner tt --schematic``). The reference was narrowed to 1.8 um, which gives
-I4 = 5.09 mA, I3 = 1.12 mA and Avc = 7.69 at tt, and 6.47, 8.21 and 6.80 at ss_cold, ss_hot and ff_cold, the
-same placement as before the split within 0.3 except at ff_cold, where it is 0.7 lower.
+(``signoff sim signoff/abaxo.toml op --corner tt --schematic``). M2's references in M2's bin had also raised I2
+from 6.08 to 6.19 mA, which left the extracted supply current at 10.92 mA, 0.08 mA under its row
+(``signoff run signoff/abaxo.toml``). M2's references were widened from 9 to 9.2 um and M4's narrowed to 1.85 um.
+I2 is 6.04 mA, I4 4.94 mA and I3 1.10 mA at tt, Avc is 7.60, 6.34, 8.18 and 6.68 at tt, ss_cold, ss_hot and
+ff_cold (op bench on the schematic), and the supply current of the extracted core is 10.78 mA
+(``signoff sim signoff/abaxo.toml tone --corner tt``).
 
 Layout: via enclosure on the narrow reference fingers
 -----------------------------------------------------
