@@ -19,7 +19,7 @@ signoff:
 	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo "--- signoff/pending: what is not met or not built yet"; cat signoff/pending; exit $$status
 
-check: test signoff
+check: test gds signoff
 
 typical:
 	@for bench in $(TYPICAL); do signoff sim $(CONFIG) $$bench --corner tt | grep -v '^Not a sign-off' || exit 1; done

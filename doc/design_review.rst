@@ -183,3 +183,71 @@ run yet.
        printed as gM2/gM3 beside the weight g2/g3, which carries the gate couplings and M2c.
      - ``tests/test_ideal_model.py``: ``tests/cases/canceling_ideal.sp`` in ngspice against the script's cancel
        gains and F - 1 terms at the reference's point and at the built point; ``make sizing``
+
+The third Avc attempt (Rf1 620 ohm, Mp's reference for 2.23 mA, M3 at 40 um) raised the inverter's current and so
+changed the current budget. It was reviewed by a reviewer who read only the specification and the changed plan
+and worked its cases by hand and with single-device ngspice checks. The findings join the table here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 23
+     - M3 alone, 40 um at 0.84 mA with an ideal drive and 1 pF at s, carries M2's whole signal current at
+       -30 dBm per tone (0.54 mA per tone against I3) and gives IIP3 of -15.5 dBm at ss_cold.
+     - blocks
+     - No change. In the circuit the two-tone run, in the region of slope 3, meets the row at every corner on
+       the extracted core (-4.6 dBm at ss_cold).
+     - row ``iip3`` at ss_cold, with its slope check
+   * - 24
+     - At -30 dBm per tone s swings 0.29 V at the two-tone peak at ss_cold and takes M2c out of saturation.
+     - blocks
+     - No change to the circuit. The ``iip3`` bench drives -45 and -35 dBm, inside the region of slope 3, and
+       fails when the slope is off 3. M2c keeps 270 mV above saturation at ss_cold at rest.
+     - row ``iip3``; M2c's margin printed by the ``op`` bench
+   * - 25
+     - With the plan's node budget (tap 1.2 pF, in 600 fF) S11 at 1.6 GHz reads -6.4 dB at ss_hot.
+     - blocks
+     - The built tap node is 835 fF (``python3 -m abaxo.sizing``), and the schematic meets the row (-11.0 dB at
+       ss_hot). The drawn core's wiring at the pad misses it (-7.71 dB extracted), so the layout is reworked.
+     - row ``s11`` on the extracted core; ``abaxo:spec:s11`` in ``signoff/pending`` while it misses
+   * - 26
+     - Mp's 3.1 um reference matches to 5.7 % (sigma), about 0.13 mA of the inverter's 2.23 mA, against the
+       margin left under the 11 mA row.
+     - costs margin
+     - No change. The row holds at the typical corner without mismatch, and M2's and M4's references were
+       trimmed to leave 0.22 mA (10.78 mA extracted).
+     - row ``supply_current``
+   * - 27
+     - Mp's reference node falls to about 0.30 V at ss_cold, which leaves a cascoded sink in ``lna_bias`` little
+       headroom for ib_inv.
+     - costs margin
+     - Not changed yet. The op bench reads 0.33 V there and an inverter current of 0.66 of typical, against
+       0.7 for the bias outputs. The ``bias`` bench loads ib_inv down to 0.72 V only.
+     - rows at ss_cold; ``v_ib_inv`` and ``i_inverter_ma`` printed by the ``op`` bench
+   * - 28
+     - M3's gate level at ss_cold holds under 1.42 V only for s up to 0.61 V.
+     - costs margin
+     - Not changed. The gate level's headroom at 105 C is open as ``vb3_headroom`` in ``signoff/pending``.
+     - ``make crossings``; the ``op`` bench
+   * - 29
+     - The lower input resistance raises every later stage's term by about 18 % at 0.4 GHz at ss_hot.
+     - costs margin
+     - None needed. NF at 0.4 GHz stays well inside the row.
+     - row ``nf``; ``nf_0p4g_db`` printed by the ``noise`` bench
+   * - 30
+     - Avc quoted as gM2/gM3 reads 7.60 where gM2/Gs reads 7.37.
+     - minor
+     - No change. The specification defines Avc = gM2/gM3, and ``python3 -m abaxo.sizing`` prints gM2, gM3 and
+       Gs beside the placement.
+     - ``python3 -m abaxo.sizing``
+   * - 31
+     - 150 um over 3.1 um is 48.4, not the ratio of 48 in the cell's comment.
+     - minor
+     - The comment reads 1/48.4. The current is set by the drawn ratio.
+     - the ``op`` bench's inverter current
