@@ -68,6 +68,9 @@ LAYERS = {
 }
 
 SD = 290          # source/drain strip between gates
+BAND = 500        # m2 source and drain bands over the fingers
+MIM_GAP = 1200    # capm to capm within a row
+MIM_EDGE = 300    # m3 bottom plate past the capm
 TRACK = 600       # m4 track width
 # wider tracks: the supplies, and the signal nets that carry the signal current
 TRACK_WIDTH = {"vdd": 6000, "vss": 6000, "in": 1500, "tap": 1500, "y": 1500, "s": 1500,
@@ -239,8 +242,8 @@ class Drawing:
         if diode:
             bands = {"s": (30, top - 30)}
         else:
-            middle = (top // 2 // 5) * 5
-            bands = {"s": (30, middle - 70), "d": (middle + 70, top - 30)}
+            band = BAND
+            bands = {"s": (30, 30 + band), "d": (top - 30 - band, top - 30)}
         for role, (lo, hi) in bands.items():
             assert hi - lo >= 280, (name, role, lo, hi)
             self.box("m2", X(-100), Y(lo), X(right + 100), Y(hi))
@@ -385,18 +388,29 @@ class Drawing:
         return centre
 
     # capacitors
-    def mim(self, x0, y0, width, length, top_net, bottom_net, top_x, bottom_x):
-        """cap_mim_m3_1 unit; the bottom plate and the top plate's island rise as m3 lines."""
-        self.box("capm", x0, y0, x0 + width, y0 + length)
-        self.box("m3", x0 - 500, y0 - 500, x0 + width + 500, y0 + length + 500)
-        self.box("m4", x0 + 200, y0 + 200, x0 + width - 200, y0 + length - 200)
-        self.cuts("via3", x0 + 340, y0 + 340, x0 + width - 340, y0 + length - 340, 200, 1000)
+    def mim_row(self, x0, y0, width, length, units, top_net, bottom_net, top_x, bottom_x):
+        """cap_mim_m3_1 units side by side on one bottom plate, their top plates bridged in m4.
+
+        One m3 island takes the top plate down at top_x and one line the bottom plate at bottom_x,
+        so the row adds two drops to the channel however many units it has.
+        """
+        pitch = width + MIM_GAP
+        right = x0 + units * pitch - MIM_GAP
+        self.box("m3", x0 - MIM_EDGE, y0 - MIM_EDGE, right + MIM_EDGE, y0 + length + MIM_EDGE)
+        for unit in range(units):
+            x = x0 + unit * pitch
+            self.box("capm", x, y0, x + width, y0 + length)
+            self.box("m4", x + 200, y0 + 200, x + width - 200, y0 + length - 200)
+            self.cuts("via3", x + 340, y0 + 340, x + width - 340, y0 + length - 340, 200, 1000)
+            if unit:
+                self.box("m4", x - MIM_GAP - 200, y0 + length // 2 - 2000, x + 200, y0 + length // 2 + 2000)
         # top plate strap in m4 to an m3 island clear of the bottom plate
         self.box("m4", top_x - 1000, y0 + length - 1000, top_x + 1000, y0 + length + 3000)
         self.box("m3", top_x - 1000, y0 + length + 2000, top_x + 1000, y0 + length + 3000)
         self.cuts("via3", top_x - 900, y0 + length + 2100, top_x + 900, y0 + length + 2900, 200, 400)
         self.drops.append((top_net, top_x, y0 + length + 2500))
-        self.drops.append((bottom_net, bottom_x, y0 + length + 500))
+        self.drops.append((bottom_net, bottom_x, y0 + length + MIM_EDGE))
+        return right
 
     # channel
     def channel(self, tracks, top):
@@ -544,12 +558,10 @@ def draw_lower(drawing, top):
             _, name, top_net, bottom_net = item
             size = MIM[name]
             width, length = nm(size["w"]), nm(size["l"])
-            for unit in range(size["units"]):
-                y0 = top - 3000 - length
-                island = drawing.free_x(x + width - 2500, x + 1200, x + width - 1200)
-                plate = drawing.free_x(x + 800, x - 300, island - 2600)
-                drawing.mim(x, y0, width, length, top_net, bottom_net, island, plate)
-                x += width + 3000
+            y0 = top - 3000 - length
+            island = drawing.free_x(x + width - 2500, x + 1200, x + width - 1200)
+            plate = drawing.free_x(x + 800, x - 300, island - 2600)
+            x = drawing.mim_row(x, y0, width, length, size["units"], top_net, bottom_net, island, plate) + 3000
             continue
         ring_x = x
         x += 290 + 1500 + 500
