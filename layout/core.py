@@ -88,6 +88,7 @@ class Drawing:
         self.cell = self.layout.create_cell(name)
         self.index = {key: self.layout.layer(*value) for key, value in LAYERS.items()}
         self.drops = []        # (net, x, y) start of an m3 line to the net's track
+        self.places = {}       # device name: drawn box
         self.report = []
 
     # shapes
@@ -279,7 +280,8 @@ class Drawing:
         strap_r = MET2_SQ * segment / 12 / feeds
         bar_r = strap_r / 2
         self.report.append((name, fingers_r, contacts_r, bar_r, licon_count))
-        return (X(-1165), Y(-1445), X(right + 1165), Y(top + 1445))
+        self.places[name] = (X(-1165), Y(-1445), X(right + 1165), Y(top + 1445))
+        return self.places[name]
 
     # taps
     def ring(self, box, kind, net, margin=500, drops="down"):
@@ -418,6 +420,9 @@ class Drawing:
         y = top
         track_y = {}
         for net in tracks:
+            if isinstance(net, int):
+                y -= net
+                continue
             width = TRACK_WIDTH.get(net, TRACK)
             y -= 600 + width
             track_y[net] = (y, y + width)
@@ -452,9 +457,11 @@ class Drawing:
         self.layout.write(path)
 
 
+SPACE = 1500
 # y is the inverter's output: its track is kept short and apart from in, tap and gp
-TRACKS = ["y", "g3", "vdd", "in", "gp", "ib_inv", "tap", "g2", "ib_m2", "d2r", "d2", "vc", "ib_cas",
-          "vcm", "s", "ib_m3", "vr3", "g4", "ib_pu", "gs", "vbs", "ib_buf", "gb", "out", "vss"]
+TRACKS = ["in", "gp", SPACE, "y", "g3", SPACE, "tap", "g2", SPACE, "d2", SPACE, "s", "gb", SPACE,
+          "vc", "ib_inv", "ib_m2", "d2r", "ib_cas", "vcm", "ib_m3", "vr3", "g4", "ib_pu", "gs", "vbs",
+          "ib_buf", "out", "vdd", "vss"]
 PORTS = ["in", "out", "ib_inv", "ib_m2", "ib_m3", "ib_pu", "ib_cas", "ib_buf", "vdd", "vss"]
 
 # transistor groups of the upper row: (devices, well); each device is
@@ -466,13 +473,13 @@ GROUPS = [
     ("feedback", None),
     ([("m3", ("vdd", "g3", "s"), False, False)], "pocket:s"),
     ([("m3r", ("ib_m3", "ib_m3", "vr3"), False, True)], "pocket:vr3"),
-    ([("m2r", ("d2r", "ib_m2", "vss"), True, False),
-      ("m2", ("d2", "g2", "vss"), True, False),
-      ("m2rc", ("ib_m2", "vc", "d2r"), True, False)], "vss"),
     ([("m2c", ("s", "vc", "d2"), False, False),
       ("m2cr", ("ib_cas", "ib_cas", "vcm"), False, True)], "vss"),
     ([("m4r", ("ib_pu", "ib_pu", "vdd"), True, True),
       ("m4", ("s", "g4", "vdd"), True, False)], "nwell"),
+    ([("m2r", ("d2r", "ib_m2", "vss"), True, False),
+      ("m2", ("d2", "g2", "vss"), True, False),
+      ("m2rc", ("ib_m2", "vc", "d2r"), True, False)], "vss"),
     ([("msr", ("vbs", "vbs", "vss"), True, True),
       ("ms", ("out", "gs", "vss"), True, False)], "vss"),
     ([("mf", ("vdd", "gb", "out"), False, False)], "pocket:out"),
@@ -486,13 +493,14 @@ LOWER = [
     ("res", [("rbp", "ib_inv", "gp")]),
     ("cap", "cb3", "y", "g3"),
     ("res", [("rb3", "ib_m3", "g3"), ("rs", "vr3", "vss")]),
-    ("cap", "cb2", "tap", "g2"),
+    ("cap", "cb2", "tap", "g2", "m2"),
+    ("cap", "cbb", "s", "gb"),
+    ("res", [("rbb", "ib_buf", "gb")]),
     ("res", [("rb2", "ib_m2", "g2"), ("rcm", "vcm", "vss"), ("rvc", "ib_cas", "vc")]),
     ("cap", "cvc", "vc", "vss"),
     ("cap", "cf4", "vdd", "g4"),
     ("res", [("rf4", "ib_pu", "g4")]),
-    ("cap", "cbb", "s", "gb"),
-    ("res", [("rbb", "ib_buf", "gb"), ("rfs", "vbs", "gs")]),
+    ("res", [("rfs", "vbs", "gs")]),
     ("cap", "cfs", "vss", "gs"),
 ]
 
@@ -555,12 +563,17 @@ def draw_lower(drawing, top):
     x = 0
     for item in LOWER:
         if item[0] == "cap":
-            _, name, top_net, bottom_net = item
+            name, top_net, bottom_net = item[1:4]
             size = MIM[name]
             width, length = nm(size["w"]), nm(size["l"])
             y0 = top - 3000 - length
             island = drawing.free_x(x + width - 2500, x + 1200, x + width - 1200)
             plate = drawing.free_x(x + 800, x - 300, island - 2600)
+            if len(item) > 4:
+                # the bottom plate rises under the gate that it feeds
+                right = x + size["units"] * (width + MIM_GAP) - MIM_GAP
+                lo, hi = drawing.places[item[4]][0], drawing.places[item[4]][2]
+                plate = drawing.free_x((lo + hi) // 10 * 5, max(lo, island + 2600), min(hi, right))
             x = drawing.mim_row(x, y0, width, length, size["units"], top_net, bottom_net, island, plate) + 3000
             continue
         ring_x = x
@@ -587,7 +600,7 @@ def build():
     drawing = Drawing("abaxo_core")
     draw_row(drawing)
     channel_top = ROW_Y - 2000
-    height = sum(600 + TRACK_WIDTH.get(net, TRACK) for net in TRACKS)
+    height = sum(net if isinstance(net, int) else 600 + TRACK_WIDTH.get(net, TRACK) for net in TRACKS)
     lower_top = channel_top - height - 1500
     draw_lower(drawing, lower_top)
     tracks, spans = drawing.channel(TRACKS, channel_top)
