@@ -69,6 +69,7 @@ LAYERS = {
 
 SD = 290          # source/drain strip between gates
 BAND = 500        # m2 source and drain bands over the fingers
+GATE_EVERY = 9    # centres per gate drop
 MIM_GAP = 1200    # capm to capm within a row
 MIM_EDGE = 300    # m3 bottom plate past the capm
 TRACK = 600       # m4 track width
@@ -253,15 +254,22 @@ class Drawing:
                     sx = index * pitch
                     self.cuts("via1", X(sx + 70), Y(lo + 55), X(sx + 220), Y(hi - 55), 150, 320)
 
-        # drops: every other gate centre takes a terminal in turn
+        # drops: source and drain take every other gate centre in turn, and the gate one in
+        # GATE_EVERY, because the m2 straps need few feeds and every gate drop loads the gate net
         drain, gate, source = nets
-        terms = ["s", "g"] if diode else ["s", "d", "g"]
         step = 2 if gates < 40 else 4
         centres = [SD + k * pitch + length // 2 for k in range(0, gates, step)]
         band_y = {role: (lo + hi) // 2 // 5 * 5 for role, (lo, hi) in bands.items()}
         gate_count = 0
+        channel_count = 0
         for count, cx in enumerate(centres):
-            role = terms[count % len(terms)]
+            if diode:
+                role = ["s", "g"][count % 2]
+            elif count % GATE_EVERY == GATE_EVERY // 2:
+                role = "g"
+            else:
+                role = ["s", "d"][channel_count % 2]
+                channel_count += 1
             if role == "g":
                 self.via2_drop(gate, X(cx), Y(-945) if gate_count % 2 == 0 else Y(top + 945))
                 gate_count += 1
