@@ -56,7 +56,6 @@ GM = {"m2": 0.083, "m2c": 0.083, "mn": 0.025, "mp": 0.0116}
 POLY_SQ = 48.2
 LICON_POLY = 152.0
 MET1_SQ = 0.125
-MET2_SQ = 0.125
 
 LAYERS = {
     "dnw": (64, 18), "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44),
@@ -202,8 +201,6 @@ class Drawing:
             self.box("li", X(bar_x0 + 50 - 80), YB(250), X(bar_x1 - 50 + 80), YB(420))
             self.cuts("mcon", X(bar_x0 + 50), YB(250), X(bar_x1 - 50), YB(420), 170, 360)
             self.box("m1", X(-1165), YB(220), X(right + 1165), YB(735))
-            self.cuts("via1", X(bar_x0), YB(500), X(bar_x1), YB(650), 150, 320)
-            self.box("m2", X(-1165), YB(445), X(right + 1165), YB(1445))
         self.box("npc", X(min(bar_x0 + 50, 190) - 100), Y(top + 150),
                  X(max(bar_x1 - 50, right - 190) + 100), Y(top + 520))
         self.box("npc", X(min(bar_x0 + 50, 190) - 100), Y(-520),
@@ -255,7 +252,7 @@ class Drawing:
                     self.cuts("via1", X(sx + 70), Y(lo + 55), X(sx + 220), Y(hi - 55), 150, 320)
 
         # drops: source and drain take every other gate centre in turn, and the gate one in
-        # GATE_EVERY, because the m2 straps need few feeds and every gate drop loads the gate net
+        # GATE_EVERY, because the m1 rails need few feeds and every gate drop loads the gate net
         drain, gate, source = nets
         step = 2 if gates < 40 else 4
         centres = [SD + k * pitch + length // 2 for k in range(0, gates, step)]
@@ -271,21 +268,21 @@ class Drawing:
                 role = ["s", "d"][channel_count % 2]
                 channel_count += 1
             if role == "g":
-                self.via2_drop(gate, X(cx), Y(-945) if gate_count % 2 == 0 else Y(top + 945))
+                self.m1_drop(gate, X(cx), Y(-475) if gate_count % 2 == 0 else Y(top + 475))
                 gate_count += 1
             else:
                 self.via2_drop(source if role == "s" else drain, X(cx), Y(band_y[role]))
-        self.via2_drop(gate, X(-665), Y(-945))
-        self.via2_drop(gate, X(right + 665), Y(-945))
+        self.m1_drop(gate, X(-665), Y(-475))
+        self.m1_drop(gate, X(right + 665), Y(-475))
 
         # gate resistance of fingers contacted at both ends
         squares = finger / length
         fingers_r = POLY_SQ * squares / 12 / nf
         contacts_r = LICON_POLY / licon_count
-        # each m2 strap (1 um tall) is fed at its own drops and at the side straps
+        # each m1 rail (0.515 um tall) is fed at its own drops and at the side straps
         feeds = max(1, (gate_count + 1) // 2) + 1
         segment = (right + 2330) / feeds / 1000
-        strap_r = MET2_SQ * segment / 12 / feeds
+        strap_r = MET1_SQ * segment / 0.515 / 12 / feeds
         bar_r = strap_r / 2
         self.report.append((name, fingers_r, contacts_r, bar_r, licon_count))
         self.places[name] = (X(-1165), Y(-1445), X(right + 1165), Y(top + 1445))
