@@ -49,6 +49,10 @@ MIM = {
     "cvc": dict(units=1, w=30, l=30),
 }
 
+# strips whose m1 covers only their own band, so that the drain and source strips of a
+# signal device face each other in li alone
+SHORT_STRIPS = {"mn": "d", "mp": "d", "m2": "d", "m2c": "sd", "m4": "d"}
+
 # gm at tt (S) of the gates whose resistance is budgeted
 GM = {"m2": 0.083, "m2c": 0.083, "mn": 0.025, "mp": 0.0116}
 
@@ -232,8 +236,14 @@ class Drawing:
             sx = index * pitch
             self.cuts("licon", X(sx + 60), Y(60), X(sx + 230), Y(top - 60), 170, 340)
             self.box("li", X(sx + 60), Y(-20), X(sx + 230), Y(top + 20))
-            self.cuts("mcon", X(sx + 60), Y(60), X(sx + 230), Y(top - 60), 170, 360)
-            self.box("m1", X(sx + 15), Y(0), X(sx + 275), Y(top))
+            lo, hi = 0, top
+            if role in SHORT_STRIPS.get(name, "") and not diode:
+                if role == "d":
+                    lo = (top - 30 - BAND - 250) // 5 * 5
+                else:
+                    hi = 30 + BAND + 250
+            self.cuts("mcon", X(sx + 60), Y(lo + 60), X(sx + 230), Y(hi - 60), 170, 360)
+            self.box("m1", X(sx + 15), Y(lo), X(sx + 275), Y(hi))
             if diode and role == "d":
                 self.box("li", X(sx + 60), Y(-420), X(sx + 230), Y(top + 420))
 
