@@ -474,7 +474,7 @@ class Drawing:
 
 SPACE = 1500
 # y is the inverter's output: its track is kept short and apart from in, tap and gp
-TRACKS = ["in", "gp", SPACE, "y", "g3", SPACE, "tap", "g2", SPACE, "d2", SPACE, "s", "gb", SPACE,
+TRACKS = ["y", "g3", SPACE, "in", "gp", SPACE, "tap", "g2", SPACE, "d2", SPACE, "s", "gb", SPACE,
           "vc", "ib_inv", "ib_m2", "d2r", "ib_cas", "vcm", "ib_m3", "vr3", "g4", "ib_pu", "gs", "vbs",
           "ib_buf", "out", "vdd", "vss"]
 PORTS = ["in", "out", "ib_inv", "ib_m2", "ib_m3", "ib_pu", "ib_cas", "ib_buf", "vdd", "vss"]
