@@ -75,7 +75,8 @@ BAND = 500        # m2 source and drain bands over the fingers
 GATE_EVERY = 9    # centres per gate drop
 MIM_GAP = 1200    # capm to capm within a row
 MIM_EDGE = 300    # m3 bottom plate past the capm
-TRACK = 600       # m4 track width
+TRACK = 400       # m4 track width
+TRACK_GAP = 400   # m4 track to track
 # wider tracks: the supplies, and the signal nets that carry the signal current
 TRACK_WIDTH = {"vdd": 6000, "vss": 6000, "in": 1500, "tap": 1500, "y": 1500, "s": 1500,
                "out": 1500, "d2": 1500}
@@ -439,7 +440,7 @@ class Drawing:
                 y -= net
                 continue
             width = TRACK_WIDTH.get(net, TRACK)
-            y -= 600 + width
+            y -= TRACK_GAP + width
             track_y[net] = (y, y + width)
         spans = {}
         for net, x, start in self.drops:
@@ -472,7 +473,7 @@ class Drawing:
         self.layout.write(path)
 
 
-SPACE = 1500
+SPACE = 800
 # y is the inverter's output: its track is kept short and apart from in, tap and gp
 TRACKS = ["y", "g3", SPACE, "in", "gp", SPACE, "tap", "g2", SPACE, "d2", SPACE, "s", "gb", SPACE,
           "vc", "ib_inv", "ib_m2", "d2r", "ib_cas", "vcm", "ib_m3", "vr3", "g4", "ib_pu", "gs", "vbs",
@@ -615,7 +616,7 @@ def build():
     drawing = Drawing("abaxo_core")
     draw_row(drawing)
     channel_top = ROW_Y - 2000
-    height = sum(net if isinstance(net, int) else 600 + TRACK_WIDTH.get(net, TRACK) for net in TRACKS)
+    height = sum(net if isinstance(net, int) else TRACK_GAP + TRACK_WIDTH.get(net, TRACK) for net in TRACKS)
     lower_top = channel_top - height - 1500
     draw_lower(drawing, lower_top)
     tracks, spans = drawing.channel(TRACKS, channel_top)
