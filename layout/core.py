@@ -51,7 +51,7 @@ MIM = {
 
 # strips whose m1 covers only their own band, so that the drain and source strips of a
 # signal device face each other in li alone
-SHORT_STRIPS = {"mn": "d", "mp": "d", "m2": "d", "m2c": "sd", "m4": "d"}
+SHORT_STRIPS = {"mn": "d", "mp": "d", "m2": "d", "m2c": "sd", "m3": "d", "m4": "d"}
 
 # gm at tt (S) of the gates whose resistance is budgeted
 GM = {"m2": 0.083, "m2c": 0.083, "mn": 0.025, "mp": 0.0116}
