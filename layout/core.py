@@ -505,11 +505,11 @@ GROUPS = [
 # lower row: MIM units (top plate, bottom plate) and bias resistors (upper, lower head),
 # each resistor group in its own substrate ring beside the MIM that it biases
 LOWER = [
-    ("cap", "cbp", "in", "gp"),
+    ("cap", "cbp", "in", "gp", {"island": "right", "plate": "mp"}),
     ("res", [("rbp", "ib_inv", "gp")]),
     ("cap", "cb3", "y", "g3"),
     ("res", [("rb3", "ib_m3", "g3"), ("rs", "vr3", "vss")]),
-    ("cap", "cb2", "tap", "g2", "m2"),
+    ("cap", "cb2", "tap", "g2", {"plate": "m2"}),
     ("cap", "cbb", "s", "gb"),
     ("res", [("rbb", "ib_buf", "gb")]),
     ("res", [("rb2", "ib_m2", "g2"), ("rcm", "vcm", "vss"), ("rvc", "ib_cas", "vc")]),
@@ -532,23 +532,23 @@ def mos_width(name, dummies):
 
 
 def feedback(drawing, x):
-    """Rf2 and Rf1 side by side in a substrate ring."""
+    """Rf1 and Rf2 side by side in a substrate ring, Rf1 next to the inverter's drains."""
     rf2, rf1 = RES["rf2"], RES["rf1"]
     head2 = 200 + rf2["rows"] * 340 - 170 + 80
     head1 = 200 + rf1["rows"] * 340 - 170 + 80
     base = ROW_Y + 290 + 1500 + 290
-    x2 = x + 290 + 1500
+    x1 = x + 290 + 1500
+    _, heads1 = drawing.res_generic("rf1", x1, base + head1, "tap", "y")
+    drawing.via2_drop("y", x1 + 500, heads1["y"])
+    drawing.via2_drop("tap", x1 + nm(rf1["w"]) - 500, heads1["tap"])
+    x2 = x1 + nm(rf1["w"]) + 3000
     _, heads2 = drawing.res_generic("rf2", x2, base + head2, "in", "tap")
     width2 = nm(rf2["w"])
     for offset in range(500, width2 - 2400, 4000):
-        drawing.via2_drop("in", x2 + offset, heads2["in"])
-        drawing.via2_drop("tap", x2 + offset + 2000, heads2["tap"])
-    x1 = x2 + width2 + 3000
-    _, heads1 = drawing.res_generic("rf1", x1, base + head1, "tap", "y")
-    drawing.via2_drop("tap", x1 + 500, heads1["tap"])
-    drawing.via2_drop("y", x1 + nm(rf1["w"]) - 500, heads1["y"])
+        drawing.via2_drop("tap", x2 + offset, heads2["tap"])
+        drawing.via2_drop("in", x2 + offset + 2000, heads2["in"])
     top = max(base + 2 * head2 + nm(rf2["l"]), base + 2 * head1 + nm(rf1["l"]))
-    ring = drawing.ring((x2, base, x1 + nm(rf1["w"]), top), "p", "vss", margin=1500)
+    ring = drawing.ring((x1, base, x2 + width2, top), "p", "vss", margin=1500)
     return ring[2]
 
 
@@ -580,16 +580,24 @@ def draw_lower(drawing, top):
     for item in LOWER:
         if item[0] == "cap":
             name, top_net, bottom_net = item[1:4]
+            where = item[4] if len(item) > 4 else {}
             size = MIM[name]
             width, length = nm(size["w"]), nm(size["l"])
             y0 = top - 3000 - length
-            island = drawing.free_x(x + width - 2500, x + 1200, x + width - 1200)
-            plate = drawing.free_x(x + 800, x - 300, island - 2600)
-            if len(item) > 4:
+            right = x + size["units"] * (width + MIM_GAP) - MIM_GAP
+            # the top plate's island at the end nearer the resistors and drains that it meets
+            if where.get("island") == "right":
+                island = drawing.free_x(right - 2500, right - width + 1200, right - 1200)
+                plate = drawing.free_x(x + 800, x - 300, island - 2600)
+            else:
+                island = drawing.free_x(x + 1200, x + 1200, x + width - 1200)
+                plate = drawing.free_x(island + 2600, island + 2600, right - 300)
+            if "plate" in where:
                 # the bottom plate rises under the gate that it feeds
-                right = x + size["units"] * (width + MIM_GAP) - MIM_GAP
-                lo, hi = drawing.places[item[4]][0], drawing.places[item[4]][2]
-                plate = drawing.free_x((lo + hi) // 10 * 5, max(lo, island + 2600), min(hi, right))
+                lo, hi = drawing.places[where["plate"]][0], drawing.places[where["plate"]][2]
+                plate = drawing.free_x((max(lo, x) + min(hi, right)) // 10 * 5, max(lo, x - 300),
+                                       min(hi, right - 300))
+                assert abs(plate - island) >= 2600, name
             x = drawing.mim_row(x, y0, width, length, size["units"], top_net, bottom_net, island, plate) + 3000
             continue
         ring_x = x
