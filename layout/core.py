@@ -406,11 +406,12 @@ class Drawing:
         return centre
 
     # capacitors
-    def mim_row(self, x0, y0, width, length, units, top_net, bottom_net, top_x, bottom_x):
+    def mim_row(self, x0, y0, width, length, units, top_net, bottom_net, top_x, bottom_x, above=False):
         """cap_mim_m3_1 units side by side on one bottom plate, their top plates bridged in m4.
 
-        One m3 island takes the top plate down at top_x and one line the bottom plate at bottom_x,
-        so the row adds two drops to the channel however many units it has.
+        One m3 island takes the top plate to the channel at top_x and one line the bottom plate at
+        bottom_x, so the row adds two drops however many units it has. A row above the channel
+        (above=True) has its island below it.
         """
         pitch = width + MIM_GAP
         right = x0 + units * pitch - MIM_GAP
@@ -423,11 +424,15 @@ class Drawing:
             if unit:
                 self.box("m4", x - MIM_GAP - 200, y0 + length // 2 - 2000, x + 200, y0 + length // 2 + 2000)
         # top plate strap in m4 to an m3 island clear of the bottom plate
-        self.box("m4", top_x - 1000, y0 + length - 1000, top_x + 1000, y0 + length + 3000)
-        self.box("m3", top_x - 1000, y0 + length + 2000, top_x + 1000, y0 + length + 3000)
-        self.cuts("via3", top_x - 900, y0 + length + 2100, top_x + 900, y0 + length + 2900, 200, 400)
-        self.drops.append((top_net, top_x, y0 + length + 2500))
-        self.drops.append((bottom_net, bottom_x, y0 + length + MIM_EDGE))
+        if above:
+            edge, sign = y0, -1
+        else:
+            edge, sign = y0 + length, 1
+        self.box("m4", top_x - 1000, edge - sign * 1000, top_x + 1000, edge + sign * 3000)
+        self.box("m3", top_x - 1000, edge + sign * 2000, top_x + 1000, edge + sign * 3000)
+        self.cuts("via3", top_x - 900, edge + sign * 2100, top_x + 900, edge + sign * 2900, 200, 400)
+        self.drops.append((top_net, top_x, edge + sign * 2500))
+        self.drops.append((bottom_net, bottom_x, edge + sign * MIM_EDGE))
         return right
 
     # channel
@@ -486,6 +491,7 @@ GROUPS = [
     ([("mpr", ("ib_inv", "ib_inv", "vdd"), True, True),
       ("mp", ("y", "gp", "vdd"), True, False)], "nwell"),
     ([("mn", ("y", "in", "vss"), True, False)], "vss"),
+    ("cap", ("cb3", "y", "g3")),
     ("feedback", None),
     ([("m3", ("vdd", "g3", "s"), False, False)], "pocket:s"),
     ([("m3r", ("ib_m3", "ib_m3", "vr3"), False, True)], "pocket:vr3"),
@@ -507,7 +513,6 @@ GROUPS = [
 LOWER = [
     ("cap", "cbp", "in", "gp", {"island": "right", "plate": "mp"}),
     ("res", [("rbp", "ib_inv", "gp")]),
-    ("cap", "cb3", "y", "g3"),
     ("res", [("rb3", "ib_m3", "g3"), ("rs", "vr3", "vss")]),
     ("cap", "cb2", "tap", "g2", {"plate": "m2"}),
     ("cap", "cbb", "s", "gb"),
@@ -558,6 +563,18 @@ def draw_row(drawing):
         if devices == "feedback":
             x = feedback(drawing, x) + GAP
             continue
+        if devices == "cap":
+            name, top_net, bottom_net = well
+            size = MIM[name]
+            width, length = nm(size["w"]), nm(size["l"])
+            x0 = x + MIM_EDGE
+            right = x0 + size["units"] * (width + MIM_GAP) - MIM_GAP
+            island = drawing.free_x(x0 + 1200, x0 + 1200, x0 + width - 1200)
+            plate = drawing.free_x(island + 2600, island + 2600, right - 300)
+            drawing.mim_row(x0, ROW_Y + 1500, width, length, size["units"], top_net, bottom_net,
+                            island, plate, above=True)
+            x = right + MIM_EDGE + GAP
+            continue
         inset = {"nwell": 1680, "vss": 790}.get(well, 3310)
         cursor = x + inset + 1165
         boxes = []
@@ -595,8 +612,10 @@ def draw_lower(drawing, top):
             if "plate" in where:
                 # the bottom plate rises under the gate that it feeds
                 lo, hi = drawing.places[where["plate"]][0], drawing.places[where["plate"]][2]
-                plate = drawing.free_x((max(lo, x) + min(hi, right)) // 10 * 5, max(lo, x - 300),
-                                       min(hi, right - 300))
+                lo, hi = max(lo, x - 300), min(hi, right - 300)
+                if lo > hi:
+                    lo = hi = right - 300 if lo > right - 300 else x - 300
+                plate = drawing.free_x((lo + hi) // 10 * 5, lo - 2000, hi)
                 assert abs(plate - island) >= 2600, name
             x = drawing.mim_row(x, y0, width, length, size["units"], top_net, bottom_net, island, plate) + 3000
             continue
