@@ -73,8 +73,8 @@ LAYERS = {
 SD = 290          # source/drain strip between gates
 BAND = 500        # m2 source and drain bands over the fingers
 GATE_EVERY = 9    # centres per gate drop
-MIM_GAP = 1200    # capm to capm within a row
-MIM_EDGE = 300    # m3 bottom plate past the capm
+MIM_GAP = 900     # capm to capm within a row
+MIM_EDGE = 150    # m3 bottom plate past the capm
 TRACK = 400       # m4 track width
 TRACK_GAP = 400   # m4 track to track
 # wider tracks: the supplies, and the signal nets that carry the signal current
