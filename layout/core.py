@@ -493,6 +493,7 @@ GROUPS = [
     ([("mn", ("y", "in", "vss"), True, False)], "vss"),
     ("cap", ("cb3", "y", "g3")),
     ("feedback", None),
+    ("res", [("rb3", "ib_m3", "g3")]),
     ([("m3", ("vdd", "g3", "s"), False, False)], "pocket:s"),
     ([("m3r", ("ib_m3", "ib_m3", "vr3"), False, True)], "pocket:vr3"),
     ([("m2c", ("s", "vc", "d2"), False, False),
@@ -513,7 +514,7 @@ GROUPS = [
 LOWER = [
     ("cap", "cbp", "in", "gp", {"island": "right", "plate": "mp"}),
     ("res", [("rbp", "ib_inv", "gp")]),
-    ("res", [("rb3", "ib_m3", "g3"), ("rs", "vr3", "vss")]),
+    ("res", [("rs", "vr3", "vss")]),
     ("cap", "cb2", "tap", "g2", {"plate": "m2"}),
     ("cap", "cbb", "s", "gb"),
     ("res", [("rbb", "ib_buf", "gb")]),
@@ -562,6 +563,20 @@ def draw_row(drawing):
     for devices, well in GROUPS:
         if devices == "feedback":
             x = feedback(drawing, x) + GAP
+            continue
+        if devices == "res":
+            # gate-side head at the bottom, next to the channel
+            ring_x = x
+            x += 290 + 1500 + 500
+            base = ROW_Y + 290 + 1500 + 290
+            top = base
+            for name, upper, lower in well:
+                centre = drawing.free_x(x + 345, low=x + 345)
+                drawing.res_high(name, centre - nm(RES[name]["w"]) // 2 // 5 * 5, base + 2160, upper, lower)
+                top = max(top, base + 2 * 2160 + nm(RES[name]["l"]))
+                x = centre + 3000
+            ring = drawing.ring((ring_x + 790, base, x - 1500, top), "p", "vss", margin=1500)
+            x = ring[2] + GAP
             continue
         if devices == "cap":
             name, top_net, bottom_net = well
