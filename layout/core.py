@@ -488,6 +488,7 @@ PORTS = ["in", "out", "ib_inv", "ib_m2", "ib_m3", "ib_pu", "ib_cas", "ib_buf", "
 # transistor groups of the upper row: (devices, well); each device is
 # (name, (drain, gate, source), dummies, diode)
 GROUPS = [
+    ("res", [("rbp", "ib_inv", "gp")]),
     ([("mpr", ("ib_inv", "ib_inv", "vdd"), True, True),
       ("mp", ("y", "gp", "vdd"), True, False)], "nwell"),
     ([("mn", ("y", "in", "vss"), True, False)], "vss"),
@@ -503,6 +504,7 @@ GROUPS = [
     ([("m2r", ("d2r", "ib_m2", "vss"), True, False),
       ("m2", ("d2", "g2", "vss"), True, False),
       ("m2rc", ("ib_m2", "vc", "d2r"), True, False)], "vss"),
+    ("res", [("rb2", "ib_m2", "g2")]),
     ([("msr", ("vbs", "vbs", "vss"), True, True),
       ("ms", ("out", "gs", "vss"), True, False)], "vss"),
     ([("mf", ("vdd", "gb", "out"), False, False)], "pocket:out"),
@@ -513,12 +515,11 @@ GROUPS = [
 # each resistor group in its own substrate ring beside the MIM that it biases
 LOWER = [
     ("cap", "cbp", "in", "gp", {"island": "right", "plate": "mp"}),
-    ("res", [("rbp", "ib_inv", "gp")]),
     ("res", [("rs", "vr3", "vss")]),
     ("cap", "cb2", "tap", "g2", {"plate": "m2"}),
     ("cap", "cbb", "s", "gb"),
     ("res", [("rbb", "ib_buf", "gb")]),
-    ("res", [("rb2", "ib_m2", "g2"), ("rcm", "vcm", "vss"), ("rvc", "ib_cas", "vc")]),
+    ("res", [("rcm", "vcm", "vss"), ("rvc", "ib_cas", "vc")]),
     ("cap", "cvc", "vc", "vss"),
     ("cap", "cf4", "vdd", "g4"),
     ("res", [("rf4", "ib_pu", "g4")]),
