@@ -72,6 +72,10 @@ LAYERS = {
 
 SD = 290          # source/drain strip between gates
 BAND = 500        # m2 source and drain bands over the fingers
+# m1 gate rail over the poly bar (distance from the diffusion), kept inside the bar so that
+# its edges see the bar and not the substrate
+RAIL = (220, 450)
+RAIL_Y = 335
 GATE_EVERY = 9    # centres per gate drop
 MIM_GAP = 900     # capm to capm within a row
 MIM_EDGE = 150    # m3 bottom plate past the capm
@@ -205,14 +209,14 @@ class Drawing:
             licon_count += row
             self.box("li", X(bar_x0 + 50 - 80), YB(250), X(bar_x1 - 50 + 80), YB(420))
             self.cuts("mcon", X(bar_x0 + 50), YB(250), X(bar_x1 - 50), YB(420), 170, 360)
-            self.box("m1", X(-1165), YB(220), X(right + 1165), YB(735))
+            self.box("m1", X(-1165), YB(RAIL[0]), X(right + 1165), YB(RAIL[1]))
         self.box("npc", X(min(bar_x0 + 50, 190) - 100), Y(top + 150),
                  X(max(bar_x1 - 50, right - 190) + 100), Y(top + 520))
         self.box("npc", X(min(bar_x0 + 50, 190) - 100), Y(-520),
                  X(max(bar_x1 - 50, right - 190) + 100), Y(-150))
         # side straps join the two bars in m1
-        self.box("m1", X(-1165), Y(-735), X(-165), Y(top + 735))
-        self.box("m1", X(right + 165), Y(-735), X(right + 1165), Y(top + 735))
+        self.box("m1", X(-1165), Y(-RAIL[1]), X(-165), Y(top + RAIL[1]))
+        self.box("m1", X(right + 165), Y(-RAIL[1]), X(right + 1165), Y(top + RAIL[1]))
 
         # dummy gates tied to the outer source strip
         if dummies:
@@ -250,7 +254,7 @@ class Drawing:
 
         # m2 bands over the fingers: source below, drain above
         if diode:
-            bands = {"s": (30, top - 30)}
+            bands = {"s": (130, top - 130)}
         else:
             band = BAND
             bands = {"s": (30, 30 + band), "d": (top - 30 - band, top - 30)}
@@ -279,21 +283,21 @@ class Drawing:
                 role = ["s", "d"][channel_count % 2]
                 channel_count += 1
             if role == "g":
-                self.m1_drop(gate, X(cx), Y(-475) if gate_count % 2 == 0 else Y(top + 475))
+                self.m1_drop(gate, X(cx), Y(-RAIL_Y) if gate_count % 2 == 0 else Y(top + RAIL_Y))
                 gate_count += 1
             else:
                 self.via2_drop(source if role == "s" else drain, X(cx), Y(band_y[role]))
-        self.m1_drop(gate, X(-665), Y(-475))
-        self.m1_drop(gate, X(right + 665), Y(-475))
+        self.m1_drop(gate, X(-665), Y(-RAIL_Y))
+        self.m1_drop(gate, X(right + 665), Y(-RAIL_Y))
 
         # gate resistance of fingers contacted at both ends
         squares = finger / length
         fingers_r = POLY_SQ * squares / 12 / nf
         contacts_r = LICON_POLY / licon_count
-        # each m1 rail (0.515 um tall) is fed at its own drops and at the side straps
+        # each m1 rail is fed at its own drops and at the side straps
         feeds = max(1, (gate_count + 1) // 2) + 1
         segment = (right + 2330) / feeds / 1000
-        strap_r = MET1_SQ * segment / 0.515 / 12 / feeds
+        strap_r = MET1_SQ * segment / ((RAIL[1] - RAIL[0]) / 1000) / 12 / feeds
         bar_r = strap_r / 2
         self.report.append((name, fingers_r, contacts_r, bar_r, licon_count))
         self.places[name] = (X(-1165), Y(-1445), X(right + 1165), Y(top + 1445))
