@@ -294,9 +294,9 @@ Gate resistance of the wide fingers
 With 5 um fingers at L = 0.15 um, M2's poly alone came to 1.22 ohm with both ends contacted, above the budget
 of a tenth of 1/gm (1.2 ohm at 83 mS) before any contact resistance. Mn, Mp, M2 and M2c now have
 2.5 um fingers (60, 60, 220 and 220 of them, total widths unchanged), contacted on poly bars at both ends and
-strapped in met2. ``make gds`` gives 0.58 ohm for M2 and M2c, 1.74 ohm for Mn (limit 4.0) and 1.49 ohm for Mp
-(limit 8.6), counting the fingers, the poly contacts and the straps. These figures are computed from the drawn
-geometry and the kit's sheet values, since sign-off extracts capacitance only.
+strapped in met1 over the bars. ``make gds`` gives 0.71 ohm for M2 and M2c, 1.92 ohm for Mn (limit 4.0) and
+1.68 ohm for Mp (limit 8.6), counting the fingers, the poly contacts and the rails. These figures are computed
+from the drawn geometry and the kit's sheet values, since sign-off extracts capacitance only.
 
 MIM couplings larger than the kit's unit
 ----------------------------------------
@@ -332,8 +332,8 @@ Layout: a MIM's bottom plate shorted to its top plate
 -----------------------------------------------------
 
 In the single-device trial, the MIM's top-plate line ran down in met3 across the bottom plate, which shorted the
-two plates (LVS: "the ports ca and cb are shorted"). Every line of the MIM row now leaves a unit's upper edge,
-and the top plate reaches met3 through an island 2 um clear of the capacitor.
+two plates (LVS: "the ports ca and cb are shorted"). Every line of a MIM row now leaves the row's edge that
+faces the channel, and the top plate reaches met3 through an island 2 um clear of the capacitor.
 
 Extracted gain fell by 4.9 dB at 1.6 GHz
 ----------------------------------------
@@ -367,6 +367,122 @@ at one end. The vss and vdd tracks were widened to 6 um, the tracks of in, tap, 
 and 16.06 dB at tt, ss_hot and ff_cold. The capacitance-only sign-off gives 17.51, 16.09 and 17.95 dB, which is
 0.35 dB below the narrow tracks, and its highest S11 in the band is -8.00 dB at tt, -6.70 dB at ss_hot and
 -8.58 dB at ff_cold. The S11 row of -8 dB is therefore not yet met on the extracted core at ss_hot.
+
+Wiring capacitance on the pad, the tap and s
+--------------------------------------------
+
+Once both configurations simulated the extracted core, ``signoff run signoff/abaxo.toml`` gave a highest S11 in
+the band of -7.71 dB and a highest NF of 5.15 dB (at 1.6 GHz) at ss_hot, against -11.0 and 4.15 dB for the same
+cells as a schematic. The capacitors of the extracted core (``signoff extract signoff/abaxo_core.toml
+abaxo_core``), summed by pair of nets, held 289 fF from g2 to vss, 87 fF from the tap to vss, 87 fF from in to
+vss, 108 fF from gp to the supplies, 16 fF from in to y and 14 fF from gp to y. Because g2 follows the tap through
+14.5 pF and the tap follows the pad through Rf2 (9.7 ohm), every capacitor from g2, the tap, in or gp to a supply
+loads the pad, and a capacitor from in or gp to y does so about 13 times over. Design decks built on the extracted
+netlists of the ac and noise benches, with the capacitors of one pair removed at a time (not kept), ranked g2 to
+vss first (0.33 dB of NF and 0.9 dB of S11), then the tap, in and gp to the supplies, while the tap to g2 and in
+to gp, which lie in parallel with their couplings, moved nothing.
+
+The floorplan and the wiring were reworked in the order of the table. Each figure is the band's highest at ss_hot
+from ``signoff sim signoff/abaxo.toml noise --corner ss_hot`` and ``signoff sim signoff/abaxo.toml ac --corner
+ss_hot`` on that drawing. ``signoff run signoff/abaxo_core.toml`` found the drawing DRC clean and LVS matched
+after each row from the third on.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 70 15 15
+
+   * - Drawing
+     - NF (dB)
+     - S11 (dB)
+   * - first drawing
+     - 5.15
+     - -7.71
+   * - met2 source and drain bands 0.5 um wide at the two ends of the fingers, 1.4 um apart
+     - 5.13
+     - -7.86
+   * - the MIM units of a coupling on one bottom plate, top plates bridged in met4, one island and one plate line
+       for each coupling instead of one for each unit
+     - 4.96
+     - -7.93
+   * - M2's coupling under M2 and beside the feedback resistors, the buffer's coupling beside M4, tracks in
+       pairs that follow each other (y and g3, in and gp, tap and g2, s and gb) at the top of the channel
+     - 4.85
+     - -8.19
+   * - one gate drop in nine centres, gate drops from the met1 rails, no met2 gate straps
+     - 4.73
+     - -8.31
+   * - met1 of the drain strips of Mn, Mp, M2, M2c, M3 and M4 (and of M2c's source strips) only over their own
+       band, so the strips face their neighbours in li alone
+     - 4.69
+     - -8.61
+   * - y on the top track, bias tracks 0.4 um wide at 0.4 um spacing, so every line through the channel is
+       shorter
+     - 4.66
+     - -8.81
+   * - Rf1 beside the inverter, each island at the end nearer its resistors, M3's coupling above the channel
+       between the inverter and the feedback resistors, MIM plates at the kit's least enclosure and spacing
+     - 4.63
+     - -8.92
+   * - the gate resistors of Mp, M3 and M2 above the channel beside their devices, gate heads next to the
+       channel
+     - 4.60
+     - -9.10
+   * - met1 gate rails narrowed to lie over the poly bars
+     - 4.59
+     - -9.13
+
+The drawn core now holds 205 fF from g2 to vss, 45 fF from the tap to vss, 62 fF from in to vss, 75 fF from gp to
+the supplies, 10 fF from in to y, 10 fF from gp to y and 98 fF from s to M2's drain. Most of what is left belongs
+to the devices themselves. M2's coupling has a bottom plate of 245 by 30 um, which by Magic's area and fringe
+terms carries about 115 fF to the substrate, and M2's poly bars, gate rails and the fringe of its fingers to the
+source strips give most of the rest. The li strips beside the gate fingers make in to y, gp to y and M2's gate to
+its drain (35 fF). A deck with every capacitor on in, gp, the tap, y, s, M2's drain, g2 and g3 scaled to 0.8 gave
+NF 4.47 dB at ss_hot, so the NF row of 4.5 dB is not reached by the wiring alone.
+
+The extracted core then gave the figures below (``signoff sim signoff/abaxo.toml ac`` and ``noise`` at each
+corner, highest S11 and NF and lowest gain in the band). ``signoff sim signoff/abaxo.toml tone --corner tt`` gave
+a supply current of 10.92 mA, ``stab --corner ss_hot`` a lowest mu of 1.40 and ``iip3 --corner tt`` -2.54 dBm. The
+S11 row is met at every corner and NF stays 0.09 dB over its row at ss_hot.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+   * - S11 (dB)
+     - -10.74
+     - -9.89
+     - -9.13
+     - -10.66
+   * - NF (dB)
+     - 3.50
+     - 3.16
+     - 4.59
+     - 2.74
+   * - NF at 1 GHz (dB)
+     - 2.99
+     - 2.62
+     - 3.85
+     - 2.38
+   * - Gain (dB)
+     - 19.11
+     - 18.37
+     - 18.02
+     - 19.21
+
+With wire resistance counted, ``signoff run signoff/abaxo_core.toml -D parasitics=rc`` gave a lowest gain of
+17.46, 16.29 and 17.64 dB at tt, ss_hot and ff_cold, against 15.61, 14.30 and 15.98 dB for the first drawing.
+``signoff sim signoff/abaxo.toml noise --corner ss_hot -D parasitics=rc`` gave NF 6.06 dB at 1.6 GHz, 5.08 dB at 1
+GHz and 4.63 dB at 0.4 GHz, against 6.28, 4.93 and 4.27 dB for the first drawing. The rise at the low end appeared
+with the shared MIM plates (4.58 dB at 0.4 GHz on the drawing of the third row). A shared plate takes the whole
+coupling current through one 0.4 um met3 line and one via3 at each end, in series with the coupling. Restoring a
+line for every unit of M2's and Mp's couplings gave 4.51 dB at 0.4 GHz, and 4.79 dB at 1.6 GHz without resistance,
+so the single lines were kept. The rest of the rise is not yet traced, and it stays open with the resistance
+extraction in ``signoff/pending``.
 
 Where the reference's formulas differ from this circuit
 -------------------------------------------------------
