@@ -455,11 +455,12 @@ class Drawing:
         for net, x, start in self.drops:
             lo, hi = track_y[net]
             centre = (lo + hi) // 2 // 5 * 5
+            # a column of via3 across the whole track, since each cut is 3.4 ohm
             if start > hi:
-                self.box("m3", x - 200, centre - 200, x + 200, start + 165)
+                self.box("m3", x - 200, min(lo, centre - 200), x + 200, start + 165)
             else:
-                self.box("m3", x - 200, start - 165, x + 200, centre + 200)
-            self.box("via3", x - 100, centre - 100, x + 100, centre + 100)
+                self.box("m3", x - 200, start - 165, x + 200, max(hi, centre + 200))
+            self.cuts("via3", x - 100, lo + 65, x + 100, hi - 65, 200, 400)
             spans.setdefault(net, []).append(x)
         for net, xs in spans.items():
             lo, hi = track_y[net]
