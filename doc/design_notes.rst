@@ -430,6 +430,9 @@ after each row from the third on.
    * - met1 gate rails narrowed to lie over the poly bars
      - 4.59
      - -9.13
+   * - a column of via3 across the whole track at every drop
+     - 4.59
+     - -9.12
 
 The drawn core now holds 205 fF from g2 to vss, 45 fF from the tap to vss, 62 fF from in to vss, 75 fF from gp to
 the supplies, 10 fF from in to y, 10 fF from gp to y and 98 fF from s to M2's drain. Most of what is left belongs
@@ -441,7 +444,7 @@ NF 4.47 dB at ss_hot, so the NF row of 4.5 dB is not reached by the wiring alone
 
 The extracted core then gave the figures below (``signoff sim signoff/abaxo.toml ac`` and ``noise`` at each
 corner, highest S11 and NF and lowest gain in the band). ``signoff sim signoff/abaxo.toml tone --corner tt`` gave
-a supply current of 10.92 mA, ``stab --corner ss_hot`` a lowest mu of 1.40 and ``iip3 --corner tt`` -2.54 dBm. The
+a supply current of 10.92 mA, ``stab --corner ss_hot`` a lowest mu of 1.40 and ``iip3 --corner tt`` IIP3_FIG. The
 S11 row is met at every corner and NF stays 0.09 dB over its row at ss_hot.
 
 .. list-table::
@@ -455,8 +458,8 @@ S11 row is met at every corner and NF stays 0.09 dB over its row at ss_hot.
      - ff_cold
    * - S11 (dB)
      - -10.74
-     - -9.89
-     - -9.13
+     - -9.88
+     - -9.12
      - -10.66
    * - NF (dB)
      - 3.50
@@ -469,20 +472,21 @@ S11 row is met at every corner and NF stays 0.09 dB over its row at ss_hot.
      - 3.85
      - 2.38
    * - Gain (dB)
-     - 19.11
-     - 18.37
-     - 18.02
-     - 19.21
+     - 19.09
+     - 18.35
+     - 18.00
+     - 19.20
 
 With wire resistance counted, ``signoff run signoff/abaxo_core.toml -D parasitics=rc`` gave a lowest gain of
-17.46, 16.29 and 17.64 dB at tt, ss_hot and ff_cold, against 15.61, 14.30 and 15.98 dB for the first drawing.
-``signoff sim signoff/abaxo.toml noise --corner ss_hot -D parasitics=rc`` gave NF 6.06 dB at 1.6 GHz, 5.08 dB at 1
-GHz and 4.63 dB at 0.4 GHz, against 6.28, 4.93 and 4.27 dB for the first drawing. The rise at the low end appeared
+17.65, 16.49 and 17.83 dB at tt, ss_hot and ff_cold, against 15.61, 14.30 and 15.98 dB for the first drawing.
+``signoff sim signoff/abaxo.toml noise --corner ss_hot -D parasitics=rc`` gave NF 5.95 dB at 1.6 GHz, 4.99 dB at 1
+GHz and 4.56 dB at 0.4 GHz, against 6.28, 4.93 and 4.27 dB for the first drawing. The rise at the low end appeared
 with the shared MIM plates (4.58 dB at 0.4 GHz on the drawing of the third row). A shared plate takes the whole
-coupling current through one 0.4 um met3 line and one via3 at each end, in series with the coupling. Restoring a
-line for every unit of M2's and Mp's couplings gave 4.51 dB at 0.4 GHz, and 4.79 dB at 1.6 GHz without resistance,
-so the single lines were kept. The rest of the rise is not yet traced, and it stays open with the resistance
-extraction in ``signoff/pending``.
+coupling current through one 0.4 um met3 line, in series with the coupling. Restoring a line for every unit of
+M2's and Mp's couplings gave 4.51 dB at 0.4 GHz with resistance, but 4.79 dB at 1.6 GHz without it, so the single
+lines were kept. Each line ended on one via3 of 3.4 ohm at its track until the last row of the table, whose via3
+columns brought the figures with resistance from 6.06, 5.08 and 4.63 dB to the ones above. The rest of the rise is
+not yet traced, and it stays open with the resistance extraction in ``signoff/pending``.
 
 Where the reference's formulas differ from this circuit
 -------------------------------------------------------

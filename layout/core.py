@@ -483,15 +483,18 @@ class Drawing:
         self.layout.write(path)
 
 
+# the signal nets lie at the top of the channel, nearest the devices that most of their drops
+# come from, in pairs that follow each other (y and g3, in and gp, tap and g2, s and gb) with
+# a space between pairs; y is on top, so that no line of y crosses in or gp
 SPACE = 800
-# y is the inverter's output: its track is kept short and apart from in, tap and gp
 TRACKS = ["y", "g3", SPACE, "in", "gp", SPACE, "tap", "g2", SPACE, "d2", SPACE, "s", "gb", SPACE,
           "vc", "ib_inv", "ib_m2", "d2r", "ib_cas", "vcm", "ib_m3", "vr3", "g4", "ib_pu", "gs", "vbs",
           "ib_buf", "out", "vdd", "vss"]
 PORTS = ["in", "out", "ib_inv", "ib_m2", "ib_m3", "ib_pu", "ib_cas", "ib_buf", "vdd", "vss"]
 
-# transistor groups of the upper row: (devices, well); each device is
-# (name, (drain, gate, source), dummies, diode)
+# upper row: transistor groups (devices, well), each device (name, (drain, gate, source),
+# dummies, diode), and the feedback resistors, M3's coupling and the gate resistors whose
+# gate side must stay short
 GROUPS = [
     ("res", [("rbp", "ib_inv", "gp")]),
     ([("mpr", ("ib_inv", "ib_inv", "vdd"), True, True),
