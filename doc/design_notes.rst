@@ -328,6 +328,14 @@ The first core drawing failed the kit's m2.5 and Magic's met2.5 on M4's referenc
 first via1 55 nm from the end of its met2 band and 75 nm from the band's lower edge, so two adjacent edges had
 less than 0.085 um. The met2 bands now run 0.1 um past the ends of every array.
 
+Layout: wide diode band beside the gate drops
+---------------------------------------------
+
+With the gate rails narrowed to lie over the poly bars, the met2 pads of the gate drops came within 0.18 um of
+the met2 bands of the diode-connected references. On the buffer reference's 10 um fingers that band is wider than
+3 um, so ``signoff run signoff/abaxo_core.toml`` failed the kit's m2.3ab and Magic's met2.3b (0.28 um beside wide
+met2) at (580.45, 4.695). A diode's band now stops 0.13 um inside each end of its fingers.
+
 Layout: a MIM's bottom plate shorted to its top plate
 -----------------------------------------------------
 
@@ -397,7 +405,7 @@ after each row from the third on.
    * - first drawing
      - 5.15
      - -7.71
-   * - met2 source and drain bands 0.5 um wide at the two ends of the fingers, 1.4 um apart
+   * - met2 source and drain bands 0.5 um wide at the two ends of the fingers, 1.4 um apart on 2.5 um fingers
      - 5.13
      - -7.86
    * - the MIM units of a coupling on one bottom plate, top plates bridged in met4, one island and one plate line
@@ -411,12 +419,12 @@ after each row from the third on.
    * - one gate drop in nine centres, gate drops from the met1 rails, no met2 gate straps
      - 4.73
      - -8.31
-   * - met1 of the drain strips of Mn, Mp, M2, M2c, M3 and M4 (and of M2c's source strips) only over their own
+   * - met1 of the drain strips of Mn, Mp, M2, M2c and M4 (and of M2c's source strips) only over their own
        band, so the strips face their neighbours in li alone
      - 4.69
      - -8.61
    * - y on the top track, bias tracks 0.4 um wide at 0.4 um spacing, so every line through the channel is
-       shorter
+       shorter, M3's drain strips as M2's
      - 4.66
      - -8.81
    * - Rf1 beside the inverter, each island at the end nearer its resistors, M3's coupling above the channel
@@ -435,7 +443,7 @@ after each row from the third on.
      - -9.12
 
 The drawn core now holds 205 fF from g2 to vss, 45 fF from the tap to vss, 62 fF from in to vss, 75 fF from gp to
-the supplies, 10 fF from in to y, 10 fF from gp to y and 98 fF from s to M2's drain. Most of what is left belongs
+the supplies, 10 fF from in to y, 10 fF from gp to y and 99 fF from s to M2's drain. Most of what is left belongs
 to the devices themselves. M2's coupling has a bottom plate of 245 by 30 um, which by Magic's area and fringe
 terms carries about 115 fF to the substrate, and M2's poly bars, gate rails and the fringe of its fingers to the
 source strips give most of the rest. The li strips beside the gate fingers make in to y, gp to y and M2's gate to
@@ -444,7 +452,7 @@ NF 4.47 dB at ss_hot, so the NF row of 4.5 dB is not reached by the wiring alone
 
 The extracted core then gave the figures below (``signoff sim signoff/abaxo.toml ac`` and ``noise`` at each
 corner, highest S11 and NF and lowest gain in the band). ``signoff sim signoff/abaxo.toml tone --corner tt`` gave
-a supply current of 10.92 mA, ``stab --corner ss_hot`` a lowest mu of 1.40 and ``iip3 --corner tt`` IIP3_FIG. The
+a supply current of 10.92 mA, ``stab --corner ss_hot`` a lowest mu of 1.40 and ``iip3 --corner tt`` -2.55 dBm. The
 S11 row is met at every corner and NF stays 0.09 dB over its row at ss_hot.
 
 .. list-table::
