@@ -49,6 +49,10 @@ MIM = {
     "cvc": dict(units=1, w=30, l=30),
 }
 
+# strips whose m1 covers only their own band, so that the drain and source strips of a
+# signal device face each other in li alone
+SHORT_STRIPS = {"mn": "d", "mp": "d", "m2": "d", "m2c": "sd", "m3": "d", "m4": "d"}
+
 # gm at tt (S) of the gates whose resistance is budgeted
 GM = {"m2": 0.083, "m2c": 0.083, "mn": 0.025, "mp": 0.0116}
 
@@ -56,7 +60,6 @@ GM = {"m2": 0.083, "m2c": 0.083, "mn": 0.025, "mp": 0.0116}
 POLY_SQ = 48.2
 LICON_POLY = 152.0
 MET1_SQ = 0.125
-MET2_SQ = 0.125
 
 LAYERS = {
     "dnw": (64, 18), "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44),
@@ -68,7 +71,16 @@ LAYERS = {
 }
 
 SD = 290          # source/drain strip between gates
-TRACK = 600       # m4 track width
+BAND = 500        # m2 source and drain bands over the fingers
+# m1 gate rail over the poly bar (distance from the diffusion), kept inside the bar so that
+# its edges see the bar and not the substrate
+RAIL = (220, 450)
+RAIL_Y = 335
+GATE_EVERY = 9    # centres per gate drop
+MIM_GAP = 900     # capm to capm within a row
+MIM_EDGE = 150    # m3 bottom plate past the capm
+TRACK = 400       # m4 track width
+TRACK_GAP = 400   # m4 track to track
 # wider tracks: the supplies, and the signal nets that carry the signal current
 TRACK_WIDTH = {"vdd": 6000, "vss": 6000, "in": 1500, "tap": 1500, "y": 1500, "s": 1500,
                "out": 1500, "d2": 1500}
@@ -85,6 +97,7 @@ class Drawing:
         self.cell = self.layout.create_cell(name)
         self.index = {key: self.layout.layer(*value) for key, value in LAYERS.items()}
         self.drops = []        # (net, x, y) start of an m3 line to the net's track
+        self.places = {}       # device name: drawn box
         self.report = []
 
     # shapes
@@ -196,16 +209,14 @@ class Drawing:
             licon_count += row
             self.box("li", X(bar_x0 + 50 - 80), YB(250), X(bar_x1 - 50 + 80), YB(420))
             self.cuts("mcon", X(bar_x0 + 50), YB(250), X(bar_x1 - 50), YB(420), 170, 360)
-            self.box("m1", X(-1165), YB(220), X(right + 1165), YB(735))
-            self.cuts("via1", X(bar_x0), YB(500), X(bar_x1), YB(650), 150, 320)
-            self.box("m2", X(-1165), YB(445), X(right + 1165), YB(1445))
+            self.box("m1", X(-1165), YB(RAIL[0]), X(right + 1165), YB(RAIL[1]))
         self.box("npc", X(min(bar_x0 + 50, 190) - 100), Y(top + 150),
                  X(max(bar_x1 - 50, right - 190) + 100), Y(top + 520))
         self.box("npc", X(min(bar_x0 + 50, 190) - 100), Y(-520),
                  X(max(bar_x1 - 50, right - 190) + 100), Y(-150))
         # side straps join the two bars in m1
-        self.box("m1", X(-1165), Y(-735), X(-165), Y(top + 735))
-        self.box("m1", X(right + 165), Y(-735), X(right + 1165), Y(top + 735))
+        self.box("m1", X(-1165), Y(-RAIL[1]), X(-165), Y(top + RAIL[1]))
+        self.box("m1", X(right + 165), Y(-RAIL[1]), X(right + 1165), Y(top + RAIL[1]))
 
         # dummy gates tied to the outer source strip
         if dummies:
@@ -230,17 +241,23 @@ class Drawing:
             sx = index * pitch
             self.cuts("licon", X(sx + 60), Y(60), X(sx + 230), Y(top - 60), 170, 340)
             self.box("li", X(sx + 60), Y(-20), X(sx + 230), Y(top + 20))
-            self.cuts("mcon", X(sx + 60), Y(60), X(sx + 230), Y(top - 60), 170, 360)
-            self.box("m1", X(sx + 15), Y(0), X(sx + 275), Y(top))
+            lo, hi = 0, top
+            if role in SHORT_STRIPS.get(name, "") and not diode:
+                if role == "d":
+                    lo = (top - 30 - BAND - 250) // 5 * 5
+                else:
+                    hi = 30 + BAND + 250
+            self.cuts("mcon", X(sx + 60), Y(lo + 60), X(sx + 230), Y(hi - 60), 170, 360)
+            self.box("m1", X(sx + 15), Y(lo), X(sx + 275), Y(hi))
             if diode and role == "d":
                 self.box("li", X(sx + 60), Y(-420), X(sx + 230), Y(top + 420))
 
         # m2 bands over the fingers: source below, drain above
         if diode:
-            bands = {"s": (30, top - 30)}
+            bands = {"s": (130, top - 130)}
         else:
-            middle = (top // 2 // 5) * 5
-            bands = {"s": (30, middle - 70), "d": (middle + 70, top - 30)}
+            band = BAND
+            bands = {"s": (30, 30 + band), "d": (top - 30 - band, top - 30)}
         for role, (lo, hi) in bands.items():
             assert hi - lo >= 280, (name, role, lo, hi)
             self.box("m2", X(-100), Y(lo), X(right + 100), Y(hi))
@@ -249,34 +266,42 @@ class Drawing:
                     sx = index * pitch
                     self.cuts("via1", X(sx + 70), Y(lo + 55), X(sx + 220), Y(hi - 55), 150, 320)
 
-        # drops: every other gate centre takes a terminal in turn
+        # drops: source and drain take every other gate centre in turn, and the gate one in
+        # GATE_EVERY, because the m1 rails need few feeds and every gate drop loads the gate net
         drain, gate, source = nets
-        terms = ["s", "g"] if diode else ["s", "d", "g"]
         step = 2 if gates < 40 else 4
         centres = [SD + k * pitch + length // 2 for k in range(0, gates, step)]
         band_y = {role: (lo + hi) // 2 // 5 * 5 for role, (lo, hi) in bands.items()}
         gate_count = 0
+        channel_count = 0
         for count, cx in enumerate(centres):
-            role = terms[count % len(terms)]
+            if diode:
+                role = ["s", "g"][count % 2]
+            elif count % GATE_EVERY == GATE_EVERY // 2:
+                role = "g"
+            else:
+                role = ["s", "d"][channel_count % 2]
+                channel_count += 1
             if role == "g":
-                self.via2_drop(gate, X(cx), Y(-945) if gate_count % 2 == 0 else Y(top + 945))
+                self.m1_drop(gate, X(cx), Y(-RAIL_Y) if gate_count % 2 == 0 else Y(top + RAIL_Y))
                 gate_count += 1
             else:
                 self.via2_drop(source if role == "s" else drain, X(cx), Y(band_y[role]))
-        self.via2_drop(gate, X(-665), Y(-945))
-        self.via2_drop(gate, X(right + 665), Y(-945))
+        self.m1_drop(gate, X(-665), Y(-RAIL_Y))
+        self.m1_drop(gate, X(right + 665), Y(-RAIL_Y))
 
         # gate resistance of fingers contacted at both ends
         squares = finger / length
         fingers_r = POLY_SQ * squares / 12 / nf
         contacts_r = LICON_POLY / licon_count
-        # each m2 strap (1 um tall) is fed at its own drops and at the side straps
+        # each m1 rail is fed at its own drops and at the side straps
         feeds = max(1, (gate_count + 1) // 2) + 1
         segment = (right + 2330) / feeds / 1000
-        strap_r = MET2_SQ * segment / 12 / feeds
+        strap_r = MET1_SQ * segment / ((RAIL[1] - RAIL[0]) / 1000) / 12 / feeds
         bar_r = strap_r / 2
         self.report.append((name, fingers_r, contacts_r, bar_r, licon_count))
-        return (X(-1165), Y(-1445), X(right + 1165), Y(top + 1445))
+        self.places[name] = (X(-1165), Y(-1445), X(right + 1165), Y(top + 1445))
+        return self.places[name]
 
     # taps
     def ring(self, box, kind, net, margin=500, drops="down"):
@@ -385,18 +410,34 @@ class Drawing:
         return centre
 
     # capacitors
-    def mim(self, x0, y0, width, length, top_net, bottom_net, top_x, bottom_x):
-        """cap_mim_m3_1 unit; the bottom plate and the top plate's island rise as m3 lines."""
-        self.box("capm", x0, y0, x0 + width, y0 + length)
-        self.box("m3", x0 - 500, y0 - 500, x0 + width + 500, y0 + length + 500)
-        self.box("m4", x0 + 200, y0 + 200, x0 + width - 200, y0 + length - 200)
-        self.cuts("via3", x0 + 340, y0 + 340, x0 + width - 340, y0 + length - 340, 200, 1000)
+    def mim_row(self, x0, y0, width, length, units, top_net, bottom_net, top_x, bottom_x, above=False):
+        """cap_mim_m3_1 units side by side on one bottom plate, their top plates bridged in m4.
+
+        One m3 island takes the top plate to the channel at top_x and one line the bottom plate at
+        bottom_x, so the row adds two drops however many units it has. A row above the channel
+        (above=True) has its island below it.
+        """
+        pitch = width + MIM_GAP
+        right = x0 + units * pitch - MIM_GAP
+        self.box("m3", x0 - MIM_EDGE, y0 - MIM_EDGE, right + MIM_EDGE, y0 + length + MIM_EDGE)
+        for unit in range(units):
+            x = x0 + unit * pitch
+            self.box("capm", x, y0, x + width, y0 + length)
+            self.box("m4", x + 200, y0 + 200, x + width - 200, y0 + length - 200)
+            self.cuts("via3", x + 340, y0 + 340, x + width - 340, y0 + length - 340, 200, 1000)
+            if unit:
+                self.box("m4", x - MIM_GAP - 200, y0 + length // 2 - 2000, x + 200, y0 + length // 2 + 2000)
         # top plate strap in m4 to an m3 island clear of the bottom plate
-        self.box("m4", top_x - 1000, y0 + length - 1000, top_x + 1000, y0 + length + 3000)
-        self.box("m3", top_x - 1000, y0 + length + 2000, top_x + 1000, y0 + length + 3000)
-        self.cuts("via3", top_x - 900, y0 + length + 2100, top_x + 900, y0 + length + 2900, 200, 400)
-        self.drops.append((top_net, top_x, y0 + length + 2500))
-        self.drops.append((bottom_net, bottom_x, y0 + length + 500))
+        if above:
+            edge, sign = y0, -1
+        else:
+            edge, sign = y0 + length, 1
+        self.box("m4", top_x - 1000, edge - sign * 1000, top_x + 1000, edge + sign * 3000)
+        self.box("m3", top_x - 1000, edge + sign * 2000, top_x + 1000, edge + sign * 3000)
+        self.cuts("via3", top_x - 900, edge + sign * 2100, top_x + 900, edge + sign * 2900, 200, 400)
+        self.drops.append((top_net, top_x, edge + sign * 2500))
+        self.drops.append((bottom_net, bottom_x, edge + sign * MIM_EDGE))
+        return right
 
     # channel
     def channel(self, tracks, top):
@@ -404,18 +445,22 @@ class Drawing:
         y = top
         track_y = {}
         for net in tracks:
+            if isinstance(net, int):
+                y -= net
+                continue
             width = TRACK_WIDTH.get(net, TRACK)
-            y -= 600 + width
+            y -= TRACK_GAP + width
             track_y[net] = (y, y + width)
         spans = {}
         for net, x, start in self.drops:
             lo, hi = track_y[net]
             centre = (lo + hi) // 2 // 5 * 5
+            # a column of via3 across the whole track, since each cut is 3.4 ohm
             if start > hi:
-                self.box("m3", x - 200, centre - 200, x + 200, start + 165)
+                self.box("m3", x - 200, min(lo, centre - 200), x + 200, start + 165)
             else:
-                self.box("m3", x - 200, start - 165, x + 200, centre + 200)
-            self.box("via3", x - 100, centre - 100, x + 100, centre + 100)
+                self.box("m3", x - 200, start - 165, x + 200, max(hi, centre + 200))
+            self.cuts("via3", x - 100, lo + 65, x + 100, hi - 65, 200, 400)
             spans.setdefault(net, []).append(x)
         for net, xs in spans.items():
             lo, hi = track_y[net]
@@ -438,27 +483,36 @@ class Drawing:
         self.layout.write(path)
 
 
-# y is the inverter's output: its track is kept short and apart from in, tap and gp
-TRACKS = ["y", "g3", "vdd", "in", "gp", "ib_inv", "tap", "g2", "ib_m2", "d2r", "d2", "vc", "ib_cas",
-          "vcm", "s", "ib_m3", "vr3", "g4", "ib_pu", "gs", "vbs", "ib_buf", "gb", "out", "vss"]
+# the signal nets lie at the top of the channel, nearest the devices that most of their drops
+# come from, in pairs that follow each other (y and g3, in and gp, tap and g2, s and gb) with
+# a space between pairs; y is on top, so that no line of y crosses in or gp
+SPACE = 800
+TRACKS = ["y", "g3", SPACE, "in", "gp", SPACE, "tap", "g2", SPACE, "d2", SPACE, "s", "gb", SPACE,
+          "vc", "ib_inv", "ib_m2", "d2r", "ib_cas", "vcm", "ib_m3", "vr3", "g4", "ib_pu", "gs", "vbs",
+          "ib_buf", "out", "vdd", "vss"]
 PORTS = ["in", "out", "ib_inv", "ib_m2", "ib_m3", "ib_pu", "ib_cas", "ib_buf", "vdd", "vss"]
 
-# transistor groups of the upper row: (devices, well); each device is
-# (name, (drain, gate, source), dummies, diode)
+# upper row: transistor groups (devices, well), each device (name, (drain, gate, source),
+# dummies, diode), and the feedback resistors, M3's coupling and the gate resistors whose
+# gate side must stay short
 GROUPS = [
+    ("res", [("rbp", "ib_inv", "gp")]),
     ([("mpr", ("ib_inv", "ib_inv", "vdd"), True, True),
       ("mp", ("y", "gp", "vdd"), True, False)], "nwell"),
     ([("mn", ("y", "in", "vss"), True, False)], "vss"),
+    ("cap", ("cb3", "y", "g3")),
     ("feedback", None),
+    ("res", [("rb3", "ib_m3", "g3")]),
     ([("m3", ("vdd", "g3", "s"), False, False)], "pocket:s"),
     ([("m3r", ("ib_m3", "ib_m3", "vr3"), False, True)], "pocket:vr3"),
-    ([("m2r", ("d2r", "ib_m2", "vss"), True, False),
-      ("m2", ("d2", "g2", "vss"), True, False),
-      ("m2rc", ("ib_m2", "vc", "d2r"), True, False)], "vss"),
     ([("m2c", ("s", "vc", "d2"), False, False),
       ("m2cr", ("ib_cas", "ib_cas", "vcm"), False, True)], "vss"),
     ([("m4r", ("ib_pu", "ib_pu", "vdd"), True, True),
       ("m4", ("s", "g4", "vdd"), True, False)], "nwell"),
+    ([("m2r", ("d2r", "ib_m2", "vss"), True, False),
+      ("m2", ("d2", "g2", "vss"), True, False),
+      ("m2rc", ("ib_m2", "vc", "d2r"), True, False)], "vss"),
+    ("res", [("rb2", "ib_m2", "g2")]),
     ([("msr", ("vbs", "vbs", "vss"), True, True),
       ("ms", ("out", "gs", "vss"), True, False)], "vss"),
     ([("mf", ("vdd", "gb", "out"), False, False)], "pocket:out"),
@@ -468,17 +522,16 @@ GROUPS = [
 # lower row: MIM units (top plate, bottom plate) and bias resistors (upper, lower head),
 # each resistor group in its own substrate ring beside the MIM that it biases
 LOWER = [
-    ("cap", "cbp", "in", "gp"),
-    ("res", [("rbp", "ib_inv", "gp")]),
-    ("cap", "cb3", "y", "g3"),
-    ("res", [("rb3", "ib_m3", "g3"), ("rs", "vr3", "vss")]),
-    ("cap", "cb2", "tap", "g2"),
-    ("res", [("rb2", "ib_m2", "g2"), ("rcm", "vcm", "vss"), ("rvc", "ib_cas", "vc")]),
+    ("cap", "cbp", "in", "gp", {"island": "right", "plate": "mp"}),
+    ("res", [("rs", "vr3", "vss")]),
+    ("cap", "cb2", "tap", "g2", {"plate": "m2"}),
+    ("cap", "cbb", "s", "gb"),
+    ("res", [("rbb", "ib_buf", "gb")]),
+    ("res", [("rcm", "vcm", "vss"), ("rvc", "ib_cas", "vc")]),
     ("cap", "cvc", "vc", "vss"),
     ("cap", "cf4", "vdd", "g4"),
     ("res", [("rf4", "ib_pu", "g4")]),
-    ("cap", "cbb", "s", "gb"),
-    ("res", [("rbb", "ib_buf", "gb"), ("rfs", "vbs", "gs")]),
+    ("res", [("rfs", "vbs", "gs")]),
     ("cap", "cfs", "vss", "gs"),
 ]
 
@@ -494,23 +547,23 @@ def mos_width(name, dummies):
 
 
 def feedback(drawing, x):
-    """Rf2 and Rf1 side by side in a substrate ring."""
+    """Rf1 and Rf2 side by side in a substrate ring, Rf1 next to the inverter's drains."""
     rf2, rf1 = RES["rf2"], RES["rf1"]
     head2 = 200 + rf2["rows"] * 340 - 170 + 80
     head1 = 200 + rf1["rows"] * 340 - 170 + 80
     base = ROW_Y + 290 + 1500 + 290
-    x2 = x + 290 + 1500
+    x1 = x + 290 + 1500
+    _, heads1 = drawing.res_generic("rf1", x1, base + head1, "tap", "y")
+    drawing.via2_drop("y", x1 + 500, heads1["y"])
+    drawing.via2_drop("tap", x1 + nm(rf1["w"]) - 500, heads1["tap"])
+    x2 = x1 + nm(rf1["w"]) + 3000
     _, heads2 = drawing.res_generic("rf2", x2, base + head2, "in", "tap")
     width2 = nm(rf2["w"])
     for offset in range(500, width2 - 2400, 4000):
-        drawing.via2_drop("in", x2 + offset, heads2["in"])
-        drawing.via2_drop("tap", x2 + offset + 2000, heads2["tap"])
-    x1 = x2 + width2 + 3000
-    _, heads1 = drawing.res_generic("rf1", x1, base + head1, "tap", "y")
-    drawing.via2_drop("tap", x1 + 500, heads1["tap"])
-    drawing.via2_drop("y", x1 + nm(rf1["w"]) - 500, heads1["y"])
+        drawing.via2_drop("tap", x2 + offset, heads2["tap"])
+        drawing.via2_drop("in", x2 + offset + 2000, heads2["in"])
     top = max(base + 2 * head2 + nm(rf2["l"]), base + 2 * head1 + nm(rf1["l"]))
-    ring = drawing.ring((x2, base, x1 + nm(rf1["w"]), top), "p", "vss", margin=1500)
+    ring = drawing.ring((x1, base, x2 + width2, top), "p", "vss", margin=1500)
     return ring[2]
 
 
@@ -519,6 +572,32 @@ def draw_row(drawing):
     for devices, well in GROUPS:
         if devices == "feedback":
             x = feedback(drawing, x) + GAP
+            continue
+        if devices == "res":
+            # gate-side head at the bottom, next to the channel
+            ring_x = x
+            x += 290 + 1500 + 500
+            base = ROW_Y + 290 + 1500 + 290
+            top = base
+            for name, upper, lower in well:
+                centre = drawing.free_x(x + 345, low=x + 345)
+                drawing.res_high(name, centre - nm(RES[name]["w"]) // 2 // 5 * 5, base + 2160, upper, lower)
+                top = max(top, base + 2 * 2160 + nm(RES[name]["l"]))
+                x = centre + 3000
+            ring = drawing.ring((ring_x + 790, base, x - 1500, top), "p", "vss", margin=1500)
+            x = ring[2] + GAP
+            continue
+        if devices == "cap":
+            name, top_net, bottom_net = well
+            size = MIM[name]
+            width, length = nm(size["w"]), nm(size["l"])
+            x0 = x + MIM_EDGE
+            right = x0 + size["units"] * (width + MIM_GAP) - MIM_GAP
+            island = drawing.free_x(x0 + 1200, x0 + 1200, x0 + width - 1200)
+            plate = drawing.free_x(island + 2600, island + 2600, right - 300)
+            drawing.mim_row(x0, ROW_Y + 1500, width, length, size["units"], top_net, bottom_net,
+                            island, plate, above=True)
+            x = right + MIM_EDGE + GAP
             continue
         inset = {"nwell": 1680, "vss": 790}.get(well, 3310)
         cursor = x + inset + 1165
@@ -541,15 +620,28 @@ def draw_lower(drawing, top):
     x = 0
     for item in LOWER:
         if item[0] == "cap":
-            _, name, top_net, bottom_net = item
+            name, top_net, bottom_net = item[1:4]
+            where = item[4] if len(item) > 4 else {}
             size = MIM[name]
             width, length = nm(size["w"]), nm(size["l"])
-            for unit in range(size["units"]):
-                y0 = top - 3000 - length
-                island = drawing.free_x(x + width - 2500, x + 1200, x + width - 1200)
+            y0 = top - 3000 - length
+            right = x + size["units"] * (width + MIM_GAP) - MIM_GAP
+            # the top plate's island at the end nearer the resistors and drains that it meets
+            if where.get("island") == "right":
+                island = drawing.free_x(right - 2500, right - width + 1200, right - 1200)
                 plate = drawing.free_x(x + 800, x - 300, island - 2600)
-                drawing.mim(x, y0, width, length, top_net, bottom_net, island, plate)
-                x += width + 3000
+            else:
+                island = drawing.free_x(x + 1200, x + 1200, x + width - 1200)
+                plate = drawing.free_x(island + 2600, island + 2600, right - 300)
+            if "plate" in where:
+                # the bottom plate rises under the gate that it feeds
+                lo, hi = drawing.places[where["plate"]][0], drawing.places[where["plate"]][2]
+                lo, hi = max(lo, x - 300), min(hi, right - 300)
+                if lo > hi:
+                    lo = hi = right - 300 if lo > right - 300 else x - 300
+                plate = drawing.free_x((lo + hi) // 10 * 5, lo - 2000, hi)
+                assert abs(plate - island) >= 2600, name
+            x = drawing.mim_row(x, y0, width, length, size["units"], top_net, bottom_net, island, plate) + 3000
             continue
         ring_x = x
         x += 290 + 1500 + 500
@@ -575,7 +667,7 @@ def build():
     drawing = Drawing("abaxo_core")
     draw_row(drawing)
     channel_top = ROW_Y - 2000
-    height = sum(600 + TRACK_WIDTH.get(net, TRACK) for net in TRACKS)
+    height = sum(net if isinstance(net, int) else TRACK_GAP + TRACK_WIDTH.get(net, TRACK) for net in TRACKS)
     lower_top = channel_top - height - 1500
     draw_lower(drawing, lower_top)
     tracks, spans = drawing.channel(TRACKS, channel_top)
