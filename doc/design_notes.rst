@@ -642,8 +642,8 @@ slow and cold crossing at 1.62 V is the locked ss_cold, so the crossings run it 
      - high
      - fast transistors against high passives, hot
 
-Figures are from one run of ``make crossings`` on the present cells (schematic with estimated wire loads). The
-bias columns are from ``bias``: ib_inv at the mid-range load, the largest change of any output over its load
+Figures are from one run of ``make crossings`` on the present cells, in which ``ac`` and ``startup`` simulate
+the drawn core extracted with capacitance only and ``op`` the schematic. The bias columns are from ``bias``: ib_inv at the mid-range load, the largest change of any output over its load
 range, and the time to 90 % of ib_m3 after supply ramps of 10 us and 1 ms. The least margin is the smallest
 drain-source voltage above saturation of the core's devices from ``op``, and "g3 under the rail" is the supply
 less M3's gate level.
@@ -666,66 +666,66 @@ less M3's gate level.
      - 35.3
      - 0.8
      - 6.3, 662
-     - 21.04
-     - -12.76
-     - 7.65
-     - 149 (M2)
+     - 18.69
+     - -10.59
+     - 7.73
+     - 146 (M2)
      - 578
-     - 6.79
+     - 6.85
    * - ff_hot_lv
      - 66.3
      - 2.3
      - 7.7, 733
-     - 19.18
-     - -12.11
-     - 13.52
-     - 224 (M2)
+     - 18.65
+     - -10.13
+     - 14.10
+     - 219 (M2)
      - 112
-     - 7.63
+     - 7.87
    * - ss_cold_low
      - 48.1
      - 1.7
      - 7.7, 825
-     - 20.75
-     - -13.62
-     - 10.22
-     - 143 (M2)
+     - 18.88
+     - -11.99
+     - 10.31
+     - 139 (M2)
      - 170
-     - 6.90
+     - 6.94
    * - ss_hot_low
      - 63.5
      - 2.3
      - 7.9, 743
-     - 20.53
-     - -12.77
-     - 13.53
-     - 194 (M2)
+     - 18.39
+     - -11.09
+     - 13.60
+     - 192 (M2)
      - 84
-     - 8.66
+     - 8.50
    * - ff_cold_high
      - 36.6
      - 0.8
      - 6.3, 653
-     - 19.99
-     - -12.53
-     - 7.32
-     - 197 (M2)
+     - 18.81
+     - -9.86
+     - 7.81
+     - 159 (M2)
      - 686
-     - 6.75
+     - 5.72
    * - ff_hot_high
      - 48.2
      - 2.1
      - 6.5, 703
-     - 19.27
-     - -11.28
-     - 9.91
-     - 233 (M2)
+     - 18.29
+     - -9.05
+     - 10.30
+     - 225 (M2)
      - 140
-     - 7.16
+     - 7.00
 
 The bias block starts from both ramps at every crossing, settles within 0.01 % of its operating point, and its
 start-up pull-up leaks 0.1 uA at most. The gain, S11 and start-up rows are met at every crossing. The supply
-current reaches 13.5 mA at the hot corners with low resistors, because the beta multiplier's current rises as
+current reaches 14.1 mA at the hot corners with low resistors, because the beta multiplier's current rises as
 its resistor falls. The supply-current row holds at tt alone, so no row is missed.
 
 M3's gate level misses the plan's headroom. At 105 C and 1.62 V it sits 84 to 140 mV under the rail (96 mV at
