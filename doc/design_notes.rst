@@ -509,6 +509,19 @@ lines were kept. Each line ended on one via3 of 3.4 ohm at its track until the l
 columns brought the figures with resistance from 6.06, 5.08 and 4.63 dB to the ones above. The rest of the rise is
 not yet traced, and it stays open with the resistance extraction in ``signoff/pending``.
 
+NF at ss_hot misses on the extracted core
+-----------------------------------------
+
+With the reworked drawing and M2's and M4's references trimmed, ``signoff run signoff/abaxo.toml`` gives NF of
+4.68 dB at ss_hot and 1.6 GHz on the extracted core, against 4.10 dB for the schematic of the same cells
+(``signoff sim signoff/abaxo.toml noise --corner ss_hot --schematic``). Every other binding row is met on the
+extracted core, S11 at ss_hot with -9.14 dB. A ``.noise`` run at 1.6 GHz on the extracted netlist at ss_hot puts
+about a third of F - 1 in M2 and 29 % in Mn, because the wiring and plate capacitance at g2, in and s turn the
+canceling phase and lower the gain to s at the band edge. The trim of the references lowered I2 by 0.16 mA and
+cost about 0.09 dB here against the drawing's own run (4.59 dB), and it was kept for the 0.22 mA that it leaves
+under the supply-current row. A smaller M4 (140 um) lowered the schematic's NF at ss_hot by 0.08 dB, but the
+layout script's placement does not take it yet. The row stays open in ``signoff/pending``.
+
 Where the reference's formulas differ from this circuit
 -------------------------------------------------------
 
