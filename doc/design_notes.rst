@@ -509,6 +509,42 @@ lines were kept. Each line ended on one via3 of 3.4 ohm at its track until the l
 columns brought the figures with resistance from 6.06, 5.08 and 4.63 dB to the ones above. The rest of the rise is
 not yet traced, and it stays open with the resistance extraction in ``signoff/pending``.
 
+On the signed-off drawing (M2's and M4's references trimmed), ``make rc`` gave the figures below beside the
+capacitance-only ones of ``signoff run signoff/abaxo.toml``. The gain and S11 rows hold with resistance at tt;
+at ss_hot S11 holds and the lowest gain is 16.16 dB. NF misses its row with resistance at both corners, by
+0.44 dB at tt and 1.68 dB at ss_hot, and most at the band's top. Its cause is not yet traced beyond the plate
+lines above, so ``abaxo_core_rc_extraction`` stays in ``signoff/pending`` with these figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Figure
+     - tt, C only
+     - tt, RC
+     - ss_hot, C only
+     - ss_hot, RC
+   * - Lowest gain in band (dB)
+     - 19.06
+     - 17.48
+     - 17.83
+     - 16.16
+   * - Highest S11 in band (dB)
+     - -10.85
+     - -11.57
+     - -9.14
+     - -9.34
+   * - Highest NF in band (dB)
+     - 3.55
+     - 4.94
+     - 4.68
+     - 6.18
+   * - NF at 1 GHz (dB)
+     - 3.07
+     - 4.31
+     - 3.85
+     - 5.23
+
 NF at ss_hot misses on the extracted core
 -----------------------------------------
 

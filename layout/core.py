@@ -83,7 +83,10 @@ TRACK = 400       # m4 track width
 TRACK_GAP = 400   # m4 track to track
 # wider tracks: the supplies, and the signal nets that carry the signal current
 TRACK_WIDTH = {"vdd": 6000, "vss": 6000, "in": 1500, "tap": 1500, "y": 1500, "s": 1500,
-               "out": 1500, "d2": 1500}
+               "out": 1500, "d2": 1500, "g2": 1500, "gp": 1500, "g4": 1000}
+# m3 line from a MIM plate or island to its track: the coupling current of the whole row runs in it
+LINE = 400
+PLATE_LINE = 1200
 
 
 def nm(value):
@@ -97,6 +100,7 @@ class Drawing:
         self.cell = self.layout.create_cell(name)
         self.index = {key: self.layout.layer(*value) for key, value in LAYERS.items()}
         self.drops = []        # (net, x, y) start of an m3 line to the net's track
+        self.widths = {}       # (net, x): width of a line wider than LINE
         self.places = {}       # device name: drawn box
         self.report = []
 
@@ -413,9 +417,9 @@ class Drawing:
     def mim_row(self, x0, y0, width, length, units, top_net, bottom_net, top_x, bottom_x, above=False):
         """cap_mim_m3_1 units side by side on one bottom plate, their top plates bridged in m4.
 
-        One m3 island takes the top plate to the channel at top_x and one line the bottom plate at
-        bottom_x, so the row adds two drops however many units it has. A row above the channel
-        (above=True) has its island below it.
+        One m3 island takes the top plate to the channel and one line the bottom plate, at top_x
+        and bottom_x, each an (x, line width) pair, so the row adds two drops however many units
+        it has. A row above the channel (above=True) has its island below it.
         """
         pitch = width + MIM_GAP
         right = x0 + units * pitch - MIM_GAP
@@ -432,11 +436,13 @@ class Drawing:
             edge, sign = y0, -1
         else:
             edge, sign = y0 + length, 1
-        self.box("m4", top_x - 1000, edge - sign * 1000, top_x + 1000, edge + sign * 3000)
-        self.box("m3", top_x - 1000, edge + sign * 2000, top_x + 1000, edge + sign * 3000)
-        self.cuts("via3", top_x - 900, edge + sign * 2100, top_x + 900, edge + sign * 2900, 200, 400)
-        self.drops.append((top_net, top_x, edge + sign * 2500))
-        self.drops.append((bottom_net, bottom_x, edge + sign * MIM_EDGE))
+        self.box("m4", top_x[0] - 1000, edge - sign * 1000, top_x[0] + 1000, edge + sign * 3000)
+        self.box("m3", top_x[0] - 1000, edge + sign * 2000, top_x[0] + 1000, edge + sign * 3000)
+        self.cuts("via3", top_x[0] - 900, edge + sign * 2100, top_x[0] + 900, edge + sign * 2900, 200, 400)
+        self.drops.append((top_net, top_x[0], edge + sign * 2500))
+        self.widths[(top_net, top_x[0])] = top_x[1]
+        self.drops.append((bottom_net, bottom_x[0], edge + sign * MIM_EDGE))
+        self.widths[(bottom_net, bottom_x[0])] = bottom_x[1]
         return right
 
     # channel
@@ -452,29 +458,43 @@ class Drawing:
             y -= TRACK_GAP + width
             track_y[net] = (y, y + width)
         spans = {}
+        ends = {}
         for net, x, start in self.drops:
             lo, hi = track_y[net]
             centre = (lo + hi) // 2 // 5 * 5
-            # a column of via3 across the whole track, since each cut is 3.4 ohm
+            half = self.widths.get((net, x), LINE) // 2
+            # via3 across the whole track and the whole line, since each cut is 3.4 ohm
             if start > hi:
-                self.box("m3", x - 200, min(lo, centre - 200), x + 200, start + 165)
+                self.box("m3", x - half, min(lo, centre - 200), x + half, start + 165)
             else:
-                self.box("m3", x - 200, start - 165, x + 200, max(hi, centre + 200))
-            self.cuts("via3", x - 100, lo + 65, x + 100, hi - 65, 200, 400)
+                self.box("m3", x - half, start - 165, x + half, max(hi, centre + 200))
+            self.cuts("via3", x - half + 100, lo + 65, x + half - 100, hi - 65, 200, 400)
             spans.setdefault(net, []).append(x)
-        for net, xs in spans.items():
+            ends.setdefault(net, []).extend((x - half - 200, x + half + 200))
+        for net, xs in ends.items():
             lo, hi = track_y[net]
-            self.box("m4", min(xs) - 400, lo, max(xs) + 400, hi)
+            self.box("m4", min(xs), lo, max(xs), hi)
         return track_y, spans
 
-    def free_x(self, wanted, low=None, high=None, clearance=800):
-        """Nearest x on the 5 nm grid no closer than clearance to an existing drop."""
-        taken = [x for _, x, _ in self.drops]
+    def clear(self, x, line=LINE, clearance=800):
+        """True when a line of width line at x keeps clearance (for two LINE lines) to every drop."""
+        return all(abs(x - other) >= clearance + (self.widths.get((net, other), LINE) - LINE) // 2
+                   + (line - LINE) // 2 for net, other, _ in self.drops)
+
+    def plate_x(self, wanted, low, high):
+        """(x, width) of a plate's line: PLATE_LINE wide where the drops leave room, else LINE."""
+        try:
+            return self.free_x(wanted, low, high, line=PLATE_LINE), PLATE_LINE
+        except RuntimeError:
+            return self.free_x(wanted, low, high), LINE
+
+    def free_x(self, wanted, low=None, high=None, clearance=800, line=LINE):
+        """Nearest x on the 5 nm grid whose line keeps clearance to every existing drop."""
         low = wanted - 40000 if low is None else low
         high = wanted + 40000 if high is None else high
         for offset in range(0, 80000, 5):
             for x in (wanted + offset, wanted - offset):
-                if low <= x <= high and all(abs(x - other) >= clearance for other in taken):
+                if low <= x <= high and self.clear(x, line, clearance):
                     return x
         raise RuntimeError("no free x near %d" % wanted)
 
@@ -593,8 +613,8 @@ def draw_row(drawing):
             width, length = nm(size["w"]), nm(size["l"])
             x0 = x + MIM_EDGE
             right = x0 + size["units"] * (width + MIM_GAP) - MIM_GAP
-            island = drawing.free_x(x0 + 1200, x0 + 1200, x0 + width - 1200)
-            plate = drawing.free_x(island + 2600, island + 2600, right - 300)
+            island = drawing.plate_x(x0 + 1200, x0 + 1200, x0 + width - 1200)
+            plate = drawing.plate_x(island[0] + 2600, island[0] + 2600, right - 300)
             drawing.mim_row(x0, ROW_Y + 1500, width, length, size["units"], top_net, bottom_net,
                             island, plate, above=True)
             x = right + MIM_EDGE + GAP
@@ -628,19 +648,26 @@ def draw_lower(drawing, top):
             right = x + size["units"] * (width + MIM_GAP) - MIM_GAP
             # the top plate's island at the end nearer the resistors and drains that it meets
             if where.get("island") == "right":
-                island = drawing.free_x(right - 2500, right - width + 1200, right - 1200)
-                plate = drawing.free_x(x + 800, x - 300, island - 2600)
+                island = drawing.plate_x(right - 2500, right - width + 1200, right - 1200)
+                plate = drawing.plate_x(x + 800, x - 300, island[0] - 2600)
             else:
-                island = drawing.free_x(x + 1200, x + 1200, x + width - 1200)
-                plate = drawing.free_x(island + 2600, island + 2600, right - 300)
+                island = drawing.plate_x(x + 1200, x + 1200, x + width - 1200)
+                try:
+                    plate = drawing.plate_x(island[0] + 2600, island[0] + 2600, right - 300)
+                except RuntimeError:
+                    # the wide island line pushed the bottom plate's line out of the row
+                    island = (drawing.free_x(x + 1200, x + 1200, x + width - 1200), LINE)
+                    plate = drawing.plate_x(island[0] + 2600, island[0] + 2600, right - 300)
             if "plate" in where:
                 # the bottom plate rises under the gate that it feeds
                 lo, hi = drawing.places[where["plate"]][0], drawing.places[where["plate"]][2]
                 lo, hi = max(lo, x - 300), min(hi, right - 300)
                 if lo > hi:
                     lo = hi = right - 300 if lo > right - 300 else x - 300
-                plate = drawing.free_x((lo + hi) // 10 * 5, lo - 2000, hi)
-                assert abs(plate - island) >= 2600, name
+                # one wide line as near the gate as the drops allow, clear of the island
+                near = (island[0] + 2600, right - 300) if island[0] < lo else (x - 300, island[0] - 2600)
+                plate = drawing.plate_x(min(max((lo + hi) // 10 * 5, near[0]), near[1]), *near)
+                print("%s: bottom plate line %d nm wide at x %.2f um" % (name, plate[1], plate[0] / 1000))
             x = drawing.mim_row(x, y0, width, length, size["units"], top_net, bottom_net, island, plate) + 3000
             continue
         ring_x = x
@@ -650,7 +677,7 @@ def draw_lower(drawing, top):
             length = nm(RES[name]["l"])
             while True:
                 centre = drawing.free_x(x + 345, low=x + 345)
-                if all(abs(centre + 1000 - other) >= 800 for _, other, _ in drawing.drops):
+                if drawing.clear(centre + 1000):
                     break
                 x = centre + 5
             x0 = centre - nm(RES[name]["w"]) // 2 // 5 * 5
