@@ -509,11 +509,35 @@ lines were kept. Each line ended on one via3 of 3.4 ohm at its track until the l
 columns brought the figures with resistance from 6.06, 5.08 and 4.63 dB to the ones above. The rest of the rise is
 not yet traced, and it stays open with the resistance extraction in ``signoff/pending``.
 
-On the signed-off drawing (M2's and M4's references trimmed), ``make rc`` gave the figures below beside the
-capacitance-only ones of ``signoff run signoff/abaxo.toml``. The gain and S11 rows hold with resistance at tt;
-at ss_hot S11 holds and the lowest gain is 16.16 dB. NF misses its row with resistance at both corners, by
-0.44 dB at tt and 1.68 dB at ss_hot, and most at the band's top. Its cause is not yet traced beyond the plate
-lines above, so ``abaxo_core_rc_extraction`` stays in ``signoff/pending`` with these figures.
+Series resistance on M2's gate and the coupling plates
+------------------------------------------------------
+
+On the drawing first signed off (M2's and M4's references trimmed), ``make rc`` gave NF of 4.94 dB at tt and
+6.18 dB at ss_hot (highest in the band), against 3.55 and 4.68 dB with capacitance only. A design deck built on
+the resistance-extracted netlist of ``signoff sim signoff/abaxo.toml noise --corner ss_hot -D parasitics=rc``
+(not kept) marked the extracted resistors noiseless, all at once and then one net at a time. Without their
+noise, NF at 1.6 GHz fell from 6.18 to 5.27 dB, and the noise of g2 alone added 0.48 dB at 0.4 GHz and 0.28 dB at
+1.6 GHz, of the tap 0.26 and 0.14 dB, and of in, vss and g4 about 0.1 dB each. The rest of the rise is signal
+loss in the wiring, most of it in vss, M2's drain, in and g2, since shorting one of these nets' resistors at a
+time lowered the noiseless figure at 1.6 GHz by 0.2, 0.11, 0.09 and 0.06 dB. The resistance of vdd lowers the
+noiseless figure by 0.2 dB.
+
+The resistor mesh of g2 held 17.3 ohm from the MIM units' bottom plate to M2's 220 gate contacts, against the
+gate's own 0.71 ohm that ``make gds`` prints. Its largest pieces were the single 0.4 um met3 line from the
+plate to the g2 track with one via3 into a 0.4 um met4 track (11.6 ohm), and the eight gate drops, each a via1,
+a via2, a 16 um met3 line and one via3 (13.2 ohm each, 1.65 ohm together). That noise sits in series with M2's
+gate, which follows the tap and so the input. The g2 and gp tracks were widened to 1.5 um and g4's to 1 um, so
+that every line takes three via3 cuts, and every MIM plate and island now leaves by a 1.2 um line with via3
+across it where the drops beside it leave room (by a 0.4 um line where they do not). Three 0.4 um lines from
+each bottom plate in place of one gave no gain with resistance and cost 0.01 dB without it, so one wide line was
+kept. The g2 mesh fell to 7.3 ohm and gp's from 15.8 to 8.8 ohm.
+
+The figures below come from ``make rc`` and from the run of ``signoff run signoff/abaxo.toml`` by ``.ci/run``
+on a clean clone (capacitance only), each on the drawing named. With resistance the lowest gain is 17.51 dB at tt
+and 16.18 dB at ss_hot. The wider lines cost 0.04 dB of NF at ss_hot with capacitance only, and gain 0.33 dB at
+ss_hot and 0.34 dB at tt with resistance. They also raise S11 with resistance by 0.7 to 0.9 dB, which still
+meets its row. NF with resistance misses its row at both corners, by 0.10 dB at tt and 1.35 dB at ss_hot, and
+``abaxo_core_rc_extraction`` stays in ``signoff/pending`` with these figures.
 
 .. list-table::
    :header-rows: 1
@@ -524,34 +548,39 @@ lines above, so ``abaxo_core_rc_extraction`` stays in ``signoff/pending`` with t
      - tt, RC
      - ss_hot, C only
      - ss_hot, RC
-   * - Lowest gain in band (dB)
-     - 19.06
-     - 17.48
-     - 17.83
-     - 16.16
-   * - Highest S11 in band (dB)
-     - -10.85
-     - -11.57
-     - -9.14
-     - -9.34
-   * - Highest NF in band (dB)
+   * - Highest NF in band, first drawing signed off (dB)
      - 3.55
      - 4.94
      - 4.68
      - 6.18
-   * - NF at 1 GHz (dB)
-     - 3.07
-     - 4.31
-     - 3.85
-     - 5.23
+   * - Highest NF in band, wide plate lines (dB)
+     - 3.58
+     - 4.60
+     - 4.72
+     - 5.85
+   * - NF at 1 GHz, wide plate lines (dB)
+     - 3.09
+     - 3.95
+     - 3.98
+     - 4.88
+   * - Highest S11 in band, first drawing signed off (dB)
+     - -10.85
+     - -11.58
+     - -9.14
+     - -9.34
+   * - Highest S11 in band, wide plate lines (dB)
+     - -10.71
+     - -10.64
+     - -9.06
+     - -8.64
 
 NF at ss_hot misses on the extracted core
 -----------------------------------------
 
-With the reworked drawing and M2's and M4's references trimmed, ``signoff run signoff/abaxo.toml`` gives NF of
+With the reworked drawing and M2's and M4's references trimmed, ``signoff run signoff/abaxo.toml`` gave NF of
 4.68 dB at ss_hot and 1.6 GHz on the extracted core, against 4.10 dB for the schematic of the same cells
-(``signoff sim signoff/abaxo.toml noise --corner ss_hot --schematic``). Every other binding row is met on the
-extracted core, S11 at ss_hot with -9.14 dB. A ``.noise`` run at 1.6 GHz on the extracted netlist at ss_hot puts
+(``signoff sim signoff/abaxo.toml noise --corner ss_hot --schematic``), and 4.72 dB once the plate lines were
+widened (previous note). Every other binding row is met on the extracted core, S11 at ss_hot with -9.06 dB. A ``.noise`` run at 1.6 GHz on the extracted netlist at ss_hot puts
 about a third of F - 1 in M2 and 29 % in Mn, because the wiring and plate capacitance at g2, in and s turn the
 canceling phase and lower the gain to s at the band edge. The trim of the references lowered I2 by 0.16 mA and
 cost about 0.09 dB here against the drawing's own run (4.59 dB), and it was kept for the 0.22 mA that it leaves

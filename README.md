@@ -56,28 +56,28 @@ resistor's substrate terminal.
 ## Results
 
 Figures are from ngspice with `abaxo_core` drawn (`make gds`) and extracted with capacitance only, and `lna_bias`
-as its schematic, read from `build/signoff/abaxo/spec/values.csv` after one run of
-`signoff run signoff/abaxo.toml` on this design (verdict SIGNOFF OPEN). signoff labels these figures "schematic"
+as its schematic, read from `build/signoff/abaxo/spec/values.csv` after the run of
+`signoff run signoff/abaxo.toml` that `.ci/run` made on a clean clone of this design (verdict SIGNOFF OPEN). signoff labels these figures "schematic"
 in its table because one listed cell, `lna_bias`, has no layout, although the core is simulated extracted. Corners: tt
 (1.8 V, 27 C), ss_cold (1.62 V, -40 C, resistors and capacitors high), ss_hot (1.62 V, 105 C, high), ff_cold
 (1.98 V, -40 C, low). Every figure in the table is extracted.
 
 | Row (bench) | Limit | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|---|
-| Gain, lowest from 0.4 to 1.6 GHz (ac) | at least 12 dB | 19.06 | 18.28 | 17.83 | 19.23 |
-| S11, highest in band (ac) | at most -8 dB | -10.85 | -9.97 | -9.14 | -10.74 |
-| NF, highest in band (noise) | at most 4.5 dB | 3.55 | 3.14 | **4.68** | 2.77 |
-| NF at 1 GHz (noise) | at most 3.0 dB at tt (stretch) | **3.07** | | | |
-| IIP3, 850 and 900 MHz, -45 and -35 dBm (iip3) | at least -10 dBm, -5 dBm at tt (stretch) | -3.28 | -6.05 | -6.10 | -1.22 |
-| Gain at 1 GHz less typical nominal, 20 mismatch samples (spread) | within 1.5 dB | -0.13 to 0.15 | -0.53 to -0.13 | -0.75 to -0.22 | -0.64 to -0.27 |
-| Supply current (tone) | at most 11 mA at tt | 10.78 | | | |
-| Stability factor mu, lowest from 10 MHz to 10 GHz (stab) | above 1 | 1.50 | 1.46 | 1.40 | 1.59 |
-| Gain of a 1 GHz tone, transient (tone) | at least 12 dB | 20.86 | 20.55 | 20.48 | 20.40 |
+| Gain, lowest from 0.4 to 1.6 GHz (ac) | at least 12 dB | 19.00 | 18.21 | 17.74 | 19.17 |
+| S11, highest in band (ac) | at most -8 dB | -10.71 | -9.86 | -9.06 | -10.59 |
+| NF, highest in band (noise) | at most 4.5 dB | 3.58 | 3.17 | **4.72** | 2.79 |
+| NF at 1 GHz (noise) | at most 3.0 dB at tt (stretch) | **3.09** | | | |
+| IIP3, 850 and 900 MHz, -45 and -35 dBm (iip3) | at least -10 dBm, -5 dBm at tt (stretch) | -3.32 | -6.09 | -6.12 | -1.25 |
+| Gain at 1 GHz less typical nominal, 20 mismatch samples (spread) | within 1.5 dB | -0.15 to 0.13 | -0.49 to 0.04 | -0.76 to -0.17 | -0.66 to -0.24 |
+| Supply current (tone) | at most 11 mA at tt | 10.77 | | | |
+| Stability factor mu, lowest from 10 MHz to 10 GHz (stab) | above 1 | 1.49 | 1.45 | 1.39 | 1.58 |
+| Gain of a 1 GHz tone, transient (tone) | at least 12 dB | 20.82 | 20.50 | 20.43 | 20.36 |
 | Settled current after supply ramps of 10 us and 1 ms (startup) | at least 2 mA | 10.77 | 7.53 | 9.97 | 10.74 |
 | Model's gain error at 1 GHz (model) | within 0.5 dB | not built | | | |
 
-NF at ss_hot misses its row by 0.18 dB on the extracted core (the schematic of the same cells gives 4.10 dB), and
-the NF stretch row misses at tt by 0.07 dB. Both are listed in `signoff/pending` with their causes in
+NF at ss_hot misses its row by 0.22 dB on the extracted core (the schematic of the same cells gives 4.10 dB), and
+the NF stretch row misses at tt by 0.09 dB. Both are listed in `signoff/pending` with their causes in
 `doc/design_notes.rst`. Every other binding row is met on the extracted core except the model row, whose model is
 not built yet.
 
@@ -87,9 +87,9 @@ caught):
 
 | Figure | Value |
 |---|---|
-| Area (`abaxo_core.area_um2`) | 107920 um2 |
-| Extracted wiring capacitance (`abaxo_core.wiring_fF`) | 3480 fF |
-| Lowest gain at ss_hot, core configuration | 17.83 dB |
+| Area (`abaxo_core.area_um2`) | 109781 um2 |
+| Extracted wiring capacitance (`abaxo_core.wiring_fF`) | 3556 fF |
+| Lowest gain at ss_hot, core configuration | 17.74 dB |
 
 ![abaxo_core](doc/abaxo_core.png)
 
@@ -119,7 +119,9 @@ On a fresh machine, after `bash .ci/run` has installed the Python packages into 
 `python3 -m abaxo.sizing` reads the cells' operating point at tt in ngspice and prints the sizing script's view of
 the built design: each device's size and bias, the cancel gains beside Avc = gM2/gM3, and the F - 1 terms.
 `--plan` prints the plan's point instead.
-CI (`.ci/run`) installs what it uses and runs `make check`. CI_TIME_LINE
+CI (`.ci/run`) installs what it uses and runs `make check`. On a clean clone with an empty HOME on 8 cores the whole
+CI run took 17.6 minutes, of which `make check` took 17.2 minutes and the spec check of `signoff/abaxo.toml` 16.5
+minutes, most of it the iip3 bench on the extracted core.
 
 ## Layout of the repository
 
