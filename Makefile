@@ -1,5 +1,11 @@
-PYTHON ?= python3
+SHELL := /bin/bash
+.SHELLFLAGS := -o pipefail -c
+
+# the benches' post steps run python3 from the project's venv, which make builds when it is missing
+VENV = build/venv
+PYTHON ?= $(VENV)/bin/python
 PYTHON_EXE ?= /opt/eda/bin/python3
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CONFIG = signoff/abaxo.toml
 CONFIGS = signoff/abaxo.toml signoff/abaxo_core.toml
 TYPICAL = ac noise stab iip3 tone startup
@@ -8,28 +14,37 @@ CROSSINGS = ss_cold_hv ff_hot_lv ss_cold_low ss_hot_low ff_cold_high ff_hot_high
 
 .PHONY: install test signoff check typical sizing crossings rc gds picture
 
-install:
-	$(PYTHON) -m pip install -q -e '.[test]'
+$(VENV)/bin/python: pyproject.toml
+	python3 -m venv $(VENV)
+	$(VENV)/bin/python -m pip install -q -e '.[test]'
+	touch $@
 
-test:
+install: $(VENV)/bin/python
+
+test: $(VENV)/bin/python
 	$(PYTHON) -m pytest -q tests
 
 # every configuration runs, and the pending list is printed under the verdicts either way
-signoff:
+signoff: $(VENV)/bin/python
 	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo "--- signoff/pending: what is not met or not built yet"; cat signoff/pending; exit $$status
 
 check: test gds signoff
 
-typical:
-	@for bench in $(TYPICAL); do signoff sim $(CONFIG) $$bench --corner tt | grep -v '^Not a sign-off' || exit 1; done
-	@signoff sim $(CONFIG) op --corner tt --schematic | grep -v '^Not a sign-off'
+# a bench that prints no figure fails the target, whatever signoff's exit status
+typical: $(VENV)/bin/python gds
+	@for bench in $(TYPICAL) op; do \
+	  flag=$$([ $$bench = op ] && echo --schematic); \
+	  out=$$(signoff sim $(CONFIG) $$bench --corner tt $$flag) || { echo "$$out"; echo "make typical: $$bench failed" >&2; exit 1; }; \
+	  echo "$$out" | grep -v '^Not a sign-off'; \
+	  echo "$$out" | grep -q "^$$bench tt: .*=" || { echo "make typical: $$bench printed no figure" >&2; exit 1; }; \
+	done
 
-sizing:
+sizing: $(VENV)/bin/python
 	signoff sim $(CONFIG) sizing --corner tt --schematic
 
 # outside CI: each block's shortest bench once at every crossing, every run even after a failure
-crossings:
+crossings: $(VENV)/bin/python gds
 	@status=0; for corner in $(CROSSINGS); do \
 	  for bench in bias ac startup; do signoff sim $(CROSSINGS_CONFIG) $$bench --corner $$corner || status=1; done; \
 	  signoff sim $(CROSSINGS_CONFIG) op --corner $$corner --schematic || status=1; \
@@ -42,7 +57,7 @@ picture: gds
 	$(PYTHON_EXE) layout/picture.py build/gds/abaxo_core.gds doc/abaxo_core.png
 
 # outside CI: the ac and noise benches once on the core extracted with its wire, contact and gate resistance
-rc: gds
+rc: $(VENV)/bin/python gds
 	@status=0; for corner in tt ss_hot; do \
 	  for bench in ac noise; do signoff sim $(CONFIG) $$bench --corner $$corner -D parasitics=rc || status=1; done; \
 	done; exit $$status

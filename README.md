@@ -104,12 +104,13 @@ module (`PYTHON_EXE`, /opt/eda/bin/python3 by default) and the sign-off command 
 every row of the specification. Only a run whose last line reads `SIGNOFF PASS` is signed off; `SIGNOFF OPEN`
 means that everything that failed is on the pending list.
 
-On a fresh machine, after `bash .ci/run` has installed the Python packages into `build/venv`
-(`export PATH=$PWD/build/venv/bin:$PATH`):
+Each make target that runs Python builds the project's venv in `build/venv` when it is missing (numpy, spicelib,
+scikit-rf and pytest from the package index) and puts it first on the PATH of the commands that it runs, so a
+fresh clone needs no set-up beyond the tools above.
 
 | Command | What it does |
 |---|---|
-| `make typical` | runs the ac, noise, stab, iip3, tone, startup and op benches at the typical corner and prints their figures |
+| `make typical` | runs the ac, noise, stab, iip3, tone, startup and op benches at the typical corner and prints their figures, and fails when a bench prints none |
 | `make check` | the test command: pytest on the measurement code, `make gds`, then `signoff run` whole on `signoff/abaxo.toml` and `signoff/abaxo_core.toml`, then `signoff/pending` |
 | `make gds` | draws `abaxo_core` with `layout/core.py` into `build/gds/abaxo_core.gds` and prints the feedback resistors' contact resistance and the gate resistances |
 | `make picture` | renders `doc/abaxo_core.png` from the GDS |
