@@ -286,7 +286,8 @@ Feedback resistor contacts outweighed Rf2
 At 8 um by 1.6 um, Rf2 fits about 22 poly contacts a row, and at 152 ohm each its contacts would add about
 7 ohm at each end to a 9.7 ohm body. Rf2 is now 30 um by 6 um, the same 0.2 squares, with four rows of contacts
 across each head. ``make gds`` prints 352 contacts an end, 0.43 ohm an end, 9.0 % of the body in all. Rf1 (2 um
-by 30 um) has two rows of five, 15.2 ohm an end, 4.2 % of its 723 ohm body.
+by 30 um at first, 2 um by 25 um since the third Avc attempt) has two rows of five, 15.2 ohm an end, which is
+5.0 % of its 602.5 ohm body.
 
 Gate resistance of the wide fingers
 -----------------------------------

@@ -23,8 +23,9 @@ for Wideband LNAs"), onto SKY130, and drives a passive mixer input of 250 fF.
 
 The inverter (Mn, Mp) matches the source with shunt feedback split into Rf2 and Rf1. The tap between them
 carries a suppressed copy of the input, (1 - gmi Rf2) times the pad's, into M2, a cascoded common-source stage.
-M3, a source follower from y, adds the main path at node s with the weight Avc = gM2 / Gs, so the inverter's
-channel noise, which reaches the tap and y in phase, is partly canceled at s while the signal adds. CB marks an
+M3, a source follower from y, brings the main path to node s, where M2's current adds with the weight
+Avc = gM2/gM3 against it, so the inverter's channel noise, which reaches the tap and y in phase, is partly
+canceled at s while the signal adds. CB marks an
 AC-coupling gate-bias network and RC a filtered mirror gate; DNW marks a device with its body at its source.
 A constant-gm beta multiplier sets every current.
 
