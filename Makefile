@@ -12,11 +12,11 @@ TYPICAL = ac noise stab iip3 tone startup
 CROSSINGS_CONFIG = crossings/abaxo_crossings.toml
 CROSSINGS = ss_cold_hv ff_hot_lv ss_cold_low ss_hot_low ff_cold_high ff_hot_high
 
-.PHONY: install test signoff check typical sizing crossings rc gds picture
+.PHONY: install test signoff check typical sizing crossings rc gds picture plots
 
 $(VENV)/bin/python: pyproject.toml
 	python3 -m venv $(VENV)
-	$(VENV)/bin/python -m pip install -q -e '.[test]'
+	$(VENV)/bin/python -m pip install -q -e '.[test,doc]'
 	touch $@
 
 install: $(VENV)/bin/python
@@ -55,6 +55,10 @@ gds:
 
 picture: gds
 	$(PYTHON_EXE) layout/picture.py build/gds/abaxo_core.gds doc/abaxo_core.png
+
+# the datasheet's plots, from the sign-off run in build/signoff/abaxo
+plots: $(VENV)/bin/python
+	$(PYTHON) doc/plots.py
 
 # outside CI: the ac and noise benches once on the core extracted with its wire, contact and gate resistance
 rc: $(VENV)/bin/python gds
