@@ -429,7 +429,7 @@ planted layout fault (``pocket_body_tap``) and met the core's own gain row at tt
      - run B
    * - Bounding box
      - 664.7 by 165.2 um
-     - ``build/gds/abaxo_core.gds``
+     - ``make gds``
    * - Extracted wiring capacitance (``abaxo_core.wiring_fF``)
      - 3556 fF
      - run B
@@ -534,20 +534,21 @@ values and Avc as listed below. Built values are from the cells and run D at tt.
      - Longer channels lower go, which would otherwise cut the main gain. The input resistance is
        (1 + go Rf)/(gmi + go), not 1/gmi.
    * - Rf1
-     - 350 ohm (3 (i), Fig. 5, and 4)
+     - 350 ohm (3 (i), 4)
      - 620 ohm, ``res_generic_po`` 2 by 25 um (619.9 ohm in the kit's model at tt)
      - At 350 and 20 ohm NF stayed near 4.0 dB at 1 GHz, because M2 (77 mS at 5.5 mA) could not reach the
        cancel gains without its own noise dominating. A larger Rf1 raises the main gain, which divides the noise
-       of every later stage. Rf1 was later shortened from 744 to 620 ohm, which lowers both cancel gains toward
-       the built Avc.
+       of every later stage. Rf1 went to 744 ohm first and was then shortened to 620 ohm, which lowers both
+       cancel gains toward the built Avc.
    * - Rf2
-     - 20 ohm (3 (i), Fig. 5, and 4)
+     - 20 ohm (3 (i), 4)
      - 9.7 ohm, ``res_generic_po`` 30 by 6 um (9.66 ohm in the model at tt)
      - The canceling path multiplies Rf2's noise by Avc - 1, so a smaller Rf2 lowers the noise figure.
    * - Signal at the tap
      - 1 - gMi Rf2, which suppresses the signal while 0 < gMi Rf2 < 2 (3 (iii)). It is 0.6 at the match.
      - 0.785 of the input, with go counted
-     - It follows from Rf2 and gmi.
+     - With go counted the tap divides the swing between in and y, 1 + (A - 1) Rf2/(Rf1 + Rf2) of the input,
+       where A is the main gain (-13.0, ``python3 -m abaxo.sizing``).
    * - Avc
      - 4.83 to 6.00 (4, Table 1). NF is lowest at 4.83 and IIP3 best at 6.00, although the text of section 4
        names the two conditions the other way round.
