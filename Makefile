@@ -12,7 +12,7 @@ TYPICAL = ac noise stab iip3 tone startup
 CROSSINGS_CONFIG = crossings/abaxo_crossings.toml
 CROSSINGS = ss_cold_hv ff_hot_lv ss_cold_low ss_hot_low ff_cold_high ff_hot_high
 
-.PHONY: install test signoff check typical sizing crossings rc gds picture
+.PHONY: install test signoff check typical sizing crossings rc gds picture model
 
 $(VENV)/bin/python: pyproject.toml
 	python3 -m venv $(VENV)
@@ -29,10 +29,10 @@ signoff: $(VENV)/bin/python
 	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo "--- signoff/pending: what is not met or not built yet"; cat signoff/pending; exit $$status
 
-check: test gds signoff
+check: test gds model signoff
 
 # a bench that prints no figure fails the target, whatever signoff's exit status
-typical: $(VENV)/bin/python gds
+typical: $(VENV)/bin/python gds model
 	@for bench in $(TYPICAL) op; do \
 	  flag=$$([ $$bench = op ] && echo --schematic); \
 	  out=$$(signoff sim $(CONFIG) $$bench --corner tt $$flag) || { echo "$$out"; echo "make typical: $$bench failed" >&2; exit 1; }; \
@@ -40,11 +40,11 @@ typical: $(VENV)/bin/python gds
 	  echo "$$out" | grep -q "^$$bench tt: .*=" || { echo "make typical: $$bench printed no figure" >&2; exit 1; }; \
 	done
 
-sizing: $(VENV)/bin/python
+sizing: $(VENV)/bin/python model
 	signoff sim $(CONFIG) sizing --corner tt --schematic
 
 # outside CI: each block's shortest bench once at every crossing, every run even after a failure
-crossings: $(VENV)/bin/python gds
+crossings: $(VENV)/bin/python gds model
 	@status=0; for corner in $(CROSSINGS); do \
 	  for bench in bias ac startup; do signoff sim $(CROSSINGS_CONFIG) $$bench --corner $$corner || status=1; done; \
 	  signoff sim $(CROSSINGS_CONFIG) op --corner $$corner --schematic || status=1; \
@@ -53,11 +53,15 @@ crossings: $(VENV)/bin/python gds
 gds:
 	$(PYTHON_EXE) layout/core.py build/gds/abaxo_core.gds
 
+model:
+	mkdir -p build/model
+	openvaf model/abaxo_lna.va -o build/model/abaxo_lna.osdi
+
 picture: gds
 	$(PYTHON_EXE) layout/picture.py build/gds/abaxo_core.gds doc/abaxo_core.png
 
 # outside CI: the ac and noise benches once on the core extracted with its wire, contact and gate resistance
-rc: $(VENV)/bin/python gds
+rc: $(VENV)/bin/python gds model
 	@status=0; for corner in tt ss_hot; do \
 	  for bench in ac noise; do signoff sim $(CONFIG) $$bench --corner $$corner -D parasitics=rc || status=1; done; \
 	done; exit $$status
