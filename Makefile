@@ -53,6 +53,7 @@ crossings: $(VENV)/bin/python gds model
 gds:
 	$(PYTHON_EXE) layout/core.py build/gds/abaxo_core.gds
 
+# signoff refuses every bench of signoff/abaxo.toml while the compiled model is missing
 model:
 	mkdir -p build/model
 	openvaf model/abaxo_lna.va -o build/model/abaxo_lna.osdi

@@ -2,8 +2,10 @@ Behavioural model
 =================
 
 ``model/abaxo_lna.va`` describes Abaxo between its ``in`` and ``out`` pins for OpenVAF, and ``make model``
-compiles it into ``build/model/abaxo_lna.osdi``, which ``signoff/abaxo.toml`` loads in every ngspice run. The
-model is used where a record would take too long on the transistors, such as two-tone records across the band.
+compiles it into ``build/model/abaxo_lna.osdi``, which ``signoff/abaxo.toml`` loads in every ngspice run.
+signoff refuses every bench of that configuration while the file is missing, so each make target that runs
+signoff builds it first. The model is used where a record would take too long on the transistors, such as
+two-tone records across the band.
 
 Equations
 ---------
