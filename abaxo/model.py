@@ -202,7 +202,10 @@ def figures(measured, parameters, model):
     model_gain = value_at(model["frequency"], db(model["gain"]), REFERENCE)
     fitted = two_pole(frequency, parameters["gain"], parameters["pole1"], parameters["pole2"])
     worst = min(model["band"], key=lambda first: model["band"][first].iip3_dbm)
+    band = {f"iip3_{first / 1e9:g}g_dbm".replace(".", "p"): model["band"][first].iip3_dbm
+            for first in sorted(model["band"])}
     return {
+        **band,
         "gain_err_db": model_gain - gain,
         "iip3_band_min_dbm": model["band"][worst].iip3_dbm,
         "iip3_band_min_ghz": worst / 1e9,
