@@ -10,7 +10,7 @@ from abaxo.fit import fit_gain, fit_input, fit_noise, input_admittance, two_pole
 from abaxo.iip3 import FLOOR_MARGIN_DB, two_tone
 from abaxo.ngspice import LEVELS, run
 from abaxo.noise import noise_figure_db
-from abaxo.raw import MeasurementError, read_vectors
+from abaxo.raw import MeasurementError, print_figures, read_vectors
 from abaxo.sparam import db
 
 OSDI = "build/model/abaxo_lna.osdi"
@@ -250,16 +250,10 @@ def main():
 
         run(folder / "model", "model", model_deck(parameters, osdi, temperature))
         model = read_model(folder / "model")
-        results = figures(measured, parameters, model)
-        for name, value in results.items():
-            if not math.isfinite(value):
-                raise MeasurementError(f"{name} is {value}")
+        print_figures(figures(measured, parameters, model))
     except MeasurementError as error:
         print(f"abaxo.model: {error}", file=sys.stderr)
         return 1
-
-    for name, value in results.items():
-        print(f"{name} = {value:.6g}")
     return 0
 
 

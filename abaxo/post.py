@@ -1,4 +1,3 @@
-import math
 import os
 import sys
 from pathlib import Path
@@ -6,7 +5,7 @@ from pathlib import Path
 from abaxo.band import band_max, band_min, value_at
 from abaxo.iip3 import check_levels, two_tone
 from abaxo.noise import noise_figure_db
-from abaxo.raw import MeasurementError, read_vectors
+from abaxo.raw import MeasurementError, print_figures, read_vectors
 from abaxo.sparam import db, mu, port_reflection, two_port
 from abaxo.spectrum import Record
 
@@ -118,18 +117,11 @@ def main(arguments=None):
         print(f"abaxo.post {bench}: SIGNOFF_DIR is not set", file=sys.stderr)
         return 1
 
-    # print nothing until every figure is known and finite
     try:
-        figures = BENCHES[bench](Path(folder))
-        for name, value in figures.items():
-            if not math.isfinite(value):
-                raise MeasurementError(f"{name} is {value}")
+        print_figures(BENCHES[bench](Path(folder)))
     except MeasurementError as error:
         print(f"abaxo.post {bench}: {error}", file=sys.stderr)
         return 1
-
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
     return 0
 
 

@@ -1,3 +1,4 @@
+import math
 from pathlib import Path
 
 import numpy as np
@@ -57,3 +58,12 @@ def read_vectors(path, names):
             raise MeasurementError(f"{path}: axis {axis} is not real")
         vectors[axis] = vectors[axis].real
     return vectors
+
+
+def print_figures(figures):
+    """Print figures as name = value lines, only once every one is finite."""
+    for name, value in figures.items():
+        if not math.isfinite(value):
+            raise MeasurementError(f"{name} is {value}")
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
