@@ -154,9 +154,9 @@ has no layout.
    * - Run
      - Command
    * - A
-     - ``signoff run signoff/abaxo.toml``, made by ``.ci/run`` on a clean clone of the present cells (signoff
-       1.6c, report.json of 2026-12-23 12:58, verdict SIGNOFF OPEN). Every bench of the run simulated the
-       extracted core.
+     - ``signoff run signoff/abaxo.toml``, made by ``.ci/run`` on a clean clone of the present cells and model
+       (signoff 1.6c, report.json of 2026-12-23 14:33, verdict SIGNOFF OPEN). Every bench of the run simulated
+       the extracted core, and the model bench fitted the model to it.
    * - B
      - ``signoff run signoff/abaxo_core.toml`` in the same CI run (verdict SIGNOFF PASS)
    * - C
@@ -281,13 +281,13 @@ specification's goals beyond its requirements and gate nothing.
      - met
    * - Model's gain at 1 GHz less the transistors'
      - every corner
-     -
-     -
-     -
+     - -0.06
+     - -0.03
+     - -0.01
      - within 0.5
      - dB
-     - model
-     - not yet measured
+     - model, A
+     - met
    * - Noise figure at 1 GHz (stretch)
      - tt
      -
@@ -308,13 +308,13 @@ specification's goals beyond its requirements and gate nothing.
      - met
    * - Model's IIP3 (stretch)
      - lowest of two-tone records from 0.4 to 1.6 GHz
-     -
-     -
-     -
+     - -6.16
+     - -3.34
+     - -1.31
      - at least -10
      - dBm
-     - model
-     - not yet measured
+     - model, A
+     - met
    * - Input 1 dB compression point
      - 1 GHz
      -
@@ -390,10 +390,33 @@ Largest input at which every gate stays within 1.98 V
 Behavioural model
 -----------------
 
-The Verilog-A model (input resistance, gain with two poles, a third-order term and white noise at the input) and
-its model bench are not built yet. Its gain error at 1 GHz against the extracted core (``model_gain``) and its
-IIP3 across the band (``model_iip3_band``) are not yet measured, and the plot of the model's IIP3 is not made
-yet. Until the model bench has run, ``make plots`` names the missing figure and exits with an error.
+``model/abaxo_lna.va`` holds an input resistance and capacitance, a gain with two real poles, a third-order term
+and white noise at the input (``doc/model.rst``). The model bench of run A fits it at each corner to the
+extracted core and lists the fitted parameters in its log. Its gain at 1 GHz lies within 0.06 dB of the
+transistors' at every corner. The third-order term is set from the transistors' IIP3 at 850 and 900 MHz, so the
+model's IIP3 across the band follows the input match and the poles and is not an independent prediction of the
+transistors' away from those tones. The model's noise figure agrees with the transistors' near 1 GHz only,
+because its two noise sources are uncorrelated while the canceling path correlates the transistors' noise.
+
+.. list-table:: Model bench of run A
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+   * - Gain error at 1 GHz (dB)
+     - -0.030
+     - -0.043
+     - -0.062
+     - -0.012
+   * - Lowest model IIP3, 0.4 to 1.6 GHz (dBm)
+     - -3.34
+     - -6.12
+     - -6.16
+     - -1.31
 
 Typical characteristics
 -----------------------
@@ -409,6 +432,11 @@ specification's limit is dashed, and each legend gives the figure that run A jud
 .. figure:: noise_figure.png
 
    Noise figure against frequency at the four corners, from the noise bench of run A (extracted).
+
+.. figure:: model_iip3.png
+
+   The model's IIP3 across the band at the four corners beside the transistors' IIP3 at 850 and 900 MHz, from the
+   model bench of run A (model, fitted to the extracted core).
 
 Drawn core
 ----------

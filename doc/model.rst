@@ -91,6 +91,8 @@ empty bins. The bench fails when a run, a read or a fit fails, or when a figure 
      - model's gain at 1 GHz less the transistors', judged by the row model_gain (within 0.5 dB)
    * - ``iip3_band_min_dbm``, ``iip3_band_min_ghz``
      - lowest IIP3 of the model's band records and its lower tone, judged by the stretch row model_iip3_band
+   * - ``iip3_0p4g_dbm`` to ``iip3_1p6g_dbm``
+     - the model's IIP3 of each band record, named by its lower tone in GHz (p for the point)
    * - ``iip3_dbm``, ``iip3_model_dbm``
      - IIP3 at 850 and 900 MHz of the transistors and of the model
    * - ``im3_above_empty_bins_db``
@@ -113,7 +115,9 @@ Results
 -------
 
 Figures are from ``signoff sim signoff/abaxo.toml model --corner tt`` and ``--corner ss_hot``, with
-``abaxo_core`` drawn (``make gds``) and extracted with capacitance only. Run times include the extraction and
+``abaxo_core`` drawn (``make gds``) and extracted with capacitance only. The run of ``signoff run
+signoff/abaxo.toml`` by ``.ci/run`` gives the same gain errors there and -0.043 dB at ss_cold and -0.012 dB at
+ff_cold, with the lowest model IIP3 in the band at -6.12 and -1.31 dBm. Run times include the extraction and
 are for one core.
 
 .. list-table::

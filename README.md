@@ -61,7 +61,8 @@ as its schematic, read from `build/signoff/abaxo/spec/values.csv` after the run 
 `signoff run signoff/abaxo.toml` that `.ci/run` made on a clean clone of this design (verdict SIGNOFF OPEN). signoff labels these figures "schematic"
 in its table because one listed cell, `lna_bias`, has no layout, although the core is simulated extracted. Corners: tt
 (1.8 V, 27 C), ss_cold (1.62 V, -40 C, resistors and capacitors high), ss_hot (1.62 V, 105 C, high), ff_cold
-(1.98 V, -40 C, low). Every figure in the table is extracted.
+(1.98 V, -40 C, low). Every figure in the table is extracted, except the two model rows, which are the
+model's, fitted to the extracted core at each corner.
 
 | Row (bench) | Limit | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|---|
@@ -75,12 +76,13 @@ in its table because one listed cell, `lna_bias`, has no layout, although the co
 | Stability factor mu, lowest from 10 MHz to 10 GHz (stab) | above 1 | 1.49 | 1.45 | 1.39 | 1.58 |
 | Gain of a 1 GHz tone, transient (tone) | at least 12 dB | 20.82 | 20.50 | 20.43 | 20.36 |
 | Settled current after supply ramps of 10 us and 1 ms (startup) | at least 2 mA | 10.77 | 7.53 | 9.97 | 10.74 |
-| Model's gain error at 1 GHz (model) | within 0.5 dB | not built | | | |
+| Model's gain at 1 GHz less the transistors' (model) | within 0.5 dB | -0.03 | -0.04 | -0.06 | -0.01 |
+| Model's IIP3, lowest of records from 0.4 to 1.6 GHz (model) | at least -10 dBm (stretch) | -3.34 | -6.12 | -6.16 | -1.31 |
 
 NF at ss_hot misses its row by 0.22 dB on the extracted core (the schematic of the same cells gives 4.10 dB), and
 the NF stretch row misses at tt by 0.09 dB. Both are listed in `signoff/pending` with their causes in
-`doc/design_notes.rst`. Every other binding row is met on the extracted core except the model row, whose model is
-not built yet.
+`doc/design_notes.rst`. Every other binding row is met on the extracted core, and the model rows are met by the model
+fitted to it at each corner (`doc/model.rst`).
 
 The drawn core, from `signoff run signoff/abaxo_core.toml` (SIGNOFF PASS: DRC clean in the kit's KLayout deck and
 Magic's rules, LVS matched, the gain row met extracted at tt, ss_hot and ff_cold, and the planted layout fault
@@ -100,22 +102,24 @@ outside CI, and their figures are in `doc/design_notes.rst`.
 
 ## Use
 
-The project needs ngspice 45, the sky130A kit under `PDK_ROOT`, Magic and netgen, a Python with KLayout's `klayout`
+The project needs ngspice 45, the sky130A kit under `PDK_ROOT`, Magic and netgen, OpenVAF, a Python with KLayout's `klayout`
 module (`PYTHON_EXE`, /opt/eda/bin/python3 by default) and the sign-off command `signoff`, which judges
 every row of the specification. Only a run whose last line reads `SIGNOFF PASS` is signed off; `SIGNOFF OPEN`
 means that everything that failed is on the pending list.
 
 Each make target that runs Python builds the project's venv in `build/venv` when it is missing (numpy, spicelib,
-scikit-rf and pytest from the package index) and puts it first on the PATH of the commands that it runs, so a
+scikit-rf, matplotlib and pytest from the package index) and puts it first on the PATH of the commands that it runs, so a
 fresh clone needs no set-up beyond the tools above.
 
 | Command | What it does |
 |---|---|
 | `make typical` | runs the ac, noise, stab, iip3, tone, startup and op benches at the typical corner and prints their figures, and fails when a bench prints none |
-| `make check` | the test command: pytest on the measurement code, `make gds`, then `signoff run` whole on `signoff/abaxo.toml` and `signoff/abaxo_core.toml`, then `signoff/pending` |
+| `make check` | the test command: pytest on the measurement code, `make gds`, `make model`, then `signoff run` whole on `signoff/abaxo.toml` and `signoff/abaxo_core.toml`, then `signoff/pending` |
+| `make model` | compiles `model/abaxo_lna.va` with OpenVAF into `build/model/abaxo_lna.osdi`, which every bench of `signoff/abaxo.toml` loads |
 | `make gds` | draws `abaxo_core` with `layout/core.py` into `build/gds/abaxo_core.gds` and prints the feedback resistors' contact resistance and the gate resistances |
 | `make picture` | renders `doc/abaxo_core.png` from the GDS |
-| `make rc`, `make crossings` | one-off runs outside CI (resistance extraction; crossings of the ranges) |
+| `make plots` | redraws the datasheet's plots under `doc/` from the sign-off run in `build/signoff/abaxo` and names the run that it read |
+| `make rc`, `make crossings`, `make drive` | one-off runs outside CI (resistance extraction; crossings of the ranges; 1 dB compression and the gate-voltage limit at the four corners) |
 
 `make sizing` prints the sizing script's noise-factor terms beside the `.noise` contributions of the schematic.
 `python3 -m abaxo.sizing` reads the cells' operating point at tt in ngspice and prints the sizing script's view of
@@ -133,9 +137,10 @@ minutes, most of it the iip3 bench on the extracted core.
 | `layout/` | the drawing script of `abaxo_core` and its picture script |
 | `crossings/` | the configuration of the crossings, which includes the project's own |
 | `benches/` | the ngspice decks of the sign-off benches |
-| `abaxo/` | the measurement code (raw files, S-parameters, noise figure, IIP3 by FFT), the spread bench and the sizing script |
+| `model/` | the Verilog-A model `abaxo_lna.va` |
+| `abaxo/` | the measurement code (raw files, S-parameters, noise figure, IIP3 by FFT), the command benches (spread, model, drive), the model's fitting code and the sizing script |
 | `signoff/` | the locked limits, the two configurations and the pending list |
 | `tests/` | pytest cases, with their inputs in `tests/cases/` and the planted faults' patches in `tests/faults/` |
-| `doc/` | design review and design notes |
+| `doc/` | the datasheet, the model's reference page, the design review and design notes, the plots and their script |
 
-The measurement code uses spicelib's raw-file reader, scikit-rf and NumPy.
+The measurement code uses spicelib's raw-file reader, scikit-rf and NumPy, and the plots use matplotlib.
