@@ -11,8 +11,10 @@ CONFIGS = signoff/abaxo.toml signoff/abaxo_core.toml
 TYPICAL = ac noise stab iip3 tone startup
 CROSSINGS_CONFIG = crossings/abaxo_crossings.toml
 CROSSINGS = ss_cold_hv ff_hot_lv ss_cold_low ss_hot_low ff_cold_high ff_hot_high
+DRIVE_CORNERS = tt,ss_cold,ss_hot,ff_cold
+DRIVE_OUT = build/signoff/drive
 
-.PHONY: install test signoff check typical sizing crossings rc gds picture
+.PHONY: install test signoff check typical sizing crossings rc drive gds picture
 
 $(VENV)/bin/python: pyproject.toml
 	python3 -m venv $(VENV)
@@ -60,4 +62,13 @@ picture: gds
 rc: $(VENV)/bin/python gds
 	@status=0; for corner in tt ss_hot; do \
 	  for bench in ac noise; do signoff sim $(CONFIG) $$bench --corner $$corner -D parasitics=rc || status=1; done; \
+	done; exit $$status
+
+# outside CI: compression and the gate-voltage limit at every locked corner, two corners at a time
+drive: $(VENV)/bin/python gds
+	@status=0; out=$$(signoff sim $(CONFIG) drive --corner $(DRIVE_CORNERS) -j 2 --out $(DRIVE_OUT)) || status=1; \
+	echo "$$out"; \
+	for corner in $$(echo $(DRIVE_CORNERS) | tr , ' '); do \
+	  grep -h "^gate limit" $(DRIVE_OUT)/spec/drive/$$corner/command.log 2>/dev/null | sed "s/^/drive $$corner: /"; \
+	  echo "$$out" | grep -q "^drive $$corner: .*=" || { echo "make drive: no figures at $$corner" >&2; status=1; }; \
 	done; exit $$status
