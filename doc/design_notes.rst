@@ -816,3 +816,78 @@ follows the source's drain resistance. A lower g3 takes s down with it, and the 
 corners, so the case is listed in ``signoff/pending`` until the replica is reworked. The cascodes of the ib_inv
 and ib_pu sinks in ``lna_bias`` also run under their model's saturation voltage at the hot crossings and at
 ss_cold, yet their currents reach the core within 4 % of the bias bench's.
+
+Gate voltages under a large input
+---------------------------------
+
+The design review found that at 0 dBm of available input the coupled gates g3 and gb rise to about 2.4 V above
+ground (finding 21), above the 1.98 V that the 1.8 V devices take. A gate oxide sees the voltage from the gate to
+its own device's drain, source and body, and against those M3 and the buffer stay well inside the rating. At tt
+and 0 dBm g3 swings from 0.73 to 2.37 V and gb from 0.50 to 2.16 V, yet M3's gate stays within 1.21 V of s (its
+source and body) and the buffer's within 1.30 V of its own terminals, because s and out follow their gates and
+both drains sit at vdd. The first gate to pass 1.98 V is Mp's. Its coupling carries the pad's swing to gp, which
+falls to -0.10 V at +4 dBm at tt and to -0.37 V at ss_cold, so Mp's gate-source voltage reaches the rating there
+first.
+
+The ``drive`` bench (``python3 -m abaxo.drive``) drives a 1 GHz tone from the ac bench's fixture at -40 and
+-30 dBm of available power and from -20 to +8 dBm in 2 dB steps. Every level starts from the operating point, runs
+200 ns and records the next ten periods, with a step of at most 30 ps. The bench prints the input 1 dB compression
+point (``p1db_in_dbm``), where the gain from in to out at 1 GHz has fallen 1 dB below its value at -40 dBm, and
+the largest input at which every transistor of ``abaxo_core`` and ``lna_bias`` keeps its gate within 1.98 V of
+its drain, source and body over the record (``gate_limit_in_dbm``). Both points are interpolated linearly between
+levels, and the device and nets that set the limit are printed beside them. The bench fails when either point
+lies outside the sweep, when the two lowest levels differ by more than 0.1 dB, or when a net of its device table
+is missing from the netlist. The gain and the largest gate voltage of each level are written to
+``drive_levels.csv`` in the corner's run folder.
+
+The device table in ``abaxo/drive.py`` is compared with the cells by ``tests/test_drive.py``. Note that the
+extracted core keeps the names of its own nets (s, g3) but names an inner net of a block by the block and the net
+joined with an underscore (``xcancel_d2``), where the schematic has ``xcancel.d2``. The bench reads whichever
+form the simulated netlist holds.
+
+The figures below are from one run of ``make drive``, which runs the bench at the four locked corners, two at a
+time, on the core extracted with capacitance only and ``lna_bias`` as its schematic. The run took 25 minutes,
+and each corner's run time is its ngspice run and post step on one thread. Mp's gate against vdd sets the limit
+at every corner.
+
+.. list-table:: Large-signal figures at 1 GHz (``make drive``)
+   :header-rows: 1
+
+   * - Corner
+     - Gain at -40 dBm (dB)
+     - Input P1dB (dBm)
+     - Gate limit (dBm)
+     - Set by
+     - Run time (s)
+   * - tt
+     - 20.82
+     - -15.10
+     - 4.79
+     - Mp, gp to vdd
+     - 749
+   * - ss_cold
+     - 20.51
+     - -16.53
+     - 3.83
+     - Mp, gp to vdd
+     - 818
+   * - ss_hot
+     - 20.45
+     - -17.73
+     - 5.22
+     - Mp, gp to vdd
+     - 675
+   * - ff_cold
+     - 20.36
+     - -13.74
+     - 4.76
+     - Mp, gp to vdd
+     - 681
+
+The gate limit lies 18.5 to 23 dB above the compression point, and at the limit the gain has fallen by 20 to
+23 dB. Two checks on single levels bound the error of the settling time and the step. They ran in decks copied
+from a run folder of the bench (not kept). At tt and -14 dBm with a 20 ps step, the gain read 19.435 dB after
+200 ns and 19.417 dB after 1 us, because s was still rising by about 15 mV, so a longer settling time would put
+P1dB up to about 0.05 dB lower. At ss_cold and +4 dBm the largest gate voltage moved by less than 1 mV between
+200 ns and 1 us. At tt and +4 dBm it read 1.910 V with a 5 ps step against 1.903 V with 20 and 40 ps steps, about
+0.1 dB of the limit.

@@ -169,7 +169,9 @@ run yet.
      - At 0 dBm of input the AC-coupled gates g3 and gb rise to 2.4 V, above the rating of the 1.8 V devices.
      - minor
      - No row. The datasheet gives the largest input at which every gate stays within 1.98 V.
-     - planned: the datasheet, which is not written yet (``datasheet`` in ``signoff/pending``)
+     - the ``drive`` bench (``make drive``, outside CI), which gives the limit against each device's own
+       terminals at the four corners (see ``doc/design_notes.rst``); planned: the datasheet, which is not written
+       yet (``datasheet`` in ``signoff/pending``)
    * - 22
      - The sizing script took the noise-cancel gain where the output noise of Mi and Rf2 is least, not where F
        is least, although the signal's gain to s grows with Avc as well. At the first reference's point (Rs 50,
