@@ -168,6 +168,9 @@ has no layout.
    * - E
      - ``make gds``: resistances computed by ``layout/core.py`` from the drawn geometry and the kit's sheet
        values
+   * - F
+     - ``make drive``: the drive bench at the four corners on the extracted core, outside CI, as recorded in
+       ``doc/design_notes.rst``
 
 Electrical characteristics
 --------------------------
@@ -316,23 +319,23 @@ specification's goals beyond its requirements and gate nothing.
      - model, A
      - met
    * - Input 1 dB compression point
-     - 1 GHz
-     -
-     -
-     -
+     - 1 GHz, available power
+     - -17.73
+     - -15.10
+     - -13.74
      -
      - dBm
-     -
-     - not yet measured
+     - extracted, F
+     - no row
    * - Largest input with every gate within 1.98 V
-     -
-     -
-     -
-     -
+     - 1 GHz, available power
+     - 3.83
+     - 4.79
+     - 5.22
      -
      - dBm
-     -
-     - not yet measured
+     - extracted, F
+     - no row
 
 The noise figure misses its row at ss_hot and 1.6 GHz by 0.22 dB on the extracted core. The schematic of the
 same cells gives 4.10 dB there. The wiring and plate capacitance at g2, in and s turns the canceling phase and
@@ -380,12 +383,35 @@ The same run gives the figures below at single frequencies. They have no row of 
 Large-signal limits
 -------------------
 
-Input 1 dB compression point at 1 GHz
-   Not yet measured.
+Both figures come from the drive bench of run F, which drives one 1 GHz tone from the ac bench's fixture from
+-40 to +8 dBm of available power and settles each level for 200 ns before its record. The gate limit counts
+the voltage from every transistor's gate to its own drain, source and body.
 
-Largest input at which every gate stays within 1.98 V
-   Not yet measured. At 0 dBm of input the AC-coupled gates of M3 and the buffer rise to 2.4 V, above the rating
-   of the 1.8 V devices (``doc/design_review.rst``, finding 21).
+.. list-table:: Large-signal figures at 1 GHz (extracted, run F)
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+   * - Input 1 dB compression point (dBm)
+     - -15.10
+     - -16.53
+     - -17.73
+     - -13.74
+   * - Largest input with every gate within 1.98 V (dBm)
+     - 4.79
+     - 3.83
+     - 5.22
+     - 4.76
+
+Mp's gate sets the limit at every corner, because its coupling carries the pad's swing to gp, which falls below
+ground against vdd on Mp's source and body. The coupled gates of M3 and the buffer rise to about 2.4 V above
+ground at 0 dBm (``doc/design_review.rst``, finding 21), but their sources follow them, so they stay within
+1.3 V of their own terminals. An input above +3.8 dBm of available power is outside the ratings of the
+1.8 V devices at the worst corner.
 
 Behavioural model
 -----------------
