@@ -95,14 +95,20 @@ def rising(powers):
     return powers
 
 
+def per_level(powers, values, what):
+    """Rising powers and one finite value for each of them."""
+    powers = rising(powers)
+    values = np.asarray(values, dtype=float)
+    if values.shape != powers.shape:
+        raise MeasurementError(f"{values.size} {what} for {powers.size} levels")
+    if not np.all(np.isfinite(values)):
+        raise MeasurementError(f"non-finite {what}: {values}")
+    return powers, values
+
+
 def compression_point(powers, gains, drop=COMPRESSION_DB):
     """Input power at which the gain first falls drop dB under the small-signal gain of the lowest level."""
-    powers = rising(powers)
-    gains = np.asarray(gains, dtype=float)
-    if gains.shape != powers.shape:
-        raise MeasurementError(f"{gains.size} gains for {powers.size} levels")
-    if not np.all(np.isfinite(gains)):
-        raise MeasurementError(f"non-finite gains: {gains}")
+    powers, gains = per_level(powers, gains, "gains")
     if abs(gains[1] - gains[0]) > SMALL_SIGNAL_DB:
         raise MeasurementError(f"gain moves {gains[1] - gains[0]:+.3f} dB between the two lowest levels, "
                                f"so {powers[0]:.1f} dBm is not small-signal")
@@ -116,12 +122,7 @@ def compression_point(powers, gains, drop=COMPRESSION_DB):
 
 def first_crossing(powers, values, limit):
     """Input power at which values first rise past limit, or None when they never do."""
-    powers = rising(powers)
-    values = np.asarray(values, dtype=float)
-    if values.shape != powers.shape:
-        raise MeasurementError(f"{values.size} values for {powers.size} levels")
-    if not np.all(np.isfinite(values)):
-        raise MeasurementError(f"non-finite values: {values}")
+    powers, values = per_level(powers, values, "values")
     above = np.nonzero(values > limit)[0]
     if above.size == 0:
         return None
