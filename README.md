@@ -126,7 +126,7 @@ fresh clone needs no set-up beyond the tools above.
 the built design: each device's size and bias, the cancel gains beside Avc = gM2/gM3, and the F - 1 terms.
 `--plan` prints the plan's point instead.
 CI (`.ci/run`) installs what it uses and runs `make check`. On a clean clone with an empty HOME on 8 cores the whole
-CI run took 17.6 minutes, of which `make check` took 17.2 minutes and the spec check of `signoff/abaxo.toml` 16.5
+CI run took 18.6 minutes, of which `make check` took 18.3 minutes and the spec check of `signoff/abaxo.toml` 17.4
 minutes, most of it the iip3 bench on the extracted core.
 
 ## Layout of the repository
