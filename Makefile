@@ -31,7 +31,7 @@ signoff: $(VENV)/bin/python gds model
 	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo "--- signoff/pending: what is not met or not built yet"; cat signoff/pending; exit $$status
 
-check: test gds model signoff
+check: test signoff
 
 # a bench that prints no figure fails the target, whatever signoff's exit status
 typical: $(VENV)/bin/python gds model

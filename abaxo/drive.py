@@ -1,5 +1,4 @@
 import csv
-import math
 import os
 import re
 import sys
@@ -7,9 +6,9 @@ from pathlib import Path
 
 import numpy as np
 
-from abaxo.iip3 import available_dbm
+from abaxo.iip3 import available_dbm, generator_amplitude
 from abaxo.ngspice import LEVELS, run
-from abaxo.raw import MeasurementError, read_vectors
+from abaxo.raw import MeasurementError, print_figures, read_vectors
 from abaxo.spectrum import Record
 
 RS = 50.0
@@ -75,11 +74,6 @@ cpad in 0 200f
 xdut in out vdd 0 abaxo_lna
 cload out 0 250f
 """
-
-
-def amplitude(power_dbm, rs=RS):
-    """Open-circuit generator amplitude of an available power."""
-    return math.sqrt(8 * rs * 1e-3 * 10 ** (power_dbm / 10))
 
 
 def interpolate(powers, values, index, target):
@@ -194,10 +188,10 @@ def deck(header, netlist, root, names):
     lines = []
     for index, power in enumerate(POWERS_DBM):
         if index:
-            lines += [f"alterparam amplitude={amplitude(power):.6g}", "reset"]
+            lines += [f"alterparam amplitude={generator_amplitude(power, RS):.6g}", "reset"]
         lines += [f"tran {STEP:g} {stop:g} {start:g} {STEP:g}", f"write drive_{index:02d}.raw {vectors}"]
     control = "\n".join(lines)
-    bench = BENCH.format(amplitude=amplitude(POWERS_DBM[0]))
+    bench = BENCH.format(amplitude=generator_amplitude(POWERS_DBM[0], RS))
     return (f"abaxo drive: one 1 GHz tone over rising available power\n{header}\n{includes}\n{bench}\n"
             f".control\n{control}\n.endc\n.end\n")
 
@@ -277,15 +271,10 @@ def main():
         names = probes(text)
         run(folder, "drive", deck(header, netlist, Path.cwd(), names))
         figures, (device, gate, terminal, net) = measure(folder, names)
-        for name, value in figures.items():
-            if not math.isfinite(value):
-                raise MeasurementError(f"{name} is {value}")
+        print_figures(figures)
     except MeasurementError as error:
         print(f"abaxo.drive: {error}", file=sys.stderr)
         return 1
-
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
     print(f"gate limit set by {device}, gate {gate} to {terminal} {net}")
     return 0
 

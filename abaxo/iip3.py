@@ -17,6 +17,11 @@ def available_dbm(amplitude, rs=50.0):
     return 10 * np.log10(amplitude ** 2 / (8 * rs) / 1e-3)
 
 
+def generator_amplitude(power_dbm, rs=50.0):
+    """Open-circuit generator amplitude of an available power behind rs."""
+    return math.sqrt(8 * rs * 1e-3 * 10 ** (power_dbm / 10))
+
+
 @dataclass
 class TwoTone:
     pin_dbm: float

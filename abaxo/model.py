@@ -1,4 +1,3 @@
-import math
 import os
 import sys
 from pathlib import Path
@@ -7,7 +6,7 @@ import numpy as np
 
 from abaxo.band import value_at
 from abaxo.fit import fit_gain, fit_input, fit_noise, input_admittance, two_pole, vip3_for
-from abaxo.iip3 import FLOOR_MARGIN_DB, two_tone
+from abaxo.iip3 import FLOOR_MARGIN_DB, generator_amplitude, two_tone
 from abaxo.ngspice import LEVELS, run
 from abaxo.noise import noise_figure_db
 from abaxo.raw import MeasurementError, print_figures, read_vectors
@@ -36,11 +35,6 @@ STOP = 240e-9
 TRANSISTOR_STEP = "10p"
 MODEL_STEP = "2p"
 TRANSIENT_OPTIONS = ".options reltol=1e-5 vntol=1e-8 abstol=1e-13 method=gear maxord=2"
-
-
-def amplitude(dbm):
-    """Open-circuit generator amplitude of an available power behind RS."""
-    return math.sqrt(8 * RS * 1e-3 * 10 ** (dbm / 10))
 
 
 def fixture(source, device):
@@ -102,7 +96,7 @@ write noise.raw inoise_spectrum
     tone = f"""abaxo model: transistors, two tones at {TONES[0] / 1e6:g} and {TONES[1] / 1e6:g} MHz, {DRIVE_DBM:g} dBm each
 {circuit}
 {TRANSIENT_OPTIONS}
-{fixture(tones(f"{TONES[0]:g}", f"{TONES[1]:g}", amplitude(DRIVE_DBM)), device)}
+{fixture(tones(f"{TONES[0]:g}", f"{TONES[1]:g}", generator_amplitude(DRIVE_DBM, RS)), device)}
 .control
 {transient(TRANSISTOR_STEP)}
 write tone.raw v(gen) v(out)
@@ -169,7 +163,7 @@ pre_osdi {osdi}
 {TRANSIENT_OPTIONS}
 .param tone1={TONES[0]:g} tone2={TONES[1]:g}
 .model lna abaxo_lna {values}
-{fixture(tones("{tone1}", "{tone2}", amplitude(DRIVE_DBM)), "nlna in out lna")}
+{fixture(tones("{tone1}", "{tone2}", generator_amplitude(DRIVE_DBM, RS)), "nlna in out lna")}
 .control
 {sweep("ac")}
 write model_ac.raw v(gen) v(in) v(out)

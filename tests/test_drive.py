@@ -4,9 +4,9 @@ import re
 import numpy as np
 import pytest
 
-from abaxo.drive import (DEVICES, amplitude, compression_point, first_crossing, gate_limit, gate_stresses, measure,
-                         probes)
+from abaxo.drive import DEVICES, compression_point, first_crossing, gate_limit, gate_stresses, measure, probes
 from abaxo.iip3 import available_dbm
+from abaxo.iip3 import generator_amplitude as amplitude
 from abaxo.raw import MeasurementError
 from conftest import ROOT
 
