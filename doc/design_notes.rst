@@ -531,7 +531,10 @@ gate, which follows the tap and so the input. The g2 and gp tracks were widened 
 that every line takes three via3 cuts, and every MIM plate and island now leaves by a 1.2 um line with via3
 across it where the drops beside it leave room (by a 0.4 um line where they do not). Three 0.4 um lines from
 each bottom plate in place of one gave no gain with resistance and cost 0.01 dB without it, so one wide line was
-kept. The g2 mesh fell to 7.3 ohm and gp's from 15.8 to 8.8 ohm.
+kept. The g2 mesh fell to 7.3 ohm and gp's from 15.8 to 8.8 ohm. The first drawing of the wide lines failed DRC (KLayout m4.3_a, Magic
+met4.3), because each m4 track still ended 400 nm past the centre of its outermost line, which left the outer via3
+cuts of a wide line at a track's end without met4 around them. Each track now ends 200 nm past the edge of its
+outermost line, and ``signoff run signoff/abaxo_core.toml`` finds the drawing DRC clean.
 
 The figures below come from ``make rc`` and from the run of ``signoff run signoff/abaxo.toml`` by ``.ci/run``
 on a clean clone (capacitance only), each on the drawing named. With resistance the lowest gain is 17.51 dB at tt
