@@ -75,6 +75,14 @@ foreach out m2 cas m3 buf
   set hi_$out = "$&cur"
 end
 
+* ib_inv at mp's reference level of the op bench at ss_cold, below the low end
+alter vinv dc = 0.35
+op
+let cur = -i(vinv) * 1e6
+let drop = (1 - cur / $mid_inv) * 100
+echo "ib_inv_0p35v_ua = $&cur"
+echo "ib_inv_0p35v_drop_pct = $&drop"
+
 compose mid values $mid_inv $mid_pu $mid_m2 $mid_cas $mid_m3 $mid_buf
 compose low values $lo_inv $lo_pu $lo_m2 $lo_cas $lo_m3 $lo_buf
 compose high values $hi_inv $hi_pu $hi_m2 $hi_cas $hi_m3 $hi_buf

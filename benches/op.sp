@@ -30,6 +30,14 @@ echo "i3_ma = $&i3"
 echo "i4_ma = $&i4"
 echo "i_inverter_ma = $&iinv"
 
+* m3's gate level and its feed from lna_bias
+let g3_under_rail = (v(vdd) - v(xdut.xcore.g3)) * 1e3
+echo "g3_under_rail_mv = $&g3_under_rail"
+let i_m3_feed = abs(@m.xdut.xbias.xom3.msky130_fd_pr__pfet_01v8[id]) * 1e6
+echo "i_m3_feed_ua = $&i_m3_feed"
+let margin_m3_feed = (abs(@m.xdut.xbias.xom3.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xbias.xom3.msky130_fd_pr__pfet_01v8[vdsat])) * 1e3
+echo "margin_m3_feed_mv = $&margin_m3_feed"
+
 * drain-source voltage above saturation
 let margin_mn = (abs(@m.xdut.xcore.xmatch.xmn.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xcore.xmatch.xmn.msky130_fd_pr__nfet_01v8[vdsat])) * 1e3
 echo "margin_mn_mv = $&margin_mn"

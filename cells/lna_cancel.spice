@@ -10,7 +10,7 @@ xm2c s vc d2 vss sky130_fd_pr__nfet_01v8 w=550 l=0.15 nf=220 ad=79.75 as=80.475 
 
 * m2c gate level
 xm2cr ibc ibc vcm vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ m2c's density at 25 uA
-xrcm vcm vss vss sky130_fd_pr__res_high_po w=0.69 l=26 $ 12.8 kohm: 0.3 V of drain level for m2
+xrcm vcm vss vss sky130_fd_pr__res_high_po w=0.69 l=23 $ 11.3 kohm: 0.28 V, m2's drain 40 mV lower to give m2c and s room
 xrvc ibc vc vss sky130_fd_pr__res_high_po w=0.35 l=30 $ 31 kohm with xcvc, cascode gate quiet above 1 MHz
 xcvc vc vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pF, holds vc at rf ground
 
@@ -18,10 +18,11 @@ xcvc vc vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pF, holds vc at rf ground
 xm3 vdd g3 s s sky130_fd_pr__nfet_01v8_lvt w=40 l=0.2 nf=16 ad=5.8 as=6.525 pd=4.64 ps=10.22 $ 11 mS at 1.2 mA; low vgs leaves s its swing at 1.62 V
 
 * m3 gate level
-xm3r vb3 vb3 vr3 vr3 sky130_fd_pr__nfet_01v8_lvt w=0.6 l=0.15 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ sets g3 at 230 mV or more below the rail at ss_cold
-xrs vr3 vss vss sky130_fd_pr__res_high_po w=0.69 l=24 $ 11.8 kohm: the level of s
+xm3r vb3 vb3 vr3 vr3 sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.2 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ one finger of m3 at its density, so vr3 is the level of s
+xrs vr3 vss vss sky130_fd_pr__res_high_po w=0.69 l=34 $ 16.7 kohm: s near 0.57 V at ss_cold
+xm3d vr3 vr3 vss vss sky130_fd_pr__nfet_01v8_lvt w=2.4 l=0.15 nf=2 ad=0.348 as=0.696 pd=0.58 ps=3.56 $ takes over from xrs when hot, so ib_m3's feed stays saturated at 105 c
 
 * m4 pull-up
 xm4 s g4 vdd vdd sky130_fd_pr__pfet_01v8 w=210 l=0.3 nf=42 ad=30.45 as=31.9 pd=12.18 ps=22.76 $ carries 4.9 of m2's 6.1 mA, so m3 runs at a low gm
-xm4r vb4 vb4 vdd vdd sky130_fd_pr__pfet_01v8 w=1.85 l=0.3 nf=2 ad=0.268 as=0.537 pd=0.58 ps=3.01 $ 0.925 um fingers in another bin than m4's 5 um, so 1.85 um copies 5.0 mA from 50 uA
+xm4r vb4 vb4 vdd vdd sky130_fd_pr__pfet_01v8 w=1.9 l=0.3 nf=2 ad=0.2755 as=0.551 pd=0.58 ps=3.06 $ 0.95 um fingers in another bin than m4's 5 um, so 1.9 um copies 4.9 mA from 50 uA
 .ends

@@ -817,9 +817,108 @@ ff_hot_lv, because the bias bench loads ib_m3 at 1.0 to 1.42 V while the replica
 currents come from a probe of the op bench with the bias outputs' operating points added, which is not kept. No
 row is missed, because g3 settles where the source can still feed it, but the level of s at those corners then
 follows the source's drain resistance. A lower g3 takes s down with it, and the swing at s sets IIP3 at the slow
-corners, so the case is listed in ``signoff/pending`` until the replica is reworked. The cascodes of the ib_inv
+corners, so the case was listed in ``signoff/pending`` until the replica was reworked (see "M3's gate level at
+105 C"). The crossings table above is from the cells before that rework. The cascodes of the ib_inv
 and ib_pu sinks in ``lna_bias`` also run under their model's saturation voltage at the hot crossings and at
 ss_cold, yet their currents reach the core within 4 % of the bias bench's.
+
+M3's gate level at 105 C
+------------------------
+
+M3's gate level was set by a replica diode (0.6 by 0.15 um, lvt) over an 11.8 kohm ``res_high_po``. The diode ran
+at 83 uA/um, far denser than M3, so its gate-source voltage sat 0.15 to 0.2 V above M3's and rose with
+temperature, and the resistor's drop followed the bias current, which rises with temperature. g3 rose by 133 mV
+from ss_cold to ss_hot and reached 1.52 to 1.54 V at 105 C and 1.62 V, where ib_m3's pfet source left
+saturation.
+
+The replica is now one finger of M3 (2.5 by 0.2 um) at about M3's current density, so vr3 is the level of s,
+over a 16.7 kohm resistor with a 2.4 um lvt diode across it. The diode carries almost nothing at tt and cold and
+takes over from the resistor when hot, because its threshold falls with temperature. M2c's gate-level resistor
+was shortened from 26 to 23 um, which lowers M2's drain by 40 mV and returns that headroom to M2c, and M4's
+reference was widened from 1.85 to 1.9 um to restore I3 at tt. Two earlier settings were tried on the
+schematic. A 6 um diode with a 15.7 kohm resistor held g3 at least 200 mV under the rail at every corner and
+crossing at 105 C and 1.62 V, but it lowered s to 0.59 V at tt, IIP3 fell from -2.68 to -5.92 dBm at tt, and
+at ss_hot the two drive levels' IIP3 differed by 1.04 dB, so the bench refused the record. The same 2 um diode
+without the change at M2c's gate gave -4.44 dBm at tt and -7.88 dBm at ss_hot. The adopted setting keeps g3
+209 mV under the rail at ss_hot. At the ss_hot_low crossing it sits 161 mV under the rail, where the source
+stays 36 mV above its saturation voltage and feeds 3.3 % less than the bias bench.
+
+The figures below are from ``signoff sim signoff/abaxo.toml op --corner C --schematic`` (and
+``crossings/abaxo_crossings.toml`` for the crossings) beside the ``bias`` bench at the same corner. The bias
+bench's ib_m3 is its mid-range load of 1.21 V.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 12 12 14 14 14 12
+
+   * - Corner
+     - s (V)
+     - g3 under the rail (mV)
+     - Feed above saturation (mV)
+     - Feed current (uA)
+     - Bias bench ib_m3 (uA)
+     - M2c margin (mV)
+   * - tt
+     - 0.623
+     - 414
+     - 315
+     - 49.31
+     - 49.54
+     - 277
+   * - ss_cold
+     - 0.566
+     - 239
+     - 164
+     - 34.09
+     - 34.36
+     - 307
+   * - ss_hot
+     - 0.643
+     - 209
+     - 98
+     - 44.94
+     - 45.56
+     - 246
+   * - ff_cold
+     - 0.575
+     - 643
+     - 559
+     - 50.06
+     - 50.18
+     - 299
+   * - ss_hot_low
+     - 0.642
+     - 161
+     - 36
+     - 60.53
+     - 62.58
+     - 224
+   * - ff_hot_lv
+     - 0.566
+     - 305
+     - 179
+     - 65.40
+     - 65.72
+     - 146
+   * - ff_hot_high
+     - 0.551
+     - 358
+     - 246
+     - 47.70
+     - 47.79
+     - 152
+   * - ss_cold_low
+     - 0.575
+     - 202
+     - 118
+     - 46.59
+     - 47.15
+     - 302
+
+The lower s costs linearity and a little noise. On the schematic (``signoff sim ... --schematic``) IIP3 moved
+from -2.68 to -3.78 dBm at tt, from -6.03 to -7.31 dBm at ss_hot and from -5.00 to -4.57 dBm at ss_cold, and NF
+at 1.6 GHz from 3.21 to 3.22 dB at tt and from 4.10 to 4.12 dB at ss_hot. M2 keeps 115 mV above saturation at
+ss_cold. The supply current at tt fell from 10.77 to 10.73 mA.
 
 Gate voltages under a large input
 ---------------------------------

@@ -229,13 +229,18 @@ and worked its cases by hand and with single-device ngspice checks. The findings
      - Mp's reference node falls to about 0.30 V at ss_cold, which leaves a cascoded sink in ``lna_bias`` little
        headroom for ib_inv.
      - costs margin
-     - Not changed yet. The op bench reads 0.33 V there and an inverter current of 0.66 of typical, against
-       0.7 for the bias outputs. The ``bias`` bench loads ib_inv down to 0.72 V only.
-     - rows at ss_cold; ``v_ib_inv`` and ``i_inverter_ma`` printed by the ``op`` bench
+     - No change needed. The op bench reads 0.35 V at ss_cold, and the ``bias`` bench, loaded at 0.35 V,
+       delivers 35.05 uA there, 0.05 % under its mid-range current (``signoff sim signoff/abaxo.toml bias
+       --corner ss_cold``).
+     - rows at ss_cold; ``ib_inv_0p35v_ua`` and ``ib_inv_0p35v_drop_pct`` printed by the ``bias`` bench;
+       ``v_ib_inv`` and ``i_inverter_ma`` printed by the ``op`` bench
    * - 28
      - M3's gate level at ss_cold holds under 1.42 V only for s up to 0.61 V.
      - costs margin
-     - Not changed. The gate level's headroom at 105 C is open as ``vb3_headroom`` in ``signoff/pending``.
+     - M3's gate-level replica is one finger of M3 at its current density over a resistor, with an lvt diode
+       across the resistor that takes over when hot. g3 sits 209 mV under the rail at ss_hot and 237 mV at
+       ss_cold; at the hot crossings ib_m3's source stays saturated and within 5 % of the ``bias`` bench
+       (design notes, "M3's gate level at 105 C").
      - ``make crossings``; the ``op`` bench
    * - 29
      - The lower input resistance raises every later stage's term by about 18 % at 0.4 GHz at ss_hot.
@@ -253,3 +258,124 @@ and worked its cases by hand and with single-device ngspice checks. The findings
      - minor
      - The comment reads 1/48.4. The current is set by the drawn ratio.
      - the ``op`` bench's inverter current
+
+The review of the drawn core read the layout script, both extractions, the configurations and the benches'
+waveforms, and ran a per-device noise breakdown and what-if runs on the extracted netlists. A second review of
+the plan that followed it added findings 42 to 46. A covering run marked as planned belongs to the compact
+redraw of ``abaxo_core`` and has not been run yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 32
+     - The drawn core is a 665 by 165 um strip in which devices take 16 % of the area, and every net runs a
+       full-length met4 track (s 1,098 um, d2 1,349 um, vss 4,113 um). With the wires' resistance extracted NF
+       is 4.60 dB at tt and 5.85 dB at ss_hot, so the drawn core misses the 4.5 dB row at tt once its wires are
+       real. Shorting every extracted resistor gives back the capacitance-only figure.
+     - blocks
+     - A compact 2-D floorplan around the signal path with no full-length channel, at most 40,000 um2.
+     - planned: ``make rc`` at tt and ss_hot on the compact drawing; row ``nf`` on the extracted core
+   * - 33
+     - On the extracted core at ss_hot and 1.6 GHz F - 1 grows from 1.57 to 1.96, all of it after the input:
+       capacitance at s, d2 and out lowers the gain there, so every later source counts more. Without any
+       routing capacitance NF is still 4.46 dB, the drawn devices' own share.
+     - blocks
+     - M2 and M2c as one stacked array with d2 in shared diffusion; s and out short; NF margin on the
+       schematic (finding 34).
+     - planned: row ``nf`` on the extracted compact core; the noise breakdown of ``make sizing``
+   * - 34
+     - The schematic's NF at ss_hot (4.10 dB) leaves 0.4 dB for the layout while the drawn devices alone cost
+       0.36 dB. F - 1 at ss_hot: M2 0.51, Mn 0.34, Rf1 0.17, buffer 0.13, Rf2 0.11, M4 0.11, Mp 0.09, M3 0.08.
+     - costs margin
+     - Two or more recorded circuit attempts that bring the schematic's NF at ss_hot to 4.0 dB or less within
+       11 mA, with every other row kept.
+     - planned: the attempts in ``doc/design_notes.rst``; row ``nf``; ``make sizing``
+   * - 35
+     - Supply resistance trims the mirrors by accident. With resistance extracted at ss_hot M4's sources sit
+       12.5 mV below its reference's supply, the supply current falls from 9.97 to 9.41 mA, and shorting vdd's
+       resistance alone changes NF by 0.26 dB.
+     - costs margin
+     - Each reference's source on its device's own local strap.
+     - planned: ``make rc``, supply current with and without resistance within 1 %
+   * - 36
+     - Rf1's heads carry about 40 ohm each in the resistance extraction (one via2 and ten contacts an end),
+       13 % of Rf1, against 15.2 ohm an end in the budget that ``make gds`` prints, which leaves out the vias.
+     - costs margin
+     - Contacts and vias at each head for 5 % of the value, the printed budget counting every cut.
+     - planned: ``make gds``'s budget against ``make rc`` on the compact drawing
+   * - 37
+     - ``signoff`` labels every figure of ``abaxo.toml`` "schematic" because ``lna_bias`` has no layout, so no
+       extracted row is signed off as extracted although the core is simulated extracted.
+     - blocks
+     - ``lna_bias`` is drawn once the core's rows hold, with a configuration of kind analog of its own.
+     - not built yet: ``lna_bias_layout`` in ``signoff/pending``; the netlist column of ``values.csv``
+   * - 38
+     - ``make typical`` took about 20 minutes on a fresh clone and CI 18.5 minutes, most of it the two-tone
+       bench on Magic's netlist of 740 MOS instances.
+     - costs margin
+     - A merged netlist of the extracted core (fingers on the same nets summed into one instance) signed off
+       through the cell's ``extracted`` key and compared with Magic's; the two-tone levels run at once.
+     - the comparison in ``doc/design_notes.rst`` ("Merged netlist of the extracted core"); the times in
+       ``README.md``; ``tests/test_merge.py``
+   * - 39
+     - ngspice exits 0 after an error in a control block (an ``alterparam`` of a missing parameter) and runs
+       on at the old value, so a command bench can print figures of the wrong circuit. No test held the check
+       in ``abaxo.ngspice.run``.
+     - costs margin
+     - The check stays, and a case holds it.
+     - ``tests/test_ngspice.py`` with ``tests/cases/alterparam_missing.sp``
+   * - 40
+     - 12 of 44 planted slips in the measurement code survived the tests: the spread bench's sign and its
+       reference header, the model bench's gain-error sign, the noise fit's weights, the drive bench's
+       one-sided small-signal check and its gain node, a two-plot raw file, and four terms of the sizing report.
+     - minor
+     - A case for each, each shown to fail with its slip in place.
+     - ``tests/test_spread.py``, ``tests/test_model_fit.py``, ``tests/test_drive.py``, ``tests/test_raw.py``,
+       ``tests/test_sizing.py``, ``tests/test_operating_point.py``
+   * - 41
+     - ``benches/ac.sp`` included ``lna_bias``, a listed cell, while the other decks did not, and
+       ``abaxo/sizing.py`` and ``abaxo/compare.py`` imported each other.
+     - minor
+     - The decks include only ``abaxo_lna``, the level above the listed cells. The operating-point deck and
+       the design point are in ``abaxo/operating_point.py``, which both import.
+     - reading; ``make sizing`` prints the same before and after
+   * - 42
+     - M2 and M2c stacked with no contact on d2 leave 220 separate d2 islands. LVS merges parallel devices
+       but never series ones, so the drawing extracts as 220 pairs and LVS fails.
+     - blocks
+     - Join the islands with a short li strap and count its capacitance, or write ``lna_cancel`` as the drawn
+       pairs.
+     - planned: LVS of the compact ``abaxo_core``
+   * - 43
+     - Equal finger widths for every mirror would undo the trims that hold I3 (M2's reference as 2.5 um
+       fingers gives I3 about 0.62 mA, M4's one 5 um finger about 3.9 mA).
+     - blocks
+     - Each reference's fingers in its device's model bin with the widths as trimmed; any change re-trimmed
+       on the op bench at every corner.
+     - rows ``supply_current`` and ``gain_spread``; the ``op`` bench at every corner after each trim
+   * - 44
+     - A higher-overdrive M4 has no headroom (1.37 V of source-gate voltage at tt already), and the buffer sink
+       at twice its overdrive moves vbg to about 194 mV under the rail at ss_cold.
+     - blocks
+     - No higher-overdrive M4. The sink's gate-source voltage may rise at most 80 mV at ss_cold.
+     - the ``op`` bench at ss_cold
+   * - 45
+     - The NF budgets did not close: the drawn devices' own floor (0.36 dB) exceeds a 0.25 dB layout share,
+       and 4.0 dB on the schematic plus 0.5 dB for resistance leaves no margin against a 0.7 dB estimate.
+     - costs margin
+     - The drawing's share is 0.35 dB with capacitance and 0.75 dB with resistance, the schematic at or under
+       4.0 dB at ss_hot; NF with resistance at ss_hot needs the schematic near 3.75 dB and may stay pending.
+     - row ``nf``; planned: ``make rc`` on the compact drawing
+   * - 46
+     - Two-tone levels in separate benches could not be judged against each other, because benches share no
+       results, so the slope and agreement checks that fail a linear amplifier would be lost.
+     - blocks
+     - One ``iip3`` command bench runs both levels at once, one ngspice thread each, and judges them
+       together. The time goal is met by the merged netlist.
+     - the ``iip3`` bench's checks and ``tests/test_twotone.py``; the times in ``README.md``
