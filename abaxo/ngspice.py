@@ -1,9 +1,11 @@
 import os
 import subprocess
+import time
 from pathlib import Path
 
 from abaxo.raw import MeasurementError
 
+POLL = 0.5
 SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n"
 LEVELS = ["cells/abaxo_lna.spice"]
 BLOCKS = ["cells/lna_match.spice", "cells/lna_cancel.spice", "cells/lna_gatebias.spice", "cells/lna_buffer.spice",
@@ -46,17 +48,59 @@ def typical_header(vdd=1.8, temp=27):
     return "\n".join(["* typical corner, no mismatch", *lines, f".temp {temp}", f".param vdd={vdd}"])
 
 
-def run(folder, name, text):
-    """Write NAME.sp into folder, run it, and fail on any ngspice error."""
+def prepare(folder, name, text):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(SPICEINIT)
     deck = folder / f"{name}.sp"
     deck.write_text(text)
-    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
-    log = result.stdout + result.stderr
-    (folder / f"{name}.log").write_text(log)
+    return deck
+
+
+def check(deck, returncode, log):
     failed = [line for line in log.splitlines() if line.lower().startswith(("error", "fatal")) or "simulation interrupted" in line.lower()]
-    if result.returncode != 0 or failed:
-        raise MeasurementError(f"{deck}: ngspice failed ({result.returncode}): {'; '.join(failed[:3])}")
+    if returncode != 0 or failed:
+        raise MeasurementError(f"{deck}: ngspice failed ({returncode}): {'; '.join(failed[:3])}")
+
+
+def run(folder, name, text):
+    """Write NAME.sp into folder, run it, and fail on any ngspice error."""
+    deck = prepare(folder, name, text)
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, capture_output=True, text=True)
+    log = result.stdout + result.stderr
+    (deck.parent / f"{name}.log").write_text(log)
+    check(deck, result.returncode, log)
     return log
+
+
+def run_together(runs):
+    """Run each (folder, name, text) as its own ngspice process, all at once, and fail on any ngspice error.
+
+    The first failure stops the runs still going, because the bench would discard their results.
+    """
+    decks = [prepare(folder, name, text) for folder, name, text in runs]
+    processes = []
+    try:
+        for deck in decks:
+            with open(deck.with_suffix(".log"), "w") as log:
+                try:
+                    processes.append(subprocess.Popen(["ngspice", "-b", deck.name], cwd=deck.parent,
+                                                      stdout=log, stderr=subprocess.STDOUT))
+                except OSError as error:
+                    raise MeasurementError(f"{deck}: ngspice did not start ({error})") from error
+
+        running = dict(zip(decks, processes))
+        while running:
+            for deck, process in list(running.items()):
+                if process.poll() is None:
+                    continue
+                del running[deck]
+                check(deck, process.returncode, deck.with_suffix(".log").read_text())
+            if running:
+                time.sleep(POLL)
+    finally:
+        for process in processes:
+            if process.poll() is None:
+                process.kill()
+            process.wait()
+    return [deck.with_suffix(".log").read_text() for deck in decks]

@@ -3,20 +3,16 @@ import sys
 from pathlib import Path
 
 from abaxo.band import band_max, band_min, value_at
-from abaxo.iip3 import check_levels, two_tone
 from abaxo.noise import noise_figure_db
 from abaxo.raw import MeasurementError, print_figures, read_vectors
 from abaxo.sparam import db, mu, port_reflection, two_port
 from abaxo.spectrum import Record
 
 RS = 50.0
-TONE_LOW = 850e6
-TONE_HIGH = 900e6
 TONE = 1e9
 STABILITY_LOW = 10e6
 STABILITY_HIGH = 10e9
 STABILITY_TOP = 20e9
-SETTLE = 200e-9
 
 
 def ac(folder):
@@ -67,26 +63,6 @@ def stab(folder):
     }
 
 
-def iip3(folder):
-    levels = []
-    for name in ["iip3_lo.raw", "iip3_hi.raw"]:
-        vectors = read_vectors(folder / name, ["time", "v(gen)", "v(out)"])
-        level = two_tone(vectors["time"], vectors["v(gen)"], vectors["v(out)"], TONE_LOW, TONE_HIGH, RS)
-        if level.start < SETTLE * (1 - 1e-6):
-            raise MeasurementError(f"{name}: the record starts {level.start * 1e9:.1f} ns after the tones, "
-                                   f"before the couplings settle ({SETTLE * 1e9:g} ns)")
-        levels.append(level)
-    low, high = levels
-    slope = check_levels(low, high)
-    return {
-        "iip3_dbm": min(low.iip3_dbm, high.iip3_dbm),
-        "iip3_lo_dbm": low.iip3_dbm,
-        "iip3_hi_dbm": high.iip3_dbm,
-        "im3_slope": slope,
-        "im3_above_empty_bins_db": min(level.im3_db - level.floor_db for level in levels),
-    }
-
-
 def tone(folder):
     vectors = read_vectors(folder / "tone.raw", ["time", "v(in)", "v(out)", "i(vdd)"])
     record = Record(vectors["time"], 1 / TONE)
@@ -102,7 +78,7 @@ def tone(folder):
     }
 
 
-BENCHES = {"ac": ac, "noise": noise, "stab": stab, "iip3": iip3, "tone": tone}
+BENCHES = {"ac": ac, "noise": noise, "stab": stab, "tone": tone}
 
 
 def main(arguments=None):

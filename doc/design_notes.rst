@@ -91,7 +91,7 @@ Two-tone record began before the couplings settled
 The first ``iip3`` bench recorded from 20 to 60 ns at -40 and -30 dBm per tone. The gate couplings at g3, gb,
 vc and s (50 to 90 ns) shift with the tones' rectified swing for about 150 ns, so the record held a drift that
 leaked into the IM3 bins, and the -30 dBm level already lay past the region of slope 3. The bench now runs
-200 ns of tones, records the last two 20 ns periods and drives -45 and -35 dBm. ``abaxo.post iip3`` fails
+200 ns of tones, records the last two 20 ns periods and drives -45 and -35 dBm. The bench fails
 unless the record starts at 200 ns or later, IM3 stands at least 20 dB above the window's empty bins (those
 that no mixing product of 850 and 900 MHz reaches), the slope lies within 0.3 of 3, and the two levels' IIP3
 agree within 1 dB. The record is resampled on the simulator's own 2 ps lattice, so a settled record leaves
@@ -129,9 +129,41 @@ its empty bins 40 to 50 dB under IM3 at -45 dBm.
 The first bench's figures are those of the README before the change, from ``signoff run``. IIP3 rose by 0.7
 to 1.4 dB. In copies of the present deck at ff_cold, the settled record alone moved the -30 dBm level from
 -3.03 to -2.40 dBm, and the lower levels gave the remaining 0.3 dB. The present drive with the first bench's
-20 ns start left IM3 at -45 dBm only 3 dB above the empty bins, with a slope of 2.4, which the post refuses.
+20 ns start left IM3 at -45 dBm only 3 dB above the empty bins, with a slope of 2.4, which the bench refuses.
 With the step halved to 1 ps and reltol at 1e-6, IIP3 at -45 dBm moved by 0.13 dB at tt, so the bench's step
 and tolerances resolve IM3 there. Each corner takes about 45 s of one thread.
+
+The two levels run at once. ``iip3`` is a command bench (``python3 -m abaxo.twotone``) that writes one deck
+for each level from the corner's header and netlist, with the fixture, options, settling and step above, and
+runs both decks as ngspice processes of one thread each, in the folders ``lo`` and ``hi`` of its run folder.
+The two records are judged together, and a failed run of either level fails the bench. The earlier deck, which
+ran the levels one after the other, and the command bench were both run with ``signoff sim signoff/abaxo.toml
+iip3 --corner tt --schematic``. Their records were identical sample for sample, so every figure agrees.
+
+.. list-table:: iip3 bench on the schematic at tt, levels in turn and at once
+   :header-rows: 1
+
+   * - Figure
+     - Levels in turn (deck)
+     - Levels at once (command)
+   * - ``iip3_dbm``
+     - -2.68102
+     - -2.68102
+   * - ``iip3_lo_dbm``
+     - -2.44217
+     - -2.44217
+   * - ``iip3_hi_dbm``
+     - -2.68102
+     - -2.68102
+   * - ``im3_slope``
+     - 3.04733
+     - 3.04733
+   * - ``im3_above_empty_bins_db``
+     - 50.3433
+     - 50.3433
+   * - Wall time (s)
+     - 51.1
+     - 23.3
 
 Avc stays below the noise-cancel gain
 -------------------------------------

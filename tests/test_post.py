@@ -1,6 +1,9 @@
 import numpy as np
 import pytest
 
+from abaxo.raw import MeasurementError
+from abaxo.twotone import judge
+
 BAND = np.linspace(0.4e9, 1.6e9, 1201)
 
 
@@ -172,8 +175,13 @@ def expected_iip3(amplitude, a3=-160.0):
 LOW, HIGH = 3.5566e-3, 11.247e-3
 
 
-def test_iip3(simulate, post):
-    printed = figures(post("iip3", simulate("iip3_cubic.sp")))
+def judged(folder):
+    """The iip3 bench's figures of the two records that a case wrote into folder."""
+    return judge(folder / "iip3_lo.raw", folder / "iip3_hi.raw")
+
+
+def test_iip3(simulate):
+    printed = judged(simulate("iip3_cubic.sp"))
 
     assert printed["iip3_lo_dbm"] == pytest.approx(expected_iip3(LOW), abs=0.02)
     assert printed["iip3_hi_dbm"] == pytest.approx(expected_iip3(HIGH), abs=0.02)
@@ -184,13 +192,13 @@ def test_iip3(simulate, post):
 
 
 @pytest.mark.parametrize("a3, lower", [(-160.0, "iip3_hi_dbm"), (160.0, "iip3_lo_dbm")])
-def test_iip3_takes_the_lower_level(simulate, post, a3, lower):
+def test_iip3_takes_the_lower_level(simulate, a3, lower):
     # at -25 and -15 dBm a compressing cubic reads 0.7 dB lower at the high level, an expanding one at the low
     low, high = 35.566e-3, 0.11247
     folder = simulate("iip3_cubic.sp", {".param amplitude=3.5566m": f".param amplitude={low}",
                                         "alterparam amplitude=11.247m": f"alterparam amplitude={high}",
                                         "4*v(u) - 160*v(u)": f"4*v(u) {'+' if a3 > 0 else '-'} {abs(a3):g}*v(u)"})
-    printed = figures(post("iip3", folder))
+    printed = judged(folder)
 
     expected = {"iip3_lo_dbm": expected_iip3(low, a3), "iip3_hi_dbm": expected_iip3(high, a3)}
     assert abs(expected["iip3_lo_dbm"] - expected["iip3_hi_dbm"]) > 0.5
@@ -214,27 +222,31 @@ def test_iip3_case_tells_the_frequencies_apart():
     assert min(abs(value - right) for value in wrong) > 0.2
 
 
-def test_linear_amplifier_fails(simulate, post):
-    refused(post("iip3", simulate("iip3_linear.sp")), "empty bins")
+def test_linear_amplifier_fails(simulate):
+    with pytest.raises(MeasurementError, match="empty bins"):
+        judged(simulate("iip3_linear.sp"))
 
 
-def test_iip3_record_before_the_couplings_settle_fails(simulate, post):
+def test_iip3_record_before_the_couplings_settle_fails(simulate):
     folder = simulate("iip3_cubic.sp", {"tran 2p 240n 198n 2p": "tran 2p 60n 18n 2p"})
-    refused(post("iip3", folder), "before the couplings settle")
+    with pytest.raises(MeasurementError, match="before the couplings settle"):
+        judged(folder)
 
 
-def test_iip3_levels_that_disagree_fail(simulate, post):
+def test_iip3_levels_that_disagree_fail(simulate):
     # at -10 dBm per tone the cubic compresses its own tones, so IIP3 reads 3 dB below the -25 dBm level's
     assert expected_iip3(35.566e-3) - expected_iip3(0.2) > 2
     folder = simulate("iip3_cubic.sp", {".param amplitude=3.5566m": ".param amplitude=35.566m",
                                         "alterparam amplitude=11.247m": "alterparam amplitude=0.2"})
-    refused(post("iip3", folder), "differ by")
+    with pytest.raises(MeasurementError, match="differ by"):
+        judged(folder)
 
 
-def test_iip3_missing_level_fails(simulate, post):
+def test_iip3_missing_level_fails(simulate):
     folder = simulate("iip3_cubic.sp")
     (folder / "iip3_hi.raw").unlink()
-    refused(post("iip3", folder), "no such raw file")
+    with pytest.raises(MeasurementError, match="no such raw file"):
+        judged(folder)
 
 
 # tone

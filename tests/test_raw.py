@@ -2,6 +2,7 @@ import numpy as np
 import pytest
 
 from abaxo.raw import MeasurementError, read_vectors
+from abaxo.twotone import judge
 
 AC_VECTORS = ["frequency", "v(gen)", "v(port)", "v(in)", "v(xdut.xcore.s)", "v(out)"]
 
@@ -89,9 +90,8 @@ def test_post_fails_without_folder(post, tmp_path):
     assert result.stdout == ""
 
 
-def test_post_fails_on_one_missing_level(simulate, post):
+def test_judging_fails_on_one_missing_level(simulate):
     folder = simulate("iip3_cubic.sp")
-    (folder / "iip3_hi.raw").unlink()
-    result = post("iip3", folder)
-    assert result.returncode != 0
-    assert result.stdout == ""
+    (folder / "iip3_lo.raw").unlink()
+    with pytest.raises(MeasurementError, match="iip3_lo.raw: no such raw file"):
+        judge(folder / "iip3_lo.raw", folder / "iip3_hi.raw")

@@ -138,7 +138,7 @@ minutes, most of it the iip3 bench on the extracted core.
 | `crossings/` | the configuration of the crossings, which includes the project's own |
 | `benches/` | the ngspice decks of the sign-off benches |
 | `model/` | the Verilog-A model `abaxo_lna.va` |
-| `abaxo/` | the measurement code (raw files, S-parameters, noise figure, IIP3 by FFT), the command benches (spread, model, drive), the model's fitting code and the sizing script |
+| `abaxo/` | the measurement code (raw files, S-parameters, noise figure, IIP3 by FFT), the command benches (iip3, spread, model, drive), the model's fitting code and the sizing script |
 | `signoff/` | the locked limits, the two configurations and the pending list |
 | `tests/` | pytest cases, with their inputs in `tests/cases/` and the planted faults' patches in `tests/faults/` |
 | `doc/` | the datasheet, the model's reference page, the design review and design notes, the plots and their script |
