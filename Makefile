@@ -37,10 +37,18 @@ check: test signoff
 typical: $(VENV)/bin/python gds model
 	@for bench in $(TYPICAL) op; do \
 	  flag=$$([ $$bench = op ] && echo --schematic); \
-	  out=$$(signoff sim $(CONFIG) $$bench --corner tt $$flag) || { echo "$$out"; echo "make typical: $$bench failed" >&2; exit 1; }; \
-	  echo "$$out" | grep -v '^Not a sign-off'; \
-	  echo "$$out" | grep -q "^$$bench tt: .*=" || { echo "make typical: $$bench printed no figure" >&2; exit 1; }; \
-	done
+	  out=build/signoff/typical/$$bench; mkdir -p $$out; \
+	  signoff sim $(CONFIG) $$bench --corner tt $$flag --out $$out > $$out.log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	trap 'kill $$pids 2>/dev/null; exit 1' INT TERM; \
+	status=0; set -- $$pids; \
+	for bench in $(TYPICAL) op; do \
+	  out=build/signoff/typical/$$bench; \
+	  if wait $$1; then failed=0; else failed=1; fi; shift; \
+	  grep -v '^Not a sign-off' $$out.log; \
+	  if [ $$failed = 1 ]; then echo "make typical: $$bench failed" >&2; status=1; \
+	  elif ! grep -q "^$$bench tt: .*=" $$out.log; then echo "make typical: $$bench printed no figure" >&2; status=1; fi; \
+	done; exit $$status
 
 sizing: $(VENV)/bin/python model
 	signoff sim $(CONFIG) sizing --corner tt --schematic

@@ -113,7 +113,7 @@ fresh clone needs no set-up beyond the tools above.
 
 | Command | What it does |
 |---|---|
-| `make typical` | runs the ac, noise, stab, iip3, tone, startup and op benches at the typical corner and prints their figures, and fails when a bench prints none |
+| `make typical` | runs the ac, noise, stab, iip3, tone, startup and op benches at the typical corner at the same time, each in its own folder under `build/signoff/typical`, prints their figures in that order, and fails when a bench fails or prints none |
 | `make check` | the test command: pytest on the measurement code, `make gds`, `make model`, then `signoff run` whole on `signoff/abaxo.toml` and `signoff/abaxo_core.toml`, then `signoff/pending` |
 | `make model` | compiles `model/abaxo_lna.va` with OpenVAF into `build/model/abaxo_lna.osdi`, which every bench of `signoff/abaxo.toml` loads |
 | `make gds` | draws `abaxo_core` with `layout/core.py` into `build/gds/abaxo_core.gds` and prints the feedback resistors' contact resistance and the gate resistances |
