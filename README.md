@@ -113,7 +113,7 @@ fresh clone needs no set-up beyond the tools above.
 
 | Command | What it does |
 |---|---|
-| `make typical` | runs the ac, noise, stab, iip3, tone, startup and op benches at the typical corner and prints their figures, and fails when a bench prints none |
+| `make typical` | runs the ac, noise, stab, iip3, tone, startup and op benches at the typical corner at the same time, each in its own folder under `build/signoff/typical`, prints their figures in that order, and fails when a bench fails or prints none |
 | `make check` | the test command: pytest on the measurement code, `make gds`, `make model`, then `signoff run` whole on `signoff/abaxo.toml` and `signoff/abaxo_core.toml`, then `signoff/pending` |
 | `make model` | compiles `model/abaxo_lna.va` with OpenVAF into `build/model/abaxo_lna.osdi`, which every bench of `signoff/abaxo.toml` loads |
 | `make gds` | draws `abaxo_core` with `layout/core.py` into `build/gds/abaxo_core.gds` and prints the feedback resistors' contact resistance and the gate resistances |
@@ -138,7 +138,7 @@ minutes, most of it the iip3 bench on the extracted core.
 | `crossings/` | the configuration of the crossings, which includes the project's own |
 | `benches/` | the ngspice decks of the sign-off benches |
 | `model/` | the Verilog-A model `abaxo_lna.va` |
-| `abaxo/` | the measurement code (raw files, S-parameters, noise figure, IIP3 by FFT), the command benches (spread, model, drive), the model's fitting code and the sizing script |
+| `abaxo/` | the measurement code (raw files, S-parameters, noise figure, IIP3 by FFT), the command benches (iip3, spread, model, drive), the model's fitting code and the sizing script |
 | `signoff/` | the locked limits, the two configurations and the pending list |
 | `tests/` | pytest cases, with their inputs in `tests/cases/` and the planted faults' patches in `tests/faults/` |
 | `doc/` | the datasheet, the model's reference page, the design review and design notes, the plots and their script |
