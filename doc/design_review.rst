@@ -121,9 +121,9 @@ run yet.
        never judged.
      - costs margin
      - The ``iip3`` bench runs 200 ns of tones before a record of two 20 ns periods and drives -45 and -35 dBm
-       per tone. the ``iip3`` command bench (``abaxo.twotone``) fails on a record that starts before 200 ns, an IM3 less than 20 dB above
-       the spectrum's empty bins, a slope more than 0.3 from 3, or two levels whose IIP3 differ by more than
-       1 dB.
+       per tone. The bench (``abaxo.twotone``) fails on a record that starts before 200 ns, an IM3 less than
+       20 dB above the spectrum's empty bins, a slope more than 0.3 from 3, or two levels whose IIP3 differ by
+       more than 1 dB.
      - row ``iip3`` at every corner, with ``im3_slope`` and ``im3_above_empty_bins_db`` printed;
        ``tests/test_post.py``, where a linear amplifier, two levels that disagree and an early record must fail;
        ``tests/test_iip3.py``
