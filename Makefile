@@ -13,6 +13,11 @@ CROSSINGS_CONFIG = crossings/abaxo_crossings.toml
 CROSSINGS = ss_cold_hv ff_hot_lv ss_cold_low ss_hot_low ff_cold_high ff_hot_high
 DRIVE_CORNERS = tt,ss_cold,ss_hot,ff_cold
 DRIVE_OUT = build/signoff/drive
+# the layout fault's build sets yes: signoff extract writes no netlist of a drawing that fails LVS, and the lvs
+# check of the faulty copy must report that mismatch rather than the build
+LVS_MAY_FAIL = no
+MAGIC_NETLIST = build/extracted/abaxo_core.spice
+MERGED_NETLIST = build/merged/abaxo_core.spice
 
 .PHONY: install test signoff check typical sizing crossings rc drive gds picture plots model
 
@@ -52,8 +57,17 @@ crossings: $(VENV)/bin/python gds model
 	  signoff sim $(CROSSINGS_CONFIG) op --corner $$corner --schematic || status=1; \
 	done; exit $$status
 
+# every drawing gets its own merged netlist, which both configurations simulate as the extracted core
 gds:
+	rm -f $(MERGED_NETLIST)
 	$(PYTHON_EXE) layout/core.py build/gds/abaxo_core.gds
+	@if signoff extract signoff/abaxo_core.toml abaxo_core -D extracted= --out build/merged/extract; then \
+	  python3 -m abaxo.merge $(MAGIC_NETLIST) $(MERGED_NETLIST); \
+	elif [ "$(LVS_MAY_FAIL)" = yes ]; then \
+	  echo "make gds: the drawing does not match its schematic, so it has no merged netlist"; \
+	else \
+	  exit 1; \
+	fi
 
 # signoff refuses every bench of signoff/abaxo.toml while the compiled model is missing
 model:
@@ -67,10 +81,11 @@ picture: gds
 plots: $(VENV)/bin/python
 	$(PYTHON) doc/plots.py
 
-# outside CI: the ac and noise benches once on the core extracted with its wire, contact and gate resistance
+# outside CI: the ac and noise benches once on the core extracted with its wire, contact and gate resistance, on
+# Magic's own netlist, because the merged one has capacitance only
 rc: $(VENV)/bin/python gds model
 	@status=0; for corner in tt ss_hot; do \
-	  for bench in ac noise; do signoff sim $(CONFIG) $$bench --corner $$corner -D parasitics=rc || status=1; done; \
+	  for bench in ac noise; do signoff sim $(CONFIG) $$bench --corner $$corner -D parasitics=rc -D extracted= || status=1; done; \
 	done; exit $$status
 
 # outside CI: compression and the gate-voltage limit at every locked corner, two corners at a time
