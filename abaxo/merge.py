@@ -35,8 +35,12 @@ class Group:
         self.junctions["ps"] += values["pd" if flipped else "ps"]
 
     def line(self):
-        sizes = [f"w={formatted(self.width)}", f"l={formatted(self.length)}", f"nf={self.fingers}"]
-        sizes += [f"{key}={formatted(value)}" for key, value in self.junctions.items()]
+        # one finger repeated by m: the kit scales its body resistors and corner shifts by the instance's own
+        # size, so a summed instance reads up to 0.2 dB off the fingers; mult scales the mismatch by the area
+        finger = self.width / self.fingers
+        sizes = [f"w={formatted(finger)}", f"l={formatted(self.length)}", "nf=1"]
+        sizes += [f"{key}={formatted(value / self.fingers)}" for key, value in self.junctions.items()]
+        sizes += [f"m={self.fingers}", f"mult={self.fingers}"]
         return " ".join([self.name, *self.nets, self.model, *sizes])
 
 

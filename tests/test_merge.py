@@ -6,7 +6,7 @@ import pytest
 from abaxo import merge
 from conftest import CASES, ROOT
 
-SIZES = ("w", "l", "nf", "ad", "as", "pd", "ps")
+SIZES = ("w", "l", "nf", "ad", "as", "pd", "ps", "m", "mult")
 
 
 def instances(text):
@@ -37,7 +37,7 @@ def merged_case(name):
     return merge.merge((CASES / name).read_text(), name)
 
 
-def test_fingers_on_the_same_nets_merge_with_sizes_summed():
+def test_fingers_on_the_same_nets_merge_into_one_finger_repeated():
     text, fingers, count = merged_case("merge_fingers.spice")
     devices = instances(text)
     assert (fingers, count) == (5, 2)
@@ -46,15 +46,21 @@ def test_fingers_on_the_same_nets_merge_with_sizes_summed():
     nets, model, sizes = devices["X0"]
     assert nets == ["d", "g", "vss", "vss"]
     assert model == "sky130_fd_pr__nfet_01v8"
-    expected = {"w": 8, "l": 0.15, "nf": 4, "ad": 1.8, "as": 0.9, "pd": 9.9, "ps": 1054.8}
+    expected = {"w": 2, "l": 0.15, "nf": 1, "ad": 0.45, "as": 0.225, "pd": 2.475, "ps": 263.7, "m": 4, "mult": 4}
     assert set(sizes) == set(SIZES)
     for key, value in expected.items():
         assert sizes[key] == pytest.approx(value, rel=1e-9), key
 
+    # the copies hold the fingers' whole width, junctions and mismatch area
+    assert sizes["w"] * sizes["m"] == pytest.approx(8)
+    assert sizes["ad"] * sizes["m"] == pytest.approx(1.8)
+    assert sizes["ps"] * sizes["m"] == pytest.approx(1054.8)
+    assert sizes["mult"] == sizes["m"]
+
     nets, model, sizes = devices["X3"]
     assert nets == ["vdd", "g", "d", "vdd"]
     assert model == "sky130_fd_pr__pfet_01v8"
-    expected = {"w": 10, "l": 0.3, "nf": 2, "ad": 1.45, "as": 1.45, "pd": 10.58, "ps": 10.58}
+    expected = {"w": 5, "l": 0.3, "nf": 1, "ad": 0.725, "as": 0.725, "pd": 5.29, "ps": 5.29, "m": 2, "mult": 2}
     for key, value in expected.items():
         assert sizes[key] == pytest.approx(value, rel=1e-9), key
 
@@ -71,10 +77,10 @@ def test_a_finger_written_source_first_brings_its_areas_to_the_other_side():
     # the same fingers written from the other side give the same device with drain and source exchanged
     nets, _, sizes = instances(merge.merge(mirrored(case))[0])["X0"]
     assert nets == ["vss", "g", "d", "vss"]
-    assert sizes["ad"] == pytest.approx(0.3 + 0.4 + 0.2)
-    assert sizes["as"] == pytest.approx(0.5 + 0.7 + 0.6)
-    assert sizes["pd"] == pytest.approx(2.2 + 2.6 + 1050)
-    assert sizes["ps"] == pytest.approx(3.1 + 3.6 + 3.2)
+    assert sizes["ad"] == pytest.approx((0.3 + 0.4 + 0.2) / 4)
+    assert sizes["as"] == pytest.approx((0.5 + 0.7 + 0.6) / 4)
+    assert sizes["pd"] == pytest.approx((2.2 + 2.6 + 1050) / 4)
+    assert sizes["ps"] == pytest.approx((3.1 + 3.6 + 3.2) / 4)
 
 
 def test_every_other_line_passes_through_in_order():
@@ -84,7 +90,7 @@ def test_every_other_line_passes_through_in_order():
     passed = [line for line in text.splitlines() if not ("fet" in line and line.startswith("X"))]
     assert passed == kept
     lines = text.splitlines()
-    assert lines.index("X0 d g vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=4 ad=1.8 as=0.9 pd=9.9 ps=1054.8") \
+    assert lines.index("X0 d g vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.45 as=0.225 pd=2.475 ps=263.7 m=4 mult=4") \
         < lines.index("Cw0 d g 1.5e-15")
 
 
