@@ -10,6 +10,8 @@ from pathlib import Path
 
 import numpy as np
 
+from abaxo import operating_point
+from abaxo.ngspice import BLOCKS, run, typical_header
 from abaxo.raw import MeasurementError
 
 BOLTZMANN = 1.380649e-23
@@ -810,6 +812,18 @@ def derive_point(table, corner="tt", roles=ROLES, position=None, frequency=1e9):
     return node_capacitances(dataclasses.replace(point, **devices), sized), sized
 
 
+def built_point(folder, root=None):
+    """Design point of the cells at the typical corner, from their operating point."""
+    root = Path(root) if root else PACKAGE.parent
+    text = operating_point.deck(typical_header(), [root / block for block in BLOCKS], root)
+    found = operating_point.sections(run(folder, "built", text))
+    op = operating_point.require(found.get("op", {}), operating_point.op_vectors(), "operating point")
+    table = DeviceTable.load()
+    values = operating_point.design_point(op, table, "tt", 27.0, PAD)
+    base, _ = derive_point(table, "tt")
+    return overlay(base, values, "the built cells"), operating_point.sizes(op)
+
+
 # point files
 
 def read_point(path, base):
@@ -1046,9 +1060,7 @@ def main(argv=None):
             source = "the plan's roles in devices.json at tt"
             placed = True
         else:
-            from abaxo import compare
-
-            point, built = compare.built_point(arguments.run_dir or PACKAGE.parent / "build" / "sizing")
+            point, built = built_point(arguments.run_dir or PACKAGE.parent / "build" / "sizing")
             source = "the cells' operating point at tt"
             sized, placed = None, False
         if arguments.point:

@@ -5,7 +5,7 @@ import subprocess
 
 import pytest
 
-from abaxo import compare, sizing
+from abaxo import operating_point, sizing
 from abaxo.sizing import DesignPoint, Transistor
 from conftest import CASES
 
@@ -55,7 +55,7 @@ class Model:
         deck.write_text(text)
         result = subprocess.run([ngspice, "-b", deck.name], cwd=self.folder, capture_output=True, text=True)
         assert result.returncode == 0, result.stdout + result.stderr
-        values = compare.sections(result.stdout)["noise"]
+        values = operating_point.sections(result.stdout)["noise"]
 
         # F - 1 of each loop: its output noise over the noiseless source's share at 290 K
         gain = values["onoise_spectrum"] / values["inoise_spectrum"]
@@ -103,7 +103,7 @@ def ideal_point(parameters, avc):
 
 def built_parameters(folder):
     """The ideal model's values at the built cells' operating point at tt."""
-    point, _ = compare.built_point(folder)
+    point, _ = sizing.built_point(folder)
     e = sizing.effective(point)
     return {"rs": point.rs, "rf1": point.rf1, "rf2": point.rf2, "gmi": e.gmi, "go": e.go, "gm3": e.g3,
             "gs_rest": e.gs - e.g3, "gamma_i": sizing.inverter_gamma(point, 1e9),

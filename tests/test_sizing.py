@@ -8,6 +8,7 @@ from pathlib import Path
 import pytest
 
 from abaxo import sizing
+from abaxo.raw import MeasurementError
 from abaxo.sizing import Transistor
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -220,6 +221,11 @@ def test_command_prints_the_built_point():
     assert summary["cancel"]["placed"] is False
     assert summary["cancel"]["avc"] == pytest.approx(summary["point"]["m2"]["gm"] / summary["point"]["m3"]["gm"],
                                                      rel=1e-12)
+
+
+def test_built_point_without_the_cells_fails(tmp_path):
+    with pytest.raises(MeasurementError):
+        sizing.built_point(tmp_path / "run", root=tmp_path)
 
 
 def test_plan_option_prints_the_plan_point():
