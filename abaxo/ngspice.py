@@ -5,6 +5,8 @@ from pathlib import Path
 from abaxo.raw import MeasurementError
 
 SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n"
+# signoff's netlist holds the listed cells, so a bench adds only the levels above them. The
+# sizing script runs without signoff and includes every block itself.
 LEVELS = ["cells/abaxo_lna.spice"]
 BLOCKS = ["cells/lna_match.spice", "cells/lna_cancel.spice", "cells/lna_gatebias.spice", "cells/lna_buffer.spice",
           "cells/lna_bias.spice", "cells/abaxo_core.spice"]

@@ -1,5 +1,4 @@
 abaxo ac: gain from the pad and S11 at the source
-.include cells/lna_bias.spice
 .include cells/abaxo_lna.spice
 
 vdd vdd 0 {vdd}
