@@ -4,7 +4,7 @@ from pathlib import Path
 
 from abaxo.band import value_at
 from abaxo.ngspice import FIXTURE, LEVELS, run, typical_header
-from abaxo.raw import MeasurementError, read_vectors
+from abaxo.raw import MeasurementError, print_figures, read_vectors
 from abaxo.sparam import db
 
 BENCH = FIXTURE + """
@@ -16,11 +16,20 @@ write gain.raw v(in) v(out)
 """
 
 
-def gain_1g(folder, name, header, netlist, root):
+def decks(header, netlist, root):
+    """The sample's deck at the sign-off header and the reference's at the typical corner without mismatch."""
     levels = "\n".join(f".include {root / level}" for level in LEVELS)
-    run(folder, name, f"abaxo spread {name}\n{header}\n.include {netlist}\n{levels}\n{BENCH}")
+    headers = {"sample": header, "typical": typical_header()}
+    return {name: f"abaxo spread {name}\n{text}\n.include {netlist}\n{levels}\n{BENCH}" for name, text in headers.items()}
+
+
+def gain_1g(folder):
     vectors = read_vectors(Path(folder) / "gain.raw", ["frequency", "v(in)", "v(out)"])
     return float(value_at(vectors["frequency"], db(vectors["v(out)"] / vectors["v(in)"]), 1e9))
+
+
+def figures(gain, typical):
+    return {"gain_1g_db": gain, "gain_typ_1g_db": typical, "gain_dev_db": gain - typical}
 
 
 def main():
@@ -31,19 +40,16 @@ def main():
     except (KeyError, OSError) as error:
         print(f"abaxo.spread: sign-off environment incomplete ({error})", file=sys.stderr)
         return 1
-    root = Path.cwd()
 
-    # the reference is the same netlist at the typical corner without mismatch
     try:
-        gain = gain_1g(folder / "sample", "sample", header, netlist, root)
-        typical = gain_1g(folder / "typical", "typical", typical_header(), netlist, root)
+        gains = {}
+        for name, text in decks(header, netlist, Path.cwd()).items():
+            run(folder / name, name, text)
+            gains[name] = gain_1g(folder / name)
+        print_figures(figures(gains["sample"], gains["typical"]))
     except MeasurementError as error:
         print(f"abaxo.spread: {error}", file=sys.stderr)
         return 1
-
-    print(f"gain_1g_db = {gain:.6g}")
-    print(f"gain_typ_1g_db = {typical:.6g}")
-    print(f"gain_dev_db = {gain - typical:.6g}")
     return 0
 
 
