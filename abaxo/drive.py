@@ -203,11 +203,10 @@ def level(path, names):
     if record.start < SETTLE * (1 - 1e-6):
         raise MeasurementError(f"{path.name}: the record starts at {record.start * 1e9:.2f} ns, "
                                f"before the couplings settle ({SETTLE * 1e9:g} ns)")
-    tone_in = record.amplitudes(vectors["v(in)"], [TONE])[0]
-    tone_out = record.amplitudes(vectors["v(out)"], [TONE])[0]
-    tone_gen = record.amplitudes(vectors["v(gen)"], [TONE])[0]
-    if tone_in == 0 or tone_gen == 0:
-        raise MeasurementError(f"{path.name}: no 1 GHz tone at the input")
+    try:
+        power, gain = tone_gain(record, vectors["v(gen)"], vectors["v(in)"], vectors["v(out)"])
+    except MeasurementError as error:
+        raise MeasurementError(f"{path.name}: {error}") from error
 
     settled = vectors["time"] >= record.start * (1 - 1e-9)
 
@@ -215,8 +214,15 @@ def level(path, names):
         name = names[net]
         return vectors[name][settled] if name else np.zeros(np.count_nonzero(settled))
 
-    gain = float(20 * np.log10(tone_out / tone_in))
-    return float(available_dbm(tone_gen, RS)), gain, gate_stresses(wave)
+    return power, gain, gate_stresses(wave)
+
+
+def tone_gain(record, generator, at_in, out):
+    """Available power of the generator and gain from in to out at 1 GHz."""
+    tone_gen, tone_in, tone_out = (record.amplitudes(wave, [TONE])[0] for wave in (generator, at_in, out))
+    if tone_in == 0 or tone_gen == 0:
+        raise MeasurementError("no 1 GHz tone at the input")
+    return float(available_dbm(tone_gen, RS)), float(20 * np.log10(tone_out / tone_in))
 
 
 def gate_stresses(wave):

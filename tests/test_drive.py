@@ -4,10 +4,12 @@ import re
 import numpy as np
 import pytest
 
-from abaxo.drive import DEVICES, compression_point, first_crossing, gate_limit, gate_stresses, measure, probes
+from abaxo.drive import (DEVICES, TONE, compression_point, first_crossing, gate_limit, gate_stresses, measure,
+                         probes, tone_gain)
 from abaxo.iip3 import available_dbm
 from abaxo.iip3 import generator_amplitude as amplitude
 from abaxo.raw import MeasurementError
+from abaxo.spectrum import Record
 from conftest import ROOT
 
 # fundamental gain of y = a1 x - a3 x^3 is a1 (1 - 3 a3 A^2 / (4 a1)), so with a3 set
@@ -52,15 +54,33 @@ def test_no_compression_raises():
         compression_point(powers, np.full(powers.size, 20.0) - 0.02 * np.arange(powers.size))
 
 
-def test_compressed_from_the_lowest_level_raises():
+@pytest.mark.parametrize("gains", [[20.0, 19.5, 18.0], [20.0, 20.5, 18.0]])
+def test_gain_moving_between_the_lowest_levels_raises(gains):
     with pytest.raises(MeasurementError, match="not small-signal"):
-        compression_point([-20.0, -18.0, -16.0], [20.0, 19.5, 18.0])
+        compression_point([-20.0, -18.0, -16.0], gains)
 
 
 @pytest.mark.parametrize("powers", [[-20.0, -20.0, -16.0], [-16.0, -18.0, -20.0], [-20.0]])
 def test_powers_must_rise(powers):
     with pytest.raises(MeasurementError):
         compression_point(powers, [20.0] * len(powers))
+
+
+def test_gain_is_taken_from_in_to_out():
+    # half the generator's swing reaches in, and out is 8 times in, inverted
+    time = np.arange(1001) * 10e-12
+    phase = 2 * np.pi * TONE * time
+    power, gain = tone_gain(Record(time, 1 / TONE), 0.2 * np.cos(phase), 0.1 * np.cos(phase - 0.3),
+                            -0.8 * np.cos(phase - 0.5))
+    assert power == pytest.approx(-10.0, abs=1e-9)
+    assert gain == pytest.approx(20 * math.log10(8), abs=1e-9)
+
+
+def test_no_tone_at_in_raises():
+    time = np.arange(1001) * 10e-12
+    wave = np.cos(2 * np.pi * TONE * time)
+    with pytest.raises(MeasurementError, match="no 1 GHz tone"):
+        tone_gain(Record(time, 1 / TONE), wave, np.zeros(time.size), wave)
 
 
 def test_gate_crossing_between_levels():
