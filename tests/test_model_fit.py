@@ -7,8 +7,8 @@ import numpy as np
 import pytest
 
 from abaxo.fit import fit_gain, fit_input, fit_noise, input_admittance, two_pole, vip3_for
-from abaxo.iip3 import two_tone
-from abaxo.model import fit, input_transfer, node_admittance, read_transistors, source_impedance
+from abaxo.iip3 import TwoTone, two_tone
+from abaxo.model import figures, fit, input_transfer, node_admittance, read_transistors, source_impedance
 from abaxo.raw import MeasurementError
 
 from conftest import ROOT
@@ -73,6 +73,16 @@ def test_noise_rising_faster_than_the_sources_allow_keeps_both_at_or_above_zero(
     assert current == 0.0
 
 
+def test_noise_fit_weighs_each_point_by_its_own_density():
+    # no pair of densities gives 1, 1 and 2 exactly, so the fit minimises the relative errors
+    # (en^2 - 1)^2 + (en^2 + in^2 - 1)^2 + ((en^2 + 4 in^2) / 4 - 1)^2, whose normal equations
+    # 33/16 en^2 + 5/4 in^2 = 9/4 and 5/4 en^2 + 2 in^2 = 2 give en^2 = 32/41 and in^2 = 21/41
+    frequency = np.array([1e8, 2e8, 3e8])
+    voltage, current = fit_noise(frequency, np.array([1.0, 1.0, 2.0]), np.array([0.0, 1.0, 2.0]), np.zeros(3))
+    assert voltage ** 2 == pytest.approx(32 / 41, rel=1e-9)
+    assert current ** 2 == pytest.approx(21 / 41, rel=1e-9)
+
+
 def periodic_record(f1, f2, gain, vip3, rin, cin, level=0.01):
     """Generator and output of a cubic at in behind the fixture, ahead of two poles, in steady state."""
     # 2 ps steps, as the deck has them, keep the record's resampling error well under IM3
@@ -99,6 +109,38 @@ def test_known_cubic_gives_back_its_intercept(f1, f2):
     fitted = vip3_for(levels.iip3_dbm, f1, f2, lambda f: two_pole(f, gain, 1.8e9, 4e9),
                       lambda f: input_transfer(f, rin, cin))
     assert 20 * math.log10(fitted / vip3) == pytest.approx(0.0, abs=0.02)
+
+
+# figures of the bench
+
+def two_tone_at(iip3_dbm):
+    return TwoTone(pin_dbm=-35.0, fund_db=-20.0, im3_db=-20.0 - 2 * (iip3_dbm + 35.0), floor_db=-200.0, start=200e-9)
+
+
+def bench_figures(model_gain, band):
+    flat = np.ones(BAND.size)
+    measured = {"frequency": BAND, "gain": -10.0 * flat, "inoise": 1e-9 * flat, "tone": two_tone_at(-4.0)}
+    parameters = {"gain": -10.0, "pole1": 1e15, "pole2": 2e15, "vip3": 0.2, "rin": 50.0, "cin": 1e-12,
+                  "noise_voltage": 1e-9, "noise_current": 1e-12}
+    model = {"frequency": BAND, "gain": model_gain * flat, "inoise": 1.1e-9 * flat, "tone": two_tone_at(-4.5),
+             "band": {first: two_tone_at(value) for first, value in band}}
+    return figures(measured, parameters, model)
+
+
+@pytest.mark.parametrize("model_gain", [-9.0, -11.0])
+def test_gain_error_is_the_model_less_the_transistors(model_gain):
+    values = bench_figures(model_gain, [(0.4e9, -3.0)])
+    assert values["gain_1g_db"] == pytest.approx(20.0, abs=1e-9)
+    assert values["gain_err_db"] == pytest.approx(20 * math.log10(abs(model_gain) / 10), abs=1e-9)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_band_iip3_takes_the_lowest_record(order):
+    values = bench_figures(-10.0, [(0.4e9, -3.0), (0.6e9, -6.0), (0.8e9, -5.0)][::order])
+    assert values["iip3_band_min_dbm"] == pytest.approx(-6.0, abs=1e-9)
+    assert values["iip3_band_min_ghz"] == pytest.approx(0.6)
+    assert values["iip3_dbm"] == pytest.approx(-4.0, abs=1e-9)
+    assert values["iip3_model_dbm"] == pytest.approx(-4.5, abs=1e-9)
 
 
 # missing and garbled block runs
