@@ -95,3 +95,16 @@ def test_post_fails_on_one_missing_level(simulate, post):
     result = post("iip3", folder)
     assert result.returncode != 0
     assert result.stdout == ""
+
+
+def test_the_first_plot_that_holds_every_name_is_read(simulate):
+    # plots.raw: a transient of v(a), then ac with v(b) at half of v(a), then ac at three quarters
+    path = simulate("two_plots.sp") / "plots.raw"
+    vectors = read_vectors(path, ["frequency", "v(a)", "v(b)"])
+    assert vectors["frequency"] == pytest.approx([1e3, 2e3, 3e3, 4e3, 5e3])
+    assert np.abs(vectors["v(b)"]) == pytest.approx(np.full(5, 0.5), rel=1e-9)
+
+    transient = read_vectors(path, ["time", "v(a)"])
+    assert transient["time"][-1] == pytest.approx(2e-6)
+    with pytest.raises(MeasurementError, match="no plot holds"):
+        read_vectors(path, ["time", "v(b)"])
