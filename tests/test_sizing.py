@@ -1,9 +1,11 @@
 import dataclasses
 import json
+import math
 import re
 import subprocess
 import sys
 from pathlib import Path
+from types import SimpleNamespace
 
 import pytest
 
@@ -143,6 +145,55 @@ def test_tap_capacitance_raises_the_inverter_term_at_the_band_edge():
     large = sizing.nodal(hand_point(ca=2.5e-12), 1.6e9)["terms"]
     assert large["Mn, Mp"] > 2 * small["Mn, Mp"]
     assert sizing.low_frequency(hand_point(ca=2.5e-12))["terms"] == sizing.low_frequency(hand_point(ca=0.5e-12))["terms"]
+
+
+# terms of the report against hand arithmetic
+
+def test_mp_counts_in_gmi_through_its_coupling():
+    e = sizing.effective(hand_point(coupling_mp=0.5))
+    assert e.gmi == pytest.approx(20e-3 + 0.5 * 12e-3, rel=1e-12)
+    assert e.go == pytest.approx(1.2e-3 + 1.6e-3, rel=1e-12)
+
+
+def plain_canceling_path(temperature):
+    """Rs 50, Rf1 350, Rf2 20 ohm, gmi 20 mS and gM2 = gM3 = 10 mS with no output conductance.
+
+    The loop factor is 1 + gmi Rs = 2 and the signal -6.4 gM3 - 0.6 gM2 = -70 mS, so M3's term is
+    t gM3 2^2 / (Rs 0.07^2) = 8/49 t, with t the temperature over the source's 290 K.
+    """
+    silent = Transistor(gm=0.0, gamma=0.0)
+    return sizing.DesignPoint(
+        mn=Transistor(gm=20e-3, gamma=0.0), mp=silent, m2=Transistor(gm=10e-3, gamma=0.0),
+        m2c=Transistor(gm=50e-3, gamma=0.0), m3=Transistor(gm=10e-3, gamma=1.0), m4=silent,
+        buffer=Transistor(gm=20e-3, gamma=0.0), sink=silent, temperature=temperature,
+        coupling_mp=1.0, coupling_m2=1.0, coupling_m3=1.0, buffer_gain_db=0.0, gate_bias=1e300)
+
+
+@pytest.mark.parametrize("temperature", [16.85, 27.0, 126.85])
+def test_noise_terms_scale_with_the_temperature_over_290_k(temperature):
+    point = plain_canceling_path(temperature)
+    expected = (temperature + 273.15) / 290 * 8 / 49
+    assert sizing.low_frequency(point)["terms"]["M3"] == pytest.approx(expected, rel=1e-9)
+    assert sizing.nodal(point, 1e3)["terms"]["M3"] == pytest.approx(expected, rel=1e-6)
+
+
+@pytest.mark.parametrize("terms, nf_db", [({"Mn, Mp": 4.0, "M2": 5.0}, 10.0), ({"M3": 1.0}, 10 * math.log10(2)),
+                                          ({"Rf1": 0.0}, 0.0)])
+def test_noise_figure_is_ten_log_of_f(terms, nf_db):
+    assert sizing.noise_figure_db(terms) == pytest.approx(nf_db, abs=1e-12)
+
+
+def test_node_capacitances_carry_the_couplings_and_m2s_miller_part():
+    sized = {name: SimpleNamespace(cgg=0.0, cgd=0.0, cgs=0.0, cdb=0.0, csb=0.0) for name in sizing.TRANSISTORS}
+    sized["mn"].cgg, sized["mn"].cgd = 300e-15, 50e-15
+    sized["mp"].cgg, sized["mp"].cgd = 500e-15, 100e-15
+    sized["m2"].cgg, sized["m2"].cgd = 1000e-15, 100e-15
+    point = sizing.node_capacitances(hand_point(coupling_mp=0.8, coupling_m2=0.9), sized)
+
+    # pad, Mn's gate, 0.8 of Mp's gate and the wiring at in; 0.9 of M2's gate with its
+    # gate-drain part doubled, and the wiring at the tap
+    assert point.cx == pytest.approx((200 + 250 + 0.8 * 400 + 100) * 1e-15, rel=1e-12)
+    assert point.ca == pytest.approx((0.9 * (900 + 2 * 100) + 150) * 1e-15, rel=1e-12)
 
 
 # placement of Avc
