@@ -63,7 +63,7 @@ def test_design_point_couplings_and_gate_capacitances_by_hand():
     # twice its 100 fF to the drain, 0.9
     assert point["coupling_mp"] == pytest.approx(0.8, rel=1e-12)
     assert point["coupling_m2"] == pytest.approx(0.9, rel=1e-12)
-    assert point["ca"] == pytest.approx(0.9 * 600e-15, rel=1e-12)
-    assert point["cx"] == pytest.approx(200e-15 + 400e-15 + 0.8 * 800e-15, rel=1e-12)
-    assert point["cxy"] == pytest.approx(100e-15 + 0.8 * 200e-15, rel=1e-12)
+    assert point["ca"] * 1e15 == pytest.approx(0.9 * 600, rel=1e-12)
+    assert point["cx"] * 1e15 == pytest.approx(200 + 400 + 0.8 * 800, rel=1e-12)
+    assert point["cxy"] * 1e15 == pytest.approx(100 + 0.8 * 200, rel=1e-12)
     assert point["coupling_m3"] == pytest.approx(1.0, rel=1e-12)

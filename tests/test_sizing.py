@@ -192,8 +192,8 @@ def test_node_capacitances_carry_the_couplings_and_m2s_miller_part():
 
     # pad, Mn's gate, 0.8 of Mp's gate and the wiring at in; 0.9 of M2's gate with its
     # gate-drain part doubled, and the wiring at the tap
-    assert point.cx == pytest.approx((200 + 250 + 0.8 * 400 + 100) * 1e-15, rel=1e-12)
-    assert point.ca == pytest.approx((0.9 * (900 + 2 * 100) + 150) * 1e-15, rel=1e-12)
+    assert point.cx * 1e15 == pytest.approx(200 + 250 + 0.8 * 400 + 100, rel=1e-12)
+    assert point.ca * 1e15 == pytest.approx(0.9 * (900 + 2 * 100) + 150, rel=1e-12)
 
 
 # placement of Avc
