@@ -30,9 +30,9 @@ def test_blocks_give_back_their_parameters(blocks):
     assert parameters["pole1"] == pytest.approx(2e9, rel=1e-4)
     assert parameters["pole2"] == pytest.approx(5e9, rel=1e-4)
     assert parameters["rin"] == pytest.approx(60.0, rel=1e-4)
-    assert parameters["cin"] == pytest.approx(700e-15, rel=1e-4)
-    assert parameters["noise_voltage"] == pytest.approx(math.sqrt(THERMAL * 100), rel=1e-3)
-    assert parameters["noise_current"] == pytest.approx(math.sqrt(THERMAL / 60), rel=1e-3)
+    assert parameters["cin"] == pytest.approx(700e-15, rel=1e-4, abs=0)
+    assert parameters["noise_voltage"] == pytest.approx(math.sqrt(THERMAL * 100), rel=1e-3, abs=0)
+    assert parameters["noise_current"] == pytest.approx(math.sqrt(THERMAL / 60), rel=1e-3, abs=0)
 
     # 0.05 dB, against 3 dB for a cubic off by a factor of 2
     assert 20 * math.log10(parameters["vip3"] / 0.2) == pytest.approx(0.0, abs=0.05)
@@ -50,7 +50,7 @@ def test_input_rc_comes_back_through_the_fixture():
     node = amplifier + 1j * omega * 200e-15
     current = 1 / (50 + 1 / (1j * omega * 10e-9) + 1 / node)
     admittance = input_admittance(BAND, np.ones_like(BAND), 1 - 50 * current, current / node)
-    assert fit_input(BAND, admittance) == pytest.approx((48.0, 950e-15), rel=1e-9)
+    assert fit_input(BAND, admittance) == pytest.approx((48.0, 950e-15), rel=1e-9, abs=0)
 
 
 def inoise(voltage, current, rin=50.0, cin=900e-15):
