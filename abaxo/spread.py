@@ -20,7 +20,8 @@ def decks(header, netlist, root):
     """The sample's deck at the sign-off header and the reference's at the typical corner without mismatch."""
     levels = "\n".join(f".include {root / level}" for level in LEVELS)
     headers = {"sample": header, "typical": typical_header()}
-    return {name: f"abaxo spread {name}\n{text}\n.include {netlist}\n{levels}\n{BENCH}" for name, text in headers.items()}
+    return {name: f"abaxo spread {name}\n{text}\n.include {netlist}\n{levels}\n{BENCH}"
+            for name, text in headers.items()}
 
 
 def gain_1g(folder):
