@@ -1030,16 +1030,19 @@ P1dB up to about 0.05 dB lower. At ss_cold and +4 dBm the largest gate voltage m
 Merged netlist of the extracted core
 ------------------------------------
 
-Magic writes the drawn core with one MOS instance a finger, 740 in all against 17 in the schematic, and the
+Magic writes the drawn core with one MOS instance a finger, 742 in all against 18 in the schematic, and the
 two-tone bench took about 16 minutes a corner on that netlist. ``make gds`` therefore extracts every new drawing
 with ``signoff extract signoff/abaxo_core.toml abaxo_core -D extracted=`` and writes
 ``build/merged/abaxo_core.spice`` from Magic's netlist with ``python3 -m abaxo.merge``. Fingers of one model on
 the same gate and body, with the same two nets as drain and source in either order, the same length and the same
-finger width (w/nf) become one instance with w, nf, ad, as, pd and ps summed. A finger written source first
-brings its drain's area and perimeter to the instance's source. Capacitors, MIMs, resistors and the subcircuit
-lines pass through unchanged. The script fails on a line that it cannot read, on a missing or empty input and on
-a netlist without a subcircuit, and it removes its old output first, so a failed merge leaves nothing for a bench
-to read. The present drawing gives 26 MOS instances.
+finger width (w/nf) become one instance: one finger's width and length, its mean junction areas and perimeters,
+and ``m`` and ``mult`` both set to the finger count. ``m`` repeats the finger inside the kit's subcircuit, and
+``mult`` divides the kit's threshold mismatch by the square root of the count, as the fingers' independent draws
+do together. A finger written source first brings its drain's area and perimeter to the instance's source.
+Capacitors, MIMs, resistors and the subcircuit lines pass through unchanged. The script fails on a line that it
+cannot read, on an ``m`` already present, on a missing or empty input and on a netlist without a subcircuit, and
+it removes its old output first, so a failed merge leaves nothing for a bench to read. The present drawing gives
+27 MOS instances.
 
 Both configurations simulate the merged netlist through the cell's ``extracted`` key, which the ``extracted``
 entry of ``[vars]`` sets. ``-D extracted=`` empties the key, and signoff then simulates Magic's own netlist.
@@ -1048,11 +1051,25 @@ netlist of a drawing that fails LVS, so ``make gds`` fails there. The build of t
 ``LVS_MAY_FAIL=yes``, which leaves that drawing without a merged netlist and lets the lvs check report the
 mismatch.
 
-The two netlists of the present drawing were compared before the merged one replaced Magic's. Magic's figures
-are from ``signoff sim signoff/abaxo.toml ac noise --corner tt,ss_hot -D extracted=``, from ``signoff sim
-signoff/abaxo.toml iip3 --corner C -D extracted=`` at each corner and from ``signoff sim signoff/abaxo.toml spread
---corner ss_hot --samples 20 -D extracted=``. The merged netlist's figures are from the same commands without
-``-D extracted=``.
+The first merge summed each group into one instance (w, nf, ad, as, pd and ps added), as the schematic writes its
+devices. On the drawing of that time it read the gain 0.09 to 0.18 dB lower, S11 0.16 to 0.22 dB higher, NF 0.06
+to 0.08 dB higher and IIP3 up to 0.21 dB higher than Magic's netlist at tt and ss_hot, outside the 0.05 dB that
+the merge must hold. Two properties of the kit's model files account for it.
+
+- Body resistance. The kit's MOS models use BSIM4's body resistor network (``rbodymod = 1``), five resistors of
+  50 ohm an instance that do not scale with nf. Magic's netlist puts M2's 220 fingers on 220 such networks in
+  parallel, while a summed instance has one, as the schematic's instance has. With ``rbodymod = 0`` in a copy of
+  the kit's model file, both netlists gave the same ac figures at tt to every printed digit.
+- Corner threshold shift. The kit's subcircuits scale a corner's threshold shift and the mismatch of
+  ``nfet_01v8`` by factors in 1/w and 1/(w l) of the instance's own w, which is one finger's width in Magic's
+  netlist and the whole width in a summed one. At ss_hot M2's shift is about 26 mV on its 2.5 um fingers against
+  21 mV summed, and the mismatch of every ``nfet_01v8`` came out at about 0.8 of the fingers'.
+
+A repeated finger keeps both, so the merge writes that form. The schematic writes every device summed, so a
+comparison of the schematic with an extracted netlist holds both model effects besides the layout's parasitics.
+
+The merged netlist of the present drawing against Magic's netlist of the same drawing, from ``signoff sim
+signoff/abaxo.toml BENCH --corner C``, once as it stands and once with ``-D extracted=``:
 
 .. list-table:: Magic's netlist and the merged netlist at tt and ss_hot
    :header-rows: 1
@@ -1063,82 +1080,41 @@ signoff/abaxo.toml iip3 --corner C -D extracted=`` at each corner and from ``sig
      - ss_hot, Magic
      - ss_hot, merged
    * - Lowest gain, ``gain_min_db`` (dB)
-     - 18.999
-     - 18.818
-     - 17.743
-     - 17.589
+     - 18.899
+     - 18.899
+     - 17.658
+     - 17.658
    * - Gain at 1 GHz, ``gain_1g_db`` (dB)
-     - 20.829
-     - 20.739
-     - 20.462
-     - 20.355
+     - 20.747
+     - 20.747
+     - 20.413
+     - 20.413
    * - Highest S11, ``s11_max_db`` (dB)
-     - -10.708
-     - -10.551
-     - -9.058
-     - -8.843
+     - -10.720
+     - -10.720
+     - -9.080
+     - -9.080
    * - Highest NF, ``nf_max_db`` (dB)
-     - 3.582
-     - 3.662
-     - 4.720
-     - 4.781
+     - 3.605
+     - 3.605
+     - 4.746
+     - 4.746
    * - IIP3, ``iip3_dbm`` (dBm)
-     - -3.316
-     - -3.289
-     - -6.124
-     - -5.910
+     - -4.136
+     - -4.136
+     - -6.965
+     - -6.965
 
-.. list-table:: Gain at 1 GHz over the spread bench's 20 mismatch samples at ss_hot
-   :header-rows: 1
+The spread bench's mismatch samples at ss_hot (``signoff sim signoff/abaxo.toml spread --corner ss_hot
+--samples N``, with and without ``-D extracted=``) draw independently in the two netlists, so only their
+distributions compare. The first 20 samples give a mean ``gain_dev_db`` of -0.345 dB and a standard deviation of
+0.079 dB on Magic's netlist against -0.376 and 0.129 dB merged. With 60 samples the means are -0.380 and -0.374 dB
+and the standard deviations 0.143 and 0.117 dB. Magic's 60 include two samples at -1.10 and -0.83 dB, well
+outside the rest, while the merged netlist's lowest is -0.59 dB. Without them Magic's spread is narrower than the
+merged one's (0.084 against 0.139 dB from the interquartile range). The standard deviations stay within a factor
+of two of each other, but the tails differ, and the case is not explained yet. Both are well inside the row's
+1.5 dB.
 
-   * - Statistic
-     - Magic
-     - Merged
-   * - Mean of ``gain_1g_db`` (dB)
-     - 20.432
-     - 20.325
-   * - Standard deviation (dB)
-     - 0.142
-     - 0.118
-   * - Lowest and highest sample (dB)
-     - 20.067, 20.661
-     - 20.109, 20.489
-   * - Mean of ``gain_dev_db`` (dB)
-     - -0.397
-     - -0.415
-
-The merged netlist reads the gain 0.09 to 0.18 dB lower, S11 0.16 to 0.22 dB higher and NF 0.06 to 0.08 dB
-higher than Magic's netlist, and IIP3 0.03 dB higher at tt and 0.21 dB higher at ss_hot. It therefore misses the
-agreement within 0.05 dB that was asked of it. The grouping itself loses nothing. The same groups written with
-one finger's sizes and both ``m`` and ``mult`` set to the finger count (``mult`` scales the kit's mismatch term)
-gave Magic's gain, S11, NF and IIP3 at tt and ss_hot to every printed digit, and a spread of
-20.412 dB mean and 0.150 dB standard deviation at ss_hot (the same commands with ``-D extracted=`` naming such a
-netlist, which is not kept). Two properties of the kit's model files account for the difference.
-
-- Body resistance. The kit's MOS models use BSIM4's body resistor network (``rbodymod = 1``), five resistors of
-  50 ohm an instance that do not scale with nf. Magic's netlist puts M2's 220 fingers on 220 such networks in
-  parallel, while the merged instance has one, as the schematic's instance has. With ``rbodymod = 0`` in a copy
-  of the kit's model file, both netlists gave the same figures at tt to every printed digit (lowest gain
-  19.0005 dB, highest S11 -10.709 dB). With the kit's files as they are, their operating points at tt agree to
-  nine digits. These runs used copies of the ac deck from the run folders and are not kept.
-- Corner threshold shift. The kit's subcircuits scale a corner's threshold shift by factors in 1/w and 1/(w l)
-  of the instance's own w, which is one finger's width in Magic's netlist and the whole width in the merged one.
-  The shift is zero at tt. At ss_hot M2's shift is about 26 mV on its 2.5 um fingers against 21 mV on the merged
-  instance, so the operating point moves: the supply current is 10.02 mA against 9.97 mA and s sits at 0.754 V
-  against 0.761 V (an op run on the same deck). Without the body network the merged netlist still reads a lowest
-  gain 0.07 dB higher than Magic's at ss_hot. IIP3 at ss_hot, which follows the level of s, differs by 0.21 dB
-  against 0.03 dB at tt.
-
-The mismatch term of ``nfet_01v8`` lies inside the same factors, so the merged netlist draws the threshold of
-every ``nfet_01v8`` (M2, M2c, Mn and their references) with about 0.8 of the standard deviation that Magic's
-fingers give together (0.79 for M2's 2.5 by 0.15 um fingers). The terms of ``pfet_01v8`` and ``nfet_01v8_lvt`` lie outside the factors and
-agree. The spread's standard deviation at ss_hot, 0.118 dB against 0.142 dB, is consistent with that and lies
-well inside the factor of two that would mark a wrong merge. Note that 20 samples give a standard deviation only
-to about 16 %. The means differ by 0.107 dB, as the nominal gains at 1 GHz do.
-
-The schematic writes every device as the merged netlist does, so a comparison of the schematic with Magic's
-netlist holds both model effects besides the layout's own parasitics.
-
-On the merged netlist the two-tone bench took 57 s at tt and 63 s at ss_hot against 943 and 964 s on Magic's
-netlist, the spread bench's 20 samples took 26 s against 98 s, and ``make typical`` ran in 92 s, each on one
-thread a run.
+On the merged netlist the two-tone bench, with its two levels run at once, took 34 s at tt on the present
+drawing. On the drawing before M3's replica changed, the deck bench (two levels one after the other) took 943 s
+at tt on Magic's netlist and 57 s on the summed one, and the spread bench's 20 samples 98 s against 26 s.
