@@ -51,13 +51,13 @@ resistor's substrate terminal.
 | ib_pu | 50 uA | sinks | M4's reference (1.9 um against 210 um, about 98 in current) |
 | ib_m2 | 100 uA | sources | M2's cascoded reference (ratio 60) |
 | ib_cas | 25 uA | sources | M2c's gate-level stack |
-| ib_m3 | 50 uA | sources | M3's gate-level replica |
+| ib_m3 | 50 uA | sources | M3's gate-level replica (one finger of M3 over a resistor, with a diode across the resistor that takes over when hot) |
 | ib_buf | 50 uA | sources | the buffer's replica stack (sink ratio 40) |
 
 ## Results
 
-Figures are from ngspice with `abaxo_core` drawn (`make gds`) and extracted with capacitance only, and `lna_bias`
-as its schematic, read from `build/signoff/abaxo/spec/values.csv` after the run of
+Figures are from ngspice with `abaxo_core` drawn (`make gds`), extracted with capacitance only and simulated from its
+merged netlist (below), and `lna_bias` as its schematic, read from `build/signoff/abaxo/spec/values.csv` after the run of
 `signoff run signoff/abaxo.toml` that `.ci/run` made on a clean clone of this design (verdict SIGNOFF OPEN). signoff labels these figures "schematic"
 in its table because one listed cell, `lna_bias`, has no layout, although the core is simulated extracted. Corners: tt
 (1.8 V, 27 C), ss_cold (1.62 V, -40 C, resistors and capacitors high), ss_hot (1.62 V, 105 C, high), ff_cold
@@ -96,8 +96,16 @@ caught):
 
 ![abaxo_core](doc/abaxo_core.png)
 
-`make rc` runs the ac and noise benches at tt and ss_hot once on the core extracted with its wire, contact and
-gate resistance, and `make crossings` runs each block's shortest bench at six crossings of the ranges. Both are
+Magic's netlist of the drawn core holds one MOS instance a finger (742). `abaxo.merge` writes each group of
+fingers that share their nets, model, length and finger width as one finger repeated by `m`, with the kit's
+`mult` set to the same count so that the mismatch scales with the group's area. Both configurations simulate that
+netlist through the cell's `extracted` key. It reads the same gain, S11, NF and IIP3 as Magic's netlist at tt and
+ss_hot and runs the two-tone bench in about half a minute instead of a quarter of an hour
+(`doc/design_notes.rst`, "Merged netlist of the extracted core"). `-D extracted=` on a `signoff` command
+simulates Magic's netlist instead.
+
+`make rc` runs the ac and noise benches at tt and ss_hot once on Magic's netlist of the core extracted with its
+wire, contact and gate resistance, and `make crossings` runs each block's shortest bench at six crossings of the ranges. Both are
 outside CI, and their figures are in `doc/design_notes.rst`.
 
 ## Use
@@ -116,7 +124,7 @@ fresh clone needs no set-up beyond the tools above.
 | `make typical` | runs the ac, noise, stab, iip3, tone, startup and op benches at the typical corner at the same time, each in its own folder under `build/signoff/typical`, prints their figures in that order, and fails when a bench fails or prints none |
 | `make check` | the test command: pytest on the measurement code, `make gds`, `make model`, then `signoff run` whole on `signoff/abaxo.toml` and `signoff/abaxo_core.toml`, then `signoff/pending` |
 | `make model` | compiles `model/abaxo_lna.va` with OpenVAF into `build/model/abaxo_lna.osdi`, which every bench of `signoff/abaxo.toml` loads |
-| `make gds` | draws `abaxo_core` with `layout/core.py` into `build/gds/abaxo_core.gds` and prints the feedback resistors' contact resistance and the gate resistances |
+| `make gds` | draws `abaxo_core` with `layout/core.py` into `build/gds/abaxo_core.gds`, prints the feedback resistors' contact resistance and the gate resistances, extracts the drawing with `signoff extract` and writes its merged netlist `build/merged/abaxo_core.spice` with `python3 -m abaxo.merge` |
 | `make picture` | renders `doc/abaxo_core.png` from the GDS |
 | `make plots` | redraws the datasheet's plots under `doc/` from the sign-off run in `build/signoff/abaxo` and names the run that it read |
 | `make rc`, `make crossings`, `make drive` | one-off runs outside CI (resistance extraction; crossings of the ranges; 1 dB compression and the gate-voltage limit at the four corners) |
