@@ -6,7 +6,7 @@ from pathlib import Path
 
 from abaxo import operating_point, sizing
 from abaxo.operating_point import CORE, RS
-from abaxo.ngspice import run
+from abaxo.ngspice import run, signoff_environment
 from abaxo.noise import BOLTZMANN, T0
 from abaxo.raw import MeasurementError
 
@@ -92,12 +92,10 @@ def label(frequency):
 
 def main():
     try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
-        netlist = Path(os.environ["SIGNOFF_NETLIST"])
+        folder, header, netlist = signoff_environment()
         corner = os.environ["SIGNOFF_CORNER"]
         temperature = float(os.environ["SIGNOFF_TEMP"])
-    except (KeyError, OSError, ValueError) as error:
+    except (KeyError, ValueError, MeasurementError) as error:
         print(f"abaxo.compare: sign-off environment incomplete ({error})", file=sys.stderr)
         return 1
 

@@ -1,5 +1,4 @@
 import csv
-import os
 import re
 import sys
 from pathlib import Path
@@ -7,7 +6,7 @@ from pathlib import Path
 import numpy as np
 
 from abaxo.iip3 import available_dbm, generator_amplitude
-from abaxo.ngspice import LEVELS, run
+from abaxo.ngspice import LEVELS, run, signoff_environment
 from abaxo.raw import MeasurementError, print_figures, read_vectors
 from abaxo.spectrum import Record
 
@@ -266,11 +265,9 @@ def measure(folder, names):
 
 def main():
     try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
-        netlist = Path(os.environ["SIGNOFF_NETLIST"])
+        folder, header, netlist = signoff_environment()
         text = netlist.read_text()
-    except (KeyError, OSError) as error:
+    except (OSError, MeasurementError) as error:
         print(f"abaxo.drive: sign-off environment incomplete ({error})", file=sys.stderr)
         return 1
 

@@ -7,7 +7,7 @@ import numpy as np
 from abaxo.band import value_at
 from abaxo.fit import fit_gain, fit_input, fit_noise, input_admittance, two_pole, vip3_for
 from abaxo.iip3 import FLOOR_MARGIN_DB, generator_amplitude, two_tone
-from abaxo.ngspice import LEVELS, run
+from abaxo.ngspice import LEVELS, run, signoff_environment
 from abaxo.noise import noise_figure_db
 from abaxo.raw import MeasurementError, print_figures, read_vectors
 from abaxo.sparam import db
@@ -224,11 +224,9 @@ def figures(measured, parameters, model):
 
 def main():
     try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
-        netlist = Path(os.environ["SIGNOFF_NETLIST"])
+        folder, header, netlist = signoff_environment()
         temperature = float(os.environ["SIGNOFF_TEMP"])
-    except (KeyError, OSError, ValueError) as error:
+    except (KeyError, ValueError, MeasurementError) as error:
         print(f"abaxo.model: sign-off environment incomplete ({error})", file=sys.stderr)
         return 1
     root = Path.cwd()

@@ -65,6 +65,19 @@ def check(deck, returncode, log):
         raise MeasurementError(f"{deck}: ngspice failed ({returncode}): {'; '.join(failed[:3])}")
 
 
+def signoff_environment():
+    """Run folder, corner header text and netlist that signoff hands a command bench."""
+    try:
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
+        netlist = Path(os.environ["SIGNOFF_NETLIST"])
+    except (KeyError, OSError) as error:
+        raise MeasurementError(str(error)) from error
+    if not netlist.is_file():
+        raise MeasurementError(f"{netlist}: no such netlist")
+    return folder, header, netlist
+
+
 def run(folder, name, text):
     """Write NAME.sp into folder, run it, and fail on any ngspice error."""
     deck = prepare(folder, name, text)

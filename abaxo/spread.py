@@ -1,9 +1,8 @@
-import os
 import sys
 from pathlib import Path
 
 from abaxo.band import value_at
-from abaxo.ngspice import FIXTURE, LEVELS, run, typical_header
+from abaxo.ngspice import FIXTURE, LEVELS, run, signoff_environment, typical_header
 from abaxo.raw import MeasurementError, print_figures, read_vectors
 from abaxo.sparam import db
 
@@ -35,10 +34,8 @@ def figures(gain, typical):
 
 def main():
     try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
-        netlist = Path(os.environ["SIGNOFF_NETLIST"])
-    except (KeyError, OSError) as error:
+        folder, header, netlist = signoff_environment()
+    except MeasurementError as error:
         print(f"abaxo.spread: sign-off environment incomplete ({error})", file=sys.stderr)
         return 1
 

@@ -1,9 +1,8 @@
-import os
 import sys
 from pathlib import Path
 
 from abaxo.iip3 import available_dbm, check_levels, two_tone
-from abaxo.ngspice import LEVELS, run_together
+from abaxo.ngspice import LEVELS, run_together, signoff_environment
 from abaxo.raw import MeasurementError, print_figures, read_vectors
 
 RS = 50.0
@@ -66,14 +65,9 @@ def judge(low_raw, high_raw):
 
 def main():
     try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
-        netlist = Path(os.environ["SIGNOFF_NETLIST"])
-    except (KeyError, OSError) as error:
+        folder, header, netlist = signoff_environment()
+    except MeasurementError as error:
         print(f"abaxo.twotone: sign-off environment incomplete ({error})", file=sys.stderr)
-        return 1
-    if not netlist.is_file():
-        print(f"abaxo.twotone: sign-off environment incomplete ({netlist}: no such netlist)", file=sys.stderr)
         return 1
     root = Path.cwd()
 

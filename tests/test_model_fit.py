@@ -197,6 +197,7 @@ def test_bench_fails_without_its_environment(tmp_path):
 
 def test_bench_fails_without_the_compiled_model(tmp_path):
     (tmp_path / "header.spice").write_text("* header\n")
+    (tmp_path / "cells.spice").write_text("* cells\n")
     environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path / "run"), SIGNOFF_HEADER=str(tmp_path / "header.spice"),
                        SIGNOFF_NETLIST=str(tmp_path / "cells.spice"), SIGNOFF_TEMP="27")
     result = bench(environment, tmp_path)
