@@ -609,6 +609,25 @@ meets its row. NF with resistance misses its row at both corners, by 0.10 dB at 
      - -10.64
      - -9.06
      - -8.64
+   * - Highest NF in band, M3's replica reworked (dB)
+     - 3.61
+     - 4.64
+     - 4.75
+     - 5.89
+   * - NF at 1 GHz, M3's replica reworked (dB)
+     - 3.10
+     - 3.97
+     - 3.99
+     - 4.90
+   * - Highest S11 in band, M3's replica reworked (dB)
+     - -10.72
+     - -10.61
+     - -9.08
+     - -8.60
+
+On the present drawing (M3's gate-level replica reworked, see "M3's gate level at 105 C") ``make rc`` gives a
+lowest gain of 17.35 dB at tt and 16.04 dB at ss_hot, and its capacitance-only figures come from the clean-clone
+``.ci/run`` of the same commit.
 
 NF at ss_hot misses on the extracted core
 -----------------------------------------
@@ -757,8 +776,10 @@ slow and cold crossing at 1.62 V is the locked ss_cold, so the crossings run it 
      - fast transistors against high passives, hot
 
 Figures are from one run of ``make crossings`` on the present cells, in which ``ac`` and ``startup`` simulate
-the drawn core extracted with capacitance only and ``op`` the schematic. The bias columns are from ``bias``: ib_inv at the mid-range load, the largest change of any output over its load
-range, and the time to 90 % of ib_m3 after supply ramps of 10 us and 1 ms. The least margin is the smallest
+the drawn core's merged netlist (capacitance only) and ``op`` the schematic. The bias columns (ib_inv, load change,
+start times) are from the run before M3's gate-level replica was reworked, since ``lna_bias`` did not change. They
+are from ``bias``: ib_inv at the mid-range load, the largest change of any output over its load range, and the
+time to 90 % of ib_m3 after supply ramps of 10 us and 1 ms. The least margin is the smallest
 drain-source voltage above saturation of the core's devices from ``op``, and "g3 under the rail" is the supply
 less M3's gate level.
 
@@ -780,78 +801,77 @@ less M3's gate level.
      - 35.3
      - 0.8
      - 6.3, 662
-     - 18.69
-     - -10.59
-     - 7.73
-     - 146 (M2)
-     - 578
-     - 6.85
+     - 18.61
+     - -10.42
+     - 7.72
+     - 119 (M2)
+     - 588
+     - 6.42
    * - ff_hot_lv
      - 66.3
      - 2.3
      - 7.7, 733
-     - 18.65
-     - -10.13
-     - 14.10
-     - 219 (M2)
-     - 112
-     - 7.87
+     - 18.42
+     - -10.06
+     - 14.01
+     - 146 (M2c)
+     - 305
+     - 7.95
    * - ss_cold_low
      - 48.1
      - 1.7
      - 7.7, 825
-     - 18.88
-     - -11.99
-     - 10.31
-     - 139 (M2)
-     - 170
-     - 6.94
+     - 18.73
+     - -11.77
+     - 10.29
+     - 111 (M2)
+     - 202
+     - 6.70
    * - ss_hot_low
      - 63.5
      - 2.3
      - 7.9, 743
-     - 18.39
-     - -11.09
-     - 13.60
-     - 192 (M2)
-     - 84
-     - 8.50
+     - 18.24
+     - -10.96
+     - 13.59
+     - 151 (M2)
+     - 161
+     - 8.33
    * - ff_cold_high
      - 36.6
      - 0.8
      - 6.3, 653
-     - 18.81
-     - -9.86
-     - 7.81
-     - 159 (M2)
-     - 686
-     - 5.72
+     - 18.74
+     - -9.70
+     - 7.80
+     - 132 (M2)
+     - 679
+     - 5.47
    * - ff_hot_high
      - 48.2
      - 2.1
      - 6.5, 703
-     - 18.29
-     - -9.05
-     - 10.30
-     - 225 (M2)
-     - 140
-     - 7.00
+     - 18.01
+     - -9.09
+     - 10.21
+     - 152 (M2c)
+     - 358
+     - 7.19
 
 The bias block starts from both ramps at every crossing, settles within 0.01 % of its operating point, and its
 start-up pull-up leaks 0.1 uA at most. The gain, S11 and start-up rows are met at every crossing. The supply
-current reaches 14.1 mA at the hot corners with low resistors, because the beta multiplier's current rises as
+current reaches 14.0 mA at the hot corners with low resistors, because the beta multiplier's current rises as
 its resistor falls. The supply-current row holds at tt alone, so no row is missed.
 
-M3's gate level misses the plan's headroom. At 105 C and 1.62 V it sits 84 to 140 mV under the rail (96 mV at
-the locked ss_hot) against the 200 mV that keeps ib_m3's pfet source saturated. The source then feeds M3's
-gate-level replica 12 % less than the bias bench measures at ss_hot, 20 % less at ss_hot_low and 10 % less at
-ff_hot_lv, because the bias bench loads ib_m3 at 1.0 to 1.42 V while the replica sits at 1.51 to 1.54 V. These
-currents come from a probe of the op bench with the bias outputs' operating points added, which is not kept. No
-row is missed, because g3 settles where the source can still feed it, but the level of s at those corners then
-follows the source's drain resistance. A lower g3 takes s down with it, and the swing at s sets IIP3 at the slow
+Before its rework, M3's gate level missed the plan's headroom. At 105 C and 1.62 V it sat 84 to 140 mV under the rail (96 mV at
+the locked ss_hot) against the 200 mV that keeps ib_m3's pfet source saturated. The source then fed M3's
+gate-level replica 12 % less than the bias bench measured at ss_hot, 20 % less at ss_hot_low and 10 % less at
+ff_hot_lv, because the bias bench loads ib_m3 at 1.0 to 1.42 V while the replica sat at 1.51 to 1.54 V. These
+currents came from a probe of the op bench with the bias outputs' operating points added, which is not kept. No
+row was missed, because g3 settled where the source can still feed it, but the level of s at those corners then
+followed the source's drain resistance. A lower g3 takes s down with it, and the swing at s sets IIP3 at the slow
 corners, so the case was listed in ``signoff/pending`` until the replica was reworked (see "M3's gate level at
-105 C"). The crossings table above is from the cells before that rework. The cascodes of the ib_inv
-and ib_pu sinks in ``lna_bias`` also run under their model's saturation voltage at the hot crossings and at
+105 C"). The table above holds the reworked cells. The cascodes of the ib_inv and ib_pu sinks in ``lna_bias`` also run under their model's saturation voltage at the hot crossings and at
 ss_cold, yet their currents reach the core within 4 % of the bias bench's.
 
 M3's gate level at 105 C
@@ -989,35 +1009,35 @@ at every corner.
    :header-rows: 1
 
    * - Corner
-     - Gain at -40 dBm (dB)
-     - Input P1dB (dBm)
-     - Gate limit (dBm)
+     - Gain at -40 dBm (dB), first drawing / present
+     - Input P1dB (dBm), first drawing / present
+     - Gate limit (dBm), first drawing / present
      - Set by
-     - Run time (s)
    * - tt
-     - 20.82
-     - -15.10
-     - 4.79
+     - 20.82 / 20.74
+     - -15.10 / -15.66
+     - 4.79 / 4.79
      - Mp, gp to vdd
-     - 749
    * - ss_cold
-     - 20.51
-     - -16.53
-     - 3.83
+     - 20.51 / 20.44
+     - -16.53 / -16.52
+     - 3.83 / 3.83
      - Mp, gp to vdd
-     - 818
    * - ss_hot
-     - 20.45
-     - -17.73
-     - 5.22
+     - 20.45 / 20.40
+     - -17.73 / -17.74
+     - 5.22 / 5.25
      - Mp, gp to vdd
-     - 675
    * - ff_cold
-     - 20.36
-     - -13.74
-     - 4.76
+     - 20.36 / 20.28
+     - -13.74 / -14.06
+     - 4.76 / 4.75
      - Mp, gp to vdd
-     - 681
+
+The first figure of each pair is from the run described above, 675 to 818 s a corner on Magic's netlist. The
+second is from ``make drive`` on a fresh clone of the present cells (M3's gate-level replica reworked), on the
+merged netlist, which took under two minutes for all four corners. The lower level of s since the rework moves
+P1dB down by 0.3 to 0.6 dB at tt and ff_cold.
 
 The gate limit lies 18.5 to 23 dB above the compression point, and at the limit the gain has fallen by 20 to
 23 dB. Two checks on single levels bound the error of the settling time and the step. They ran in decks copied

@@ -66,23 +66,25 @@ model's, fitted to the extracted core at each corner.
 
 | Row (bench) | Limit | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|---|
-| Gain, lowest from 0.4 to 1.6 GHz (ac) | at least 12 dB | 19.00 | 18.21 | 17.74 | 19.17 |
-| S11, highest in band (ac) | at most -8 dB | -10.71 | -9.86 | -9.06 | -10.59 |
-| NF, highest in band (noise) | at most 4.5 dB | 3.58 | 3.17 | **4.72** | 2.79 |
-| NF at 1 GHz (noise) | at most 3.0 dB at tt (stretch) | **3.09** | | | |
-| IIP3, 850 and 900 MHz, -45 and -35 dBm (iip3) | at least -10 dBm, -5 dBm at tt (stretch) | -3.32 | -6.09 | -6.12 | -1.25 |
-| Gain at 1 GHz less typical nominal, 20 mismatch samples (spread) | within 1.5 dB | -0.15 to 0.13 | -0.49 to 0.04 | -0.76 to -0.17 | -0.66 to -0.24 |
-| Supply current (tone) | at most 11 mA at tt | 10.77 | | | |
+| Gain, lowest from 0.4 to 1.6 GHz (ac) | at least 12 dB | 18.90 | 18.18 | 17.66 | 19.11 |
+| S11, highest in band (ac) | at most -8 dB | -10.72 | -9.82 | -9.08 | -10.56 |
+| NF, highest in band (noise) | at most 4.5 dB | 3.61 | 3.19 | **4.75** | 2.80 |
+| NF at 1 GHz (noise) | at most 3.0 dB at tt (stretch) | **3.10** | | | |
+| IIP3, 850 and 900 MHz, -45 and -35 dBm (iip3) | at least -10 dBm, -5 dBm at tt (stretch) | -4.14 | -5.68 | -6.97 | -1.28 |
+| Gain at 1 GHz less typical nominal, 20 mismatch samples (spread) | within 1.5 dB | -0.31 to 0.32 | -0.69 to 0.01 | -0.57 to -0.13 | -0.81 to -0.02 |
+| Supply current (tone) | at most 11 mA at tt | 10.73 | | | |
 | Stability factor mu, lowest from 10 MHz to 10 GHz (stab) | above 1 | 1.49 | 1.45 | 1.39 | 1.58 |
-| Gain of a 1 GHz tone, transient (tone) | at least 12 dB | 20.82 | 20.50 | 20.43 | 20.36 |
-| Settled current after supply ramps of 10 us and 1 ms (startup) | at least 2 mA | 10.77 | 7.53 | 9.97 | 10.74 |
-| Model's gain at 1 GHz less the transistors' (model) | within 0.5 dB | -0.03 | -0.04 | -0.06 | -0.01 |
-| Model's IIP3, lowest of records from 0.4 to 1.6 GHz (model) | at least -10 dBm (stretch) | -3.34 | -6.12 | -6.16 | -1.31 |
+| Gain of a 1 GHz tone, transient (tone) | at least 12 dB | 20.73 | 20.43 | 20.38 | 20.27 |
+| Settled current after supply ramps of 10 us and 1 ms (startup) | at least 2 mA | 10.73 | 7.52 | 9.94 | 10.72 |
+| Model's gain at 1 GHz less the transistors' (model) | within 0.5 dB | -0.03 | -0.04 | -0.07 | -0.01 |
+| Model's IIP3, lowest of records from 0.4 to 1.6 GHz (model) | at least -10 dBm (stretch) | -4.16 | -5.70 | -7.00 | -1.34 |
 
-NF at ss_hot misses its row by 0.22 dB on the extracted core (the schematic of the same cells gives 4.10 dB), and
-the NF stretch row misses at tt by 0.09 dB. Both are listed in `signoff/pending` with their causes in
+NF at ss_hot misses its row by 0.25 dB on the extracted core (the schematic of the same cells gives 4.12 dB), and
+the NF stretch row misses at tt by 0.10 dB. Both are listed in `signoff/pending` with their causes in
 `doc/design_notes.rst`. Every other binding row is met on the extracted core, and the model rows are met by the model
-fitted to it at each corner (`doc/model.rst`).
+fitted to it at each corner (`doc/model.rst`). The rework of M3's gate-level replica, which keeps ib_m3's feed
+saturated at 105 C, lowered node s by about 0.1 V and cost 0.8 dB of IIP3 at tt and ss_hot and 0.03 dB of NF at
+ss_hot against the previous figures (design notes, "M3's gate level at 105 C").
 
 The drawn core, from `signoff run signoff/abaxo_core.toml` (SIGNOFF PASS: DRC clean in the kit's KLayout deck and
 Magic's rules, LVS matched, the gain row met extracted at tt, ss_hot and ff_cold, and the planted layout fault
@@ -90,9 +92,9 @@ caught):
 
 | Figure | Value |
 |---|---|
-| Area (`abaxo_core.area_um2`) | 109781 um2 |
-| Extracted wiring capacitance (`abaxo_core.wiring_fF`) | 3556 fF |
-| Lowest gain at ss_hot, core configuration | 17.74 dB |
+| Area (`abaxo_core.area_um2`) | 111454 um2 |
+| Extracted wiring capacitance (`abaxo_core.wiring_fF`) | 3577 fF |
+| Lowest gain at ss_hot, core configuration | 17.66 dB |
 
 ![abaxo_core](doc/abaxo_core.png)
 
@@ -133,9 +135,15 @@ fresh clone needs no set-up beyond the tools above.
 `python3 -m abaxo.sizing` reads the cells' operating point at tt in ngspice and prints the sizing script's view of
 the built design: each device's size and bias, the cancel gains beside Avc = gM2/gM3, and the F - 1 terms.
 `--plan` prints the plan's point instead.
-CI (`.ci/run`) installs what it uses and runs `make check`. On a clean clone with an empty HOME on 8 cores the whole
-CI run took 18.6 minutes, of which `make check` took 18.3 minutes and the spec check of `signoff/abaxo.toml` 17.4
-minutes, most of it the iip3 bench on the extracted core.
+CI (`.ci/run`) installs what it uses and runs `make check`.
+
+| Benchmark, 8 cores, on the merged netlist | Time |
+|---|---|
+| `.ci/run` on a clean clone with an empty HOME | 146 s (`make check` 116 s, the spec check of `signoff/abaxo.toml` 52 s) |
+| `make typical` on a fresh clone, the venv's build included | 63 s |
+
+Before the merged netlist and the two-tone command bench, the same CI run took 18.6 minutes and `make typical`
+about 20 minutes, most of it the two-tone bench on Magic's netlist.
 
 ## Layout of the repository
 
