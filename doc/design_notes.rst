@@ -1047,6 +1047,15 @@ P1dB up to about 0.05 dB lower. At ss_cold and +4 dBm the largest gate voltage m
 200 ns and 1 us. At tt and +4 dBm it read 1.910 V with a 5 ps step against 1.903 V with 20 and 40 ps steps, about
 0.1 dB of the limit.
 
+The core configuration lost its bias
+------------------------------------
+
+When ``benches/ac.sp`` stopped including ``cells/lna_bias.spice`` (the decks include only the levels above the
+listed cells), ``signoff run signoff/abaxo_core.toml`` in a clean-clone ``.ci/run`` failed its gain row at every
+corner with "unknown subckt ... lna_bias". That configuration lists the drawn core alone, so signoff supplies no
+``lna_bias`` there, while ``signoff/abaxo.toml`` lists it and needed no include. The core configuration now
+brings the bias in as its schematic through ``[spice] include``, and both configurations pass their rows as before.
+
 Merged netlist of the extracted core
 ------------------------------------
 

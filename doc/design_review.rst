@@ -342,8 +342,9 @@ redraw of ``abaxo_core`` and has not been run yet.
      - ``benches/ac.sp`` included ``lna_bias``, a listed cell, while the other decks did not, and
        ``abaxo/sizing.py`` and ``abaxo/compare.py`` imported each other.
      - minor
-     - The decks include only ``abaxo_lna``, the level above the listed cells. The operating-point deck and
-       the design point are in ``abaxo/operating_point.py``, which both import.
+     - The decks include only ``abaxo_lna``, the level above the listed cells. ``signoff/abaxo_core.toml``,
+       which lists the core alone, brings ``lna_bias`` in as a schematic through ``[spice] include``. The
+       operating-point deck and the design point are in ``abaxo/operating_point.py``, which both import.
      - reading; ``make sizing`` prints the same before and after
    * - 42
      - M2 and M2c stacked with no contact on d2 leave 220 separate d2 islands. LVS merges parallel devices
