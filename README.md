@@ -139,7 +139,7 @@ CI (`.ci/run`) installs what it uses and runs `make check`.
 
 | Benchmark, 8 cores, on the merged netlist | Time |
 |---|---|
-| `.ci/run` on a clean clone with an empty HOME | 146 s (`make check` 116 s, the spec check of `signoff/abaxo.toml` 52 s) |
+| `.ci/run` on a clean clone with an empty HOME | 156 s (`make check` 128 s, the spec check of `signoff/abaxo.toml` 56 s) |
 | `make typical` on a fresh clone, the venv's build included | 63 s |
 
 Before the merged netlist and the two-tone command bench, the same CI run took 18.6 minutes and `make typical`
