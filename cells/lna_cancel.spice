@@ -1,21 +1,21 @@
 .subckt lna_cancel g2 g3 g4 s vb2 vb3 vb4 ibc vdd vss
 
 * m2 and its cascoded reference
-xm2 d2 g2 vss vss sky130_fd_pr__nfet_01v8 w=550 l=0.15 nf=220 ad=79.75 as=80.475 pd=63.8 ps=69.38 $ 83 mS at 6 mA, moderate inversion
-xm2r d2r vb2 vss vss sky130_fd_pr__nfet_01v8 w=9.2 l=0.15 nf=4 ad=1.334 as=2.001 pd=1.16 ps=6.36 $ 2.3 um fingers in m2's bin, 6.1 mA from 100 uA
-xm2rc vb2 vc d2r vss sky130_fd_pr__nfet_01v8 w=9.2 l=0.15 nf=4 ad=1.334 as=2.001 pd=1.16 ps=6.36 $ holds d2r at m2's drain level, so the copy is exact
+xm2 d2 g2 vss vss sky130_fd_pr__nfet_01v8 w=400 l=0.15 nf=160 ad=58 as=58.725 pd=46.4 ps=51.98 $ 72 mS at 6.1 mA; narrow, so the tap and d2 carry little capacitance at 1.6 GHz
+xm2r d2r vb2 vss vss sky130_fd_pr__nfet_01v8 w=7 l=0.15 nf=4 ad=1.015 as=1.5225 pd=1.16 ps=5.24 $ 1.75 um fingers in m2's bin, 6.1 mA from 100 uA
+xm2rc vb2 vc d2r vss sky130_fd_pr__nfet_01v8 w=7 l=0.15 nf=4 ad=1.015 as=1.5225 pd=1.16 ps=5.24 $ holds d2r at m2's drain level, so the copy is exact
 
 * m2c cascode
-xm2c s vc d2 vss sky130_fd_pr__nfet_01v8 w=550 l=0.15 nf=220 ad=79.75 as=80.475 pd=63.8 ps=69.38 $ as m2, so its vdsat matches and d2 sits low
+xm2c s vc d2 vss sky130_fd_pr__nfet_01v8 w=400 l=0.15 nf=160 ad=58 as=58.725 pd=46.4 ps=51.98 $ as m2, so its vdsat matches and d2 sits low
 
 * m2c gate level
 xm2cr ibc ibc vcm vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ m2c's density at 25 uA
-xrcm vcm vss vss sky130_fd_pr__res_high_po w=0.69 l=23 $ 11.3 kohm: 0.28 V, m2's drain 40 mV lower to give m2c and s room
+xrcm vcm vss vss sky130_fd_pr__res_high_po w=0.69 l=26 $ 12.8 kohm: 0.32 V, so the narrow m2 keeps 110 mV above saturation at ss_cold
 xrvc ibc vc vss sky130_fd_pr__res_high_po w=0.35 l=30 $ 31 kohm with xcvc, cascode gate quiet above 1 MHz
 xcvc vc vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pF, holds vc at rf ground
 
 * m3 follower in its own p-well
-xm3 vdd g3 s s sky130_fd_pr__nfet_01v8_lvt w=40 l=0.2 nf=16 ad=5.8 as=6.525 pd=4.64 ps=10.22 $ 11 mS at 1.2 mA; low vgs leaves s its swing at 1.62 V
+xm3 vdd g3 s s sky130_fd_pr__nfet_01v8_lvt w=50 l=0.2 nf=20 ad=7.25 as=7.975 pd=5.8 ps=11.38 $ 12.6 mS at 1.25 mA; wide for a low vgs, which leaves s its swing at 1.62 V
 
 * m3 gate level
 xm3r vb3 vb3 vr3 vr3 sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.2 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ one finger of m3 at its density, so vr3 is the level of s

@@ -583,54 +583,55 @@ values and Avc as listed below. Built values are from the cells and run D at tt.
      - The specification sets SKY130's 1.8 V devices and a supply current of at most 11 mA.
    * - Matching stage
      - Inverter Mia and Mib, matched at gMi = 1/Rs (3 (i), 4)
-     - Mn 150 by 0.2 um and Mp 150 by 0.25 um, 60 fingers each, 2.20 mA, gmi 36.6 mS, go 1.11 mS, input
-       resistance 45 ohm
+     - Mn 150 by 0.2 um and Mp 150 by 0.25 um, 60 fingers each, 2.40 mA, gmi 38.4 mS, go 1.18 mS, input
+       resistance 48 ohm
      - Longer channels lower go, which would otherwise cut the main gain. The input resistance is
        (1 + go Rf)/(gmi + go), not 1/gmi.
    * - Rf1
      - 350 ohm (3 (i), 4)
-     - 620 ohm, ``res_generic_po`` 2 by 25 um (619.9 ohm in the kit's model at tt)
+     - 769 ohm, ``res_generic_po`` 2 by 31 um (768.6 ohm in the kit's model at tt)
      - At 350 and 20 ohm NF stayed near 4.0 dB at 1 GHz, because M2 (77 mS at 5.5 mA) could not reach the
        cancel gains without its own noise dominating. A larger Rf1 raises the main gain, which divides the noise
        of every later stage. Rf1 went to 744 ohm first and was then shortened to 620 ohm, which lowers both
-       cancel gains toward the built Avc.
+       cancel gains toward the built Avc. It was lengthened again to 769 ohm for NF at ss_hot, with a narrower
+       M2 and a wider M3 that keep IIP3 (``doc/design_notes.rst``, "NF margin at ss_hot on the schematic").
    * - Rf2
      - 20 ohm (3 (i), 4)
-     - 9.7 ohm, ``res_generic_po`` 30 by 6 um (9.66 ohm in the model at tt)
+     - 8.0 ohm, ``res_generic_po`` 36 by 6 um (8.05 ohm in the model at tt)
      - The canceling path multiplies Rf2's noise by Avc - 1, so a smaller Rf2 lowers the noise figure.
    * - Signal at the tap
      - 1 - gMi Rf2, which suppresses the signal while 0 < gMi Rf2 < 2 (3 (iii)). It is 0.6 at the match.
-     - 0.785 of the input, with go counted
+     - 0.834 of the input, with go counted
      - With go counted the tap divides the swing between in and y, 1 + (A - 1) Rf2/(Rf1 + Rf2) of the input,
-       where A is the main gain (-13.0, ``python3 -m abaxo.sizing``).
+       where A is the main gain (-15.0, ``python3 -m abaxo.sizing``).
    * - Avc
      - 4.83 to 6.00 (4, Table 1). NF is lowest at 4.83 and IIP3 best at 6.00, although the text of section 4
        names the two conditions the other way round.
-     - gM2/gM3 = 7.43 at tt (79.1 mS over 10.65 mS), 6.04 to 8.04 over the corners, below the window of 9.79
-       (noise-cancel gain) to 12.16 (distortion-cancel gain)
-     - The window scales with 1 + Rf1/(Rs + Rf2). Reaching 9.79 needs about a third more gM2 than the
-       current left under the 11 mA row buys. Three attempts are recorded in ``doc/design_notes.rst``, and the
-       placement stays open in ``signoff/pending`` (``avc_window``).
+     - gM2/gM3 = 5.68 at tt (71.7 mS over 12.63 mS), 4.66 to 6.42 over the corners, below the window of 12.00
+       (noise-cancel gain) to 14.80 (distortion-cancel gain)
+     - The window scales with 1 + Rf1/(Rs + Rf2). The transistor circuit's own NF optimum lies below the
+       noise-cancel gain, and the cells kept for NF at ss_hot lowered Avc from 7.43. The attempts are recorded
+       in ``doc/design_notes.rst``, and the placement stays open in ``signoff/pending`` (``avc_window``).
    * - Bias of M2 and M3
      - An ideal current source sets M2's gm, and the gates of M2 and M3 are biased from bias sources through
        their own resistors and capacitors (4).
-     - A constant-gm beta multiplier with start-up. M2 carries 6.04 mA, mirrored from 100 uA through a
-       cascoded reference, M4 supplies 4.94 mA of it at s, and M3 carries the remaining 1.10 mA. Each coupled
+     - A constant-gm beta multiplier with start-up. M2 carries 6.12 mA, mirrored from 100 uA through a
+       cascoded reference, M4 supplies 4.87 mA of it at s, and M3 carries the remaining 1.25 mA. Each coupled
        gate is biased through 21.7 kohm from a reference or replica level.
      - No ideal source may stand in the IP. The constant-gm bias holds gm Rf over supply, temperature and
        the resistor corner.
    * - Cascode of M2
      - Not described in the text
-     - M2c, 550 by 0.15 um, between M2's drain and s
+     - M2c, 400 by 0.15 um, between M2's drain and s
      - Without it M2's gate-drain capacitance is multiplied by the swing ratio of s to the tap (about 14) and
        loads the tap with picofarads.
    * - M3
      - Source follower from y, with Avc = gM2/gM3 (3 (i), Fig. 4)
-     - ``nfet_01v8_lvt``, 40 by 0.2 um, in its own p-well with its body at its source
+     - ``nfet_01v8_lvt``, 50 by 0.2 um, in its own p-well with its body at its source
      - No body transconductance enters Avc, and the gate level keeps its headroom at 1.62 V.
    * - Output
      - Taken where M2 and M3 meet (3 (i), Fig. 4)
-     - ``nfet_01v8_lvt`` source follower with a mirrored sink, 2.18 mA, into 250 fF
+     - ``nfet_01v8_lvt`` source follower with a mirrored sink, 1.96 mA, into 250 fF
      - The specification asks for a source-follower buffer into the mixer's input.
    * - Noise-factor terms
      - Each term is referred through the main amplifier's gain alone (3 (i), equation 10).
