@@ -640,7 +640,8 @@ about a third of F - 1 in M2 and 29 % in Mn, because the wiring and plate capaci
 canceling phase and lower the gain to s at the band edge. The trim of the references lowered I2 by 0.16 mA and
 cost about 0.09 dB here against the drawing's own run (4.59 dB), and it was kept for the 0.22 mA that it leaves
 under the supply-current row. A smaller M4 (140 um) lowered the schematic's NF at ss_hot by 0.08 dB, but the
-layout script's placement does not take it yet. The row stays open in ``signoff/pending``.
+layout script's placement does not take it yet. The row stayed open in ``signoff/pending`` until the cells
+were resized ("NF margin at ss_hot on the schematic").
 
 Where the reference's formulas differ from this circuit
 -------------------------------------------------------
@@ -1147,3 +1148,207 @@ of two of each other, but the tails differ, and the case is not explained yet. B
 On the merged netlist the two-tone bench, with its two levels run at once, took 34 s at tt on the present
 drawing. On the drawing before M3's replica changed, the deck bench (two levels one after the other) took 943 s
 at tt on Magic's netlist and 57 s on the summed one, and the spread bench's 20 samples 98 s against 26 s.
+
+NF margin at ss_hot on the schematic
+------------------------------------
+
+The schematic gave NF of 4.12 dB at ss_hot and 1.6 GHz (``signoff sim signoff/abaxo.toml noise --corner ss_hot
+--schematic``), while the drawn core needs the schematic at or under 4.0 dB there, and near 3.75 dB for NF with
+wiring resistance to meet the row. Of F - 1 = 1.58 at that point, the ``.noise`` contributions in design decks
+built on the noise bench's fixture put 0.50 in M2, 0.45 in Mn and Mp, 0.17 in Rf1, 0.13 in the buffer and its
+sink, 0.11 each in Rf2 and M4 and 0.08 in M3. Six attempts were made, in three approaches, and the last is kept.
+
+The first approach raises the main gain, which divides the noise of every stage after the inverter. Rf1 was
+lengthened and Mp's reference narrowed for more inverter current, which holds S11, and the buffer's reference
+was widened to pay for that current. Attempt 1 reached 3.91 dB, but NF extracted stayed at 4.59 dB, IIP3 at
+ss_hot fell by 1.5 dB with the higher gain, and extracted S11 at ss_hot rose to -8.53 dB.
+
+The second approach narrows M2 at about the same current. Less gate and drain capacitance loads the tap and d2 at
+1.6 GHz, and Avc falls toward the transistor circuit's own NF optimum (see "Avc stays below the noise-cancel
+gain"). M2's reference was narrowed with it, M2c's gate-level resistor lengthened so that M2 keeps 100 mV above
+saturation at ss_cold, and the buffer's current again lowered to pay for the larger I2. Attempt 2 reached
+4.00 dB on the schematic and 4.57 dB extracted, but s fell from 0.623 to 0.577 V at tt and IIP3 at ss_hot fell to
+-9.19 dBm. Attempt 3 joins both approaches. It reached 3.84 and 4.41 dB, but IIP3 at tt fell to -5.67 dBm on the
+extracted core, under the stretch row. A first setting of attempt 3 with Rf1 at 30 um and M4 at 200 um gave 3.78
+and 4.37 dB at ss_hot, but its two drive levels read -9.44 and -10.66 dBm there, 1.22 dB apart, and the iip3 bench
+refused the record.
+
+The third approach recovers the linearity with sizes that cost no noise. Each size was changed alone and IIP3 read
+at tt (``signoff sim signoff/abaxo.toml iip3 --corner tt --schematic``, -3.78 dBm for the previous cells). M3
+widened from 40 to 50 um lowers its gate-source voltage, so s sits about 20 mV higher, and raised IIP3 by 0.53 dB.
+The sink at 120 um instead of 160 um runs at a higher overdrive and gave 0.10 dB. Rf2 shortened to 8 ohm cost 0.16
+dB. Against these, Rf1 at 28 um cost 0.60 dB, the narrow M2 0.59 dB and the buffer at 1.72 mA 0.28 dB. All three
+linearity sizes also lower NF at ss_hot, by 0.03, 0.02 and 0.07 dB in design decks on the noise bench's fixture.
+Attempt 4 reached 3.87 dB without the narrow M2, but only 4.50 dB extracted, and its gain spread at ss_hot reached
+-1.09 dB. Attempt 5 adds the narrow M2 at 6.1 mA. Attempt 6 lengthens Rf1 to 31 um and narrows Mp's reference to
+2.8 um for 2.40 mA in the inverter, and it is kept. Rf2 is drawn 36 by 6 um rather than 30 by 5 um for the same 8.0
+ohm, because the shorter body put its contacts at 10.8 % of the body (``make gds``), over the 10 % that the
+feedback resistors are held to. Every reference keeps its fingers in the model bin that it had.
+
+.. list-table:: Attempts on NF at ss_hot
+   :header-rows: 1
+   :widths: 4 36 8 8 7 9 14 8
+
+   * - #
+     - Sizes changed from the previous cells
+     - NF, schematic (dB)
+     - NF, extracted (dB)
+     - Avc at tt
+     - IIP3 at ss_hot (dBm)
+     - Gain spread, worst corner (dB)
+     - Supply current (mA)
+   * -
+     - none
+     - 4.12
+     - 4.75
+     - 7.43
+     - -7.31
+     - -0.81 to -0.02 (ff_cold)
+     - 10.73
+   * - 1
+     - ``xrf1`` l 25 to 30 um; ``xmpr`` w 3.1 to 2.7 um; ``xmsr`` w 4 to 5 um
+     - 3.91
+     - 4.59
+     - 7.43
+     - -8.77
+     - -0.80 to -0.22 (ss_hot)
+     - 10.54
+   * - 2
+     - ``xm2`` and ``xm2c`` w 550 to 400 um (160 fingers); ``xm2r`` and ``xm2rc`` w 9.2 to 6.8 um; ``xm4`` w 210
+       to 200 um (40 fingers); ``xrcm`` l 23 to 26 um; ``xmsr`` w 4 to 5 um
+     - 4.00
+     - 4.57
+     - 5.86
+     - -9.19
+     - -0.69 to -0.16 (ff_cold)
+     - 10.59
+   * - 3
+     - attempt 2 with ``xm4`` at 210 um, and ``xrf1`` l 28 um, ``xmpr`` w 2.7 um
+     - 3.84
+     - 4.41
+     - 6.18
+     - -9.31
+     - -0.63 to -0.21 (ff_cold)
+     - 10.88
+   * - 4
+     - ``xrf1`` l 28 um; ``xrf2`` l 6 to 5 um; ``xmpr`` w 2.7 um; ``xm3`` w 40 to 50 um (20 fingers); ``xms`` w
+       160 to 120 um (24 fingers); ``xmsr`` w 4 to 3.4 um
+     - 3.87
+     - 4.50
+     - 6.56
+     - -7.51
+     - -1.09 to -0.17 (ss_hot)
+     - 10.79
+   * - 5
+     - attempt 4 with ``xmpr`` at 3.1 um, and ``xm2`` and ``xm2c`` w 400 um, ``xm2r`` and ``xm2rc`` w 7 um,
+       ``xrcm`` l 26 um
+     - 3.86
+     - 4.45
+     - 5.68
+     - -7.41
+     - -0.72 to 0.04 (ff_cold)
+     - 10.63
+   * - 6
+     - attempt 5 with ``xrf1`` l 31 um, ``xrf2`` 36 by 6 um, ``xmpr`` w 2.8 um
+     - 3.74
+     - 4.35
+     - 5.68
+     - -8.24
+     - -0.68 to -0.19 (ff_cold)
+     - 10.83
+
+Each figure was run on that attempt's cells and, for the extracted ones, on its own drawing from ``make gds`` with
+the same sizes in the tables of ``layout/core.py``. Every attempt's drawing passed DRC and LVS (``signoff run
+signoff/abaxo_core.toml --only drc,lvs``). NF is ``nf_max_db`` of ``signoff sim signoff/abaxo.toml noise --corner
+ss_hot``, with ``--schematic`` and without. Avc is ``gm2_gm3`` of ``op --corner tt --schematic``, IIP3 is from
+``iip3 --corner ss_hot --schematic``, the spread is the range of ``gain_dev_db`` from ``spread --corner C`` (20
+samples, extracted) at the corner of the widest deviation among the four, and the supply current is ``idd_ma`` of
+``tone --corner tt`` on the extracted core. The first row is the previous cells, run the same way.
+
+The kept cells meet every row of the specification at every locked corner on the extracted core (capacitance
+only, merged netlist), from ``signoff sim signoff/abaxo.toml BENCH --corner C`` for the ac, noise, stab, iip3,
+tone, startup, spread and model benches. NF meets its row at ss_hot with 0.15 dB to spare.
+
+.. list-table:: Kept cells on the extracted core
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+   * - Lowest gain (dB)
+     - 19.74
+     - 19.08
+     - 18.60
+     - 19.93
+   * - Highest S11 (dB)
+     - -10.46
+     - -9.43
+     - -8.66
+     - -10.85
+   * - Highest NF (dB)
+     - 3.26
+     - 2.96
+     - 4.35
+     - 2.50
+   * - NF at 1 GHz (dB)
+     - 2.78
+     - 2.50
+     - 3.66
+     - 2.17
+   * - IIP3 (dBm)
+     - -4.60
+     - -5.56
+     - -7.62
+     - -1.80
+   * - Gain spread (dB)
+     - -0.24 to 0.21
+     - -0.61 to 0.04
+     - -0.52 to -0.16
+     - -0.68 to -0.19
+   * - Lowest mu
+     - 1.51
+     - 1.48
+     - 1.40
+     - 1.62
+   * - Supply current, tone bench (mA)
+     - 10.83
+     - 7.76
+     - 10.05
+     - 10.74
+   * - Settled current after the supply ramps (mA)
+     - 10.83
+     - 7.76
+     - 10.05
+     - 10.74
+   * - Gain of a 1 GHz tone, transient (dB)
+     - 21.50
+     - 21.24
+     - 21.17
+     - 21.11
+   * - Model's gain less the transistors' (dB)
+     - -0.005
+     - 0.018
+     - -0.022
+     - 0.000
+
+Both stretch rows are met at tt. NF at 1 GHz fell from 3.10 to 2.78 dB, and IIP3 moved from -4.14 to -4.60 dBm.
+IIP3 at ss_cold moved from -5.68 to -5.56 dBm and at ss_hot from -6.97 to -7.62 dBm. Extracted S11 at ss_hot
+rose from -9.08 to -8.66 dB, 0.66 dB inside its row. The supply current at tt rose by 0.10 mA: the inverter
+carries 2.40 instead of 2.20 mA and M2 6.12 instead of 6.00 mA, while the buffer carries 1.96 instead of 2.18 mA.
+
+Headroom holds at ss_cold (``op --corner ss_cold --schematic``). M2 keeps 112 mV above saturation, the least of the
+margins that the bench prints, and M2c 299 mV. g3 sits 239 mV and the buffer's gate 253 mV under the rail. The
+sink's gate-source voltage at ss_cold rose by 15 mV, from 0.733 to 0.748 V, within the 80 mV that the buffer's gate
+level allows (design decks on the op bench, not kept).
+
+With wire, contact and gate resistance extracted (``make rc``, Magic's netlist of the present drawing), NF is
+4.09 dB at tt and 5.29 dB at ss_hot, against 4.64 and 5.89 dB before, so the row is met at tt and still missed at
+ss_hot. S11 at ss_hot reads -8.11 dB there, 0.11 dB inside its row, and the lowest gain 17.18 dB.
+
+Avc fell from 7.43 to 5.68 at tt, and the longer Rf1 raised the window to 12.00 (noise-cancel gain) to
+14.80 (distortion-cancel gain), by ``python3 -m abaxo.sizing``. The placement stays open in ``signoff/pending``.
+Attempts 2, 3 and 5 show that a lower Avc with a narrower M2 lowers NF on the drawn core, in line with the sweep
+of M3's width in "Avc stays below the noise-cancel gain", which put the transistor circuit's NF optimum below
+the noise-cancel gain.

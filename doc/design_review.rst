@@ -295,7 +295,7 @@ redraw of ``abaxo_core`` and has not been run yet.
      - costs margin
      - Two or more recorded circuit attempts that bring the schematic's NF at ss_hot to 4.0 dB or less within
        11 mA, with every other row kept.
-     - planned: the attempts in ``doc/design_notes.rst``; row ``nf``; ``make sizing``
+     - the attempts in ``doc/design_notes.rst`` ("NF margin at ss_hot on the schematic"); row ``nf``; ``make sizing``
    * - 35
      - Supply resistance trims the mirrors by accident. With resistance extracted at ss_hot M4's sources sit
        12.5 mV below its reference's supply, the supply current falls from 9.97 to 9.41 mA, and shorting vdd's
