@@ -1342,6 +1342,8 @@ Headroom holds at ss_cold (``op --corner ss_cold --schematic``). M2 keeps 112 mV
 margins that the bench prints, and M2c 299 mV. g3 sits 239 mV and the buffer's gate 253 mV under the rail. The
 sink's gate-source voltage at ss_cold rose by 15 mV, from 0.733 to 0.748 V, within the 80 mV that the buffer's gate
 level allows (design decks on the op bench, not kept).
+``make crossings`` passes on the kept cells, and at the six crossings M2's margin is least at ss_cold_low
+(106 mV) and g3 sits at least 161 mV under the rail, as before.
 
 With wire, contact and gate resistance extracted (``make rc``, Magic's netlist of the present drawing), NF is
 4.09 dB at tt and 5.29 dB at ss_hot, against 4.64 and 5.89 dB before, so the row is met at tt and still missed at
