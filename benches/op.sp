@@ -25,10 +25,12 @@ let i2 = @m.xdut.xcore.xcancel.xm2.msky130_fd_pr__nfet_01v8[id] * 1e3
 let i3 = @m.xdut.xcore.xcancel.xm3.msky130_fd_pr__nfet_01v8_lvt[id] * 1e3
 let i4 = @m.xdut.xcore.xcancel.xm4.msky130_fd_pr__pfet_01v8[id] * 1e3
 let iinv = @m.xdut.xcore.xmatch.xmn.msky130_fd_pr__nfet_01v8[id] * 1e3
+let isink = @m.xdut.xcore.xbuffer.xms.msky130_fd_pr__nfet_01v8_lvt[id] * 1e3
 echo "i2_ma = $&i2"
 echo "i3_ma = $&i3"
 echo "i4_ma = $&i4"
 echo "i_inverter_ma = $&iinv"
+echo "i_sink_ma = $&isink"
 
 * m3's gate level and its feed from lna_bias
 let g3_under_rail = (v(vdd) - v(xdut.xcore.g3)) * 1e3
