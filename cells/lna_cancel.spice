@@ -2,8 +2,8 @@
 
 * m2 and its cascoded reference
 xm2 d2 g2 vss vss sky130_fd_pr__nfet_01v8 w=400 l=0.15 nf=160 ad=58 as=58.725 pd=46.4 ps=51.98 $ 72 mS at 6.1 mA; narrow, so the tap and d2 carry little capacitance at 1.6 GHz
-xm2r d2r vb2 vss vss sky130_fd_pr__nfet_01v8 w=7 l=0.15 nf=4 ad=1.015 as=1.5225 pd=1.16 ps=5.24 $ 1.75 um fingers in m2's bin, 6.1 mA from 100 uA
-xm2rc vb2 vc d2r vss sky130_fd_pr__nfet_01v8 w=7 l=0.15 nf=4 ad=1.015 as=1.5225 pd=1.16 ps=5.24 $ holds d2r at m2's drain level, so the copy is exact
+xm2r d2r vb2 vss vss sky130_fd_pr__nfet_01v8 w=6.61 l=0.15 nf=3 ad=1.2779 as=1.2779 pd=3.3633 ps=3.3633 $ 2.2 um fingers in m2's bin, 6.1 mA from 100 uA
+xm2rc vb2 vc d2r vss sky130_fd_pr__nfet_01v8 w=6.61 l=0.15 nf=3 ad=1.2779 as=1.2779 pd=3.3633 ps=3.3633 $ holds d2r at m2's drain level, so the copy is exact
 
 * m2c cascode
 xm2c s vc d2 vss sky130_fd_pr__nfet_01v8 w=400 l=0.15 nf=160 ad=58 as=58.725 pd=46.4 ps=51.98 $ as m2, so its vdsat matches and d2 sits low
@@ -24,5 +24,5 @@ xm3d vr3 vr3 vss vss sky130_fd_pr__nfet_01v8_lvt w=2.4 l=0.15 nf=2 ad=0.348 as=0
 
 * m4 pull-up
 xm4 s g4 vdd vdd sky130_fd_pr__pfet_01v8 w=210 l=0.3 nf=42 ad=30.45 as=31.9 pd=12.18 ps=22.76 $ carries 4.9 of m2's 6.1 mA, so m3 runs at a low gm
-xm4r vb4 vb4 vdd vdd sky130_fd_pr__pfet_01v8 w=1.9 l=0.3 nf=2 ad=0.2755 as=0.551 pd=0.58 ps=3.06 $ 0.95 um fingers in another bin than m4's 5 um, so 1.9 um copies 4.9 mA from 50 uA
+xm4r vb4 vb4 vdd vdd sky130_fd_pr__pfet_01v8 w=1.9 l=0.3 nf=2 ad=0.2755 as=0.551 pd=0.58 ps=3.06 $ 0.95 um fingers, outside m4's bin, because one 5 um finger copies only 2.1 mA from 50 uA and leaves m3 3.9 mA
 .ends

@@ -9,5 +9,5 @@ xrf2 in tap sky130_fd_pr__res_generic_po w=36 l=6 $ 8.0 ohm: tap at 0.83 of the 
 xrf1 tap y sky130_fd_pr__res_generic_po w=2 l=31 $ 769 ohm: main gain of -15, which divides the noise of m2, m4 and the buffer
 
 * mp reference
-xmpr vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2.8 l=0.25 nf=2 ad=0.406 as=0.812 pd=0.58 ps=3.96 $ 1/53.6 of mp, 2.4 mA from 50 uA
+xmpr vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2.99 l=0.25 nf=1 ad=0.8671 as=0.8671 pd=6.56 ps=6.56 $ one finger at the top of mp's 2 to 3 um bin, 2.4 mA from 50 uA
 .ends

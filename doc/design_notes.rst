@@ -1183,7 +1183,9 @@ Attempt 4 reached 3.87 dB without the narrow M2, but only 4.50 dB extracted, and
 -1.09 dB. Attempt 5 adds the narrow M2 at 6.1 mA. Attempt 6 lengthens Rf1 to 31 um and narrows Mp's reference to
 2.8 um for 2.40 mA in the inverter, and it is kept. Rf2 is drawn 36 by 6 um rather than 30 by 5 um for the same 8.0
 ohm, because the shorter body put its contacts at 10.8 % of the body (``make gds``), over the 10 % that the
-feedback resistors are held to. Every reference keeps its fingers in the model bin that it had.
+feedback resistors are held to. M2's references, narrowed with M2 to 7 um in four fingers of 1.75 um, left M2's
+model bin of 2 to 3 um, and the sink's and Mp's references were in other bins than their devices already. The
+three references were then put into their devices' bins (below).
 
 .. list-table:: Attempts on NF at ss_hot
    :header-rows: 1
@@ -1354,3 +1356,131 @@ Avc fell from 7.43 to 5.68 at tt, and the longer Rf1 raised the window to 12.00 
 Attempts 2, 3 and 5 show that a lower Avc with a narrower M2 lowers NF on the drawn core, in line with the sweep
 of M3's width in "Avc stays below the noise-cancel gain", which put the transistor circuit's NF optimum below
 the noise-cancel gain.
+
+The kept cells were then given each mirror reference's fingers in its device's bin, as the kit's model files bin the
+1.8 V devices by finger width. The sink is now 30 fingers of 4 um instead of 24 of 5 um, so that one reference
+finger between 3.01 and 5 um shares its bin. At the same total width the new fingers carry another current per um
+(I2 fell by 6.5 %, the inverter current rose by 7.6 % and the sink's fell by 11 % at tt in a design deck on the op
+bench, not kept), so each reference's width was trimmed again at tt on the op bench (``signoff sim
+signoff/abaxo.toml op --corner C --schematic``, with the sink's current added to its figures). Mp's reference cannot
+be wider than 3 um in its bin. It stops at 2.99 um, which leaves the inverter 1.5 % above its previous current.
+
+.. list-table:: References in their devices' bins (op bench on the schematic, currents in mA)
+   :header-rows: 1
+
+   * - Reference
+     - Fingers before
+     - Fingers after
+     - Device's fingers and bin
+     - Width
+     - Branch
+     - tt before
+     - tt after
+     - ss_cold before
+     - ss_cold after
+   * - ``xm2r``, ``xm2rc``
+     - 4 of 1.75 um
+     - 3 of 2.20 um
+     - 2.5 um, 2 to 3 um
+     - 7 to 6.61 um
+     - I2 (I3)
+     - 6.12 (1.25)
+     - 6.12 (1.25)
+     - 4.39 (1.21)
+     - 4.36 (1.18)
+   * - ``xmpr``
+     - 2 of 1.40 um
+     - 1 of 2.99 um
+     - 2.5 um, 2 to 3 um
+     - 2.8 to 2.99 um
+     - inverter
+     - 2.40
+     - 2.44
+     - 1.58
+     - 1.66
+   * - ``xmsr``
+     - 2 of 1.70 um
+     - 1 of 3.08 um
+     - 4 um (was 5 um), 3.01 to 5 um
+     - 3.4 to 3.08 um
+     - sink
+     - 1.96
+     - 1.97
+     - 1.51
+     - 1.42
+   * - ``xm4r``
+     - 2 of 0.95 um
+     - unchanged
+     - 5 um, 5 to 7 um
+     - 1.9 um
+     - I4
+     - 4.87
+     - 4.87
+     - 3.18
+     - 3.18
+
+M4's reference stays outside M4's bin. One finger of 5 um, the narrowest in that bin, copies 2.13 mA from ib_pu and
+leaves M3 3.92 mA at tt (a design deck on the op bench, not kept), which is what the design review found for equal
+finger widths.
+
+One width for each reference cannot hold its branch at every corner, because the new fingers track their devices
+differently from the old ones. I3 rose by 11 % at ss_hot (0.94 to 1.05 mA) and fell by 6 % at ff_cold (1.65 to 1.54
+mA), while I2 moved by at most 2.0 %. The inverter current rose by 7 % at ff_cold (2.32 to 2.49 mA), and the sink's
+fell by 6 % at ss_cold (1.51 to 1.42 mA). Every headroom margin of the op bench stays within 2.2 % of its previous
+value, except M2c's at ss_hot, which fell from 241 to 230 mV. M2 keeps 112 mV above saturation at ss_cold, the least
+margin at that corner, and ib_m3's feed keeps 98 mV at ss_hot as before. Avc at tt is 5.68 as before, and 6.13
+instead of 6.42 at ss_hot.
+
+The benches simulate the kit's combined models, which ngspice also bins by finger width (hsa behaviour), but in
+coarser steps than the model files: 1 to 3, 3 to 5, 5 to 7 um and wider for each device here. In those models
+M2's and Mp's references already shared their devices' bins, and only the sink's pair, sink included, changed
+bin. The drawing in ``layout/core.py`` still holds the previous references and sink, so the extracted figures
+above are of those.
+
+Every binding row is met on the schematic with the new references (``signoff sim signoff/abaxo.toml BENCH
+--corner C --schematic``). The spread is the range of ``gain_dev_db`` over 20 samples at ff_cold, its widest
+corner.
+
+.. list-table:: Schematic before and after the references moved into their bins (before / after)
+   :header-rows: 1
+
+   * - Figure (bench)
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+   * - Highest NF, dB (noise)
+     - 2.85 / 2.84
+     - 2.58 / 2.55
+     - 3.74 / 3.75
+     - 2.21 / 2.18
+   * - Lowest gain, dB (ac)
+     - 22.28 / 22.30
+     - 21.97 / 22.10
+     - 21.82 / 21.78
+     - 21.94 / 22.09
+   * - Highest S11, dB (ac)
+     - -13.27 / -13.26
+     - -13.39 / -13.58
+     - -12.17 / -12.07
+     - -12.35 / -12.24
+   * - Lowest mu (stab)
+     - 1.98 / 1.98
+     - 1.92 / 1.89
+     - 1.77 / 1.78
+     - 2.16 / 2.15
+   * - IIP3, dBm (iip3)
+     - -4.39 / -4.38
+     -
+     - -8.24 / -8.39
+     -
+   * - Supply current, mA (tone)
+     - 10.83 / 10.86
+     -
+     -
+     -
+   * - Gain spread, dB (spread)
+     -
+     -
+     -
+     - -0.81 to -0.55 / -0.67 to -0.45
