@@ -23,6 +23,6 @@ xrs vr3 vss vss sky130_fd_pr__res_high_po w=0.69 l=34 $ 16.7 kohm: s near 0.57 V
 xm3d vr3 vr3 vss vss sky130_fd_pr__nfet_01v8_lvt w=2.4 l=0.15 nf=2 ad=0.348 as=0.696 pd=0.58 ps=3.56 $ takes over from xrs when hot, so ib_m3's feed stays saturated at 105 c
 
 * m4 pull-up
-xm4 s g4 vdd vdd sky130_fd_pr__pfet_01v8 w=210 l=0.3 nf=42 ad=30.45 as=31.9 pd=12.18 ps=22.76 $ carries 4.9 of m2's 6.1 mA, so m3 runs at a low gm
-xm4r vb4 vb4 vdd vdd sky130_fd_pr__pfet_01v8 w=1.9 l=0.3 nf=2 ad=0.2755 as=0.551 pd=0.58 ps=3.06 $ 0.95 um fingers, outside m4's bin, because one 5 um finger copies only 2.1 mA from 50 uA and leaves m3 3.9 mA
+xm4 s g4 vdd vdd sky130_fd_pr__pfet_01v8 w=210 l=0.3 nf=42 ad=30.45 as=31.9 pd=12.18 ps=22.76 $ carries 5.2 of m2's 6.1 mA, so m3 runs at a low gm
+xm4r vb4 vb4 vdd vdd sky130_fd_pr__pfet_01v8 w=1.78 l=0.3 nf=2 ad=0.2581 as=0.5162 pd=0.58 ps=2.94 $ 0.89 um fingers, outside m4's bin, because one 5 um finger copies only 2.1 mA from 50 uA and leaves m3 3.9 mA
 .ends

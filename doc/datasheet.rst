@@ -607,16 +607,17 @@ values and Avc as listed below. Built values are from the cells and run D at tt.
    * - Avc
      - 4.83 to 6.00 (4, Table 1). NF is lowest at 4.83 and IIP3 best at 6.00, although the text of section 4
        names the two conditions the other way round.
-     - gM2/gM3 = 5.68 at tt (71.7 mS over 12.63 mS), 4.66 to 6.42 over the corners, below the window of 12.00
+     - gM2/gM3 = 6.63 at tt (71.8 mS over 10.82 mS), 5.35 to 7.15 over the corners, below the window of 12.00
        (noise-cancel gain) to 14.80 (distortion-cancel gain)
      - The window scales with 1 + Rf1/(Rs + Rf2). The transistor circuit's own NF optimum lies below the
-       noise-cancel gain, and the cells kept for NF at ss_hot lowered Avc from 7.43. The attempts are recorded
+       noise-cancel gain, and the cells kept for NF at ss_hot lowered Avc from 7.43, which M4's reference, trimmed
+       for IIP3 at the hot fast crossings, raised again to 6.63. The attempts are recorded
        in ``doc/design_notes.rst``, and the placement stays open in ``signoff/pending`` (``avc_window``).
    * - Bias of M2 and M3
      - An ideal current source sets M2's gm, and the gates of M2 and M3 are biased from bias sources through
        their own resistors and capacitors (4).
-     - A constant-gm beta multiplier with start-up. M2 carries 6.12 mA, mirrored from 100 uA through a
-       cascoded reference, M4 supplies 4.87 mA of it at s, and M3 carries the remaining 1.25 mA. Each coupled
+     - A constant-gm beta multiplier with start-up. M2 carries 6.13 mA, mirrored from 100 uA through a
+       cascoded reference, M4 supplies 5.20 mA of it at s, and M3 carries the remaining 0.93 mA. Each coupled
        gate is biased through 21.7 kohm from a reference or replica level.
      - No ideal source may stand in the IP. The constant-gm bias holds gm Rf over supply, temperature and
        the resistor corner.

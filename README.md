@@ -48,7 +48,7 @@ resistor's substrate terminal.
 | Bias output | Typical current | Direction | Feeds |
 |---|---|---|---|
 | ib_inv | 50 uA | sinks | Mp's reference (ratio 50.2) |
-| ib_pu | 50 uA | sinks | M4's reference (1.9 um against 210 um, about 98 in current) |
+| ib_pu | 50 uA | sinks | M4's reference (1.78 um against 210 um, about 104 in current) |
 | ib_m2 | 100 uA | sources | M2's cascoded reference (ratio 60.5) |
 | ib_cas | 25 uA | sources | M2c's gate-level stack |
 | ib_m3 | 50 uA | sources | M3's gate-level replica (one finger of M3 over a resistor, with a diode across the resistor that takes over when hot) |
