@@ -1258,6 +1258,14 @@ three references were then put into their devices' bins (below).
      - -8.24
      - -0.68 to -0.19 (ff_cold)
      - 10.83
+   * - 7
+     - the kept cells with their references in their bins (below), and ``xm4r`` w 1.9 to 1.78 um (two fingers)
+     - 3.74
+     - not drawn yet
+     - 6.63
+     - -8.05
+     - -0.68 to -0.29 (ff_cold)
+     - 10.87
 
 Each figure was run on that attempt's cells and, for the extracted ones, on its own drawing from ``make gds`` with
 the same sizes in the tables of ``layout/core.py``. Every attempt's drawing passed DRC and LVS (``signoff run
@@ -1265,7 +1273,8 @@ signoff/abaxo_core.toml --only drc,lvs``). NF is ``nf_max_db`` of ``signoff sim 
 ss_hot``, with ``--schematic`` and without. Avc is ``gm2_gm3`` of ``op --corner tt --schematic``, IIP3 is from
 ``iip3 --corner ss_hot --schematic``, the spread is the range of ``gain_dev_db`` from ``spread --corner C`` (20
 samples, extracted) at the corner of the widest deviation among the four, and the supply current is ``idd_ma`` of
-``tone --corner tt`` on the extracted core. The first row is the previous cells, run the same way.
+``tone --corner tt`` on the extracted core. The first row is the previous cells, run the same way. Attempt 7 has no
+drawing yet, so its spread and supply current are from the same benches with ``--schematic``.
 
 The kept cells meet every row of the specification at every locked corner on the extracted core (capacitance
 only, merged netlist), from ``signoff sim signoff/abaxo.toml BENCH --corner C`` for the ac, noise, stab, iip3,
@@ -1484,3 +1493,160 @@ corner.
      -
      -
      - -0.81 to -0.55 / -0.67 to -0.45
+
+Attempt 7 narrows M4's reference for IIP3 at the hot fast crossings. With the references in their bins, IIP3 on the
+schematic (``signoff sim crossings/abaxo_crossings.toml iip3 --corner ff_hot_lv --schematic``) was -10.10 dBm at
+ff_hot_lv, under its row of -10 dBm (-10.35 dBm before the references moved, and -8.65 dBm before the resize). At
+ff_hot_high the iip3 bench refused the record, because its two levels read -10.34 and -11.67 dBm, 1.33 dB apart. The
+resize lowered Avc at tt from 7.43 to 5.68, further below the distortion-cancel gain of 14.80, so less of the
+inverter's distortion is canceled at s. A narrower reference copies more of I2 into M4, which leaves less current in
+M3 and raises Avc.
+
+Four widths were compared on the schematic (``signoff sim signoff/abaxo.toml BENCH --corner C --schematic``, and
+the crossings' configuration at ff_hot_lv). Every step down raised IIP3 at ff_hot_lv and lowered it at
+ss_cold, while IIP3 at ss_hot stayed near -8.05 dBm from 1.78 um down. Below 1.78 um IIP3 at tt fell, and at
+1.72 um it misses its stretch row. Below 1.75 um NF at ss_hot rose. The reference is kept at 1.78 um, which leaves
+IIP3 at tt where it was and lowers NF at ss_hot by 0.01 dB.
+
+.. list-table:: Widths of M4's reference (schematic, IIP3 in dBm)
+   :header-rows: 1
+
+   * - ``xm4r`` w (um)
+     - I4 at tt (mA)
+     - I3 at tt (mA)
+     - Avc at tt
+     - NF at ss_hot (dB)
+     - IIP3 at tt
+     - IIP3 at ss_cold
+     - IIP3 at ss_hot
+     - IIP3 at ff_hot_lv
+   * - 1.9
+     - 4.87
+     - 1.25
+     - 5.68
+     - 3.75
+     - -4.38
+     - -4.98
+     - -8.39
+     - -10.10
+   * - 1.78
+     - 5.20
+     - 0.93
+     - 6.63
+     - 3.74
+     - -4.38
+     - -5.22
+     - -8.05
+     - -8.95
+   * - 1.75
+     - 5.29
+     - 0.84
+     - 7.01
+     - 3.74
+     - -4.66
+     - -5.45
+     - -8.05
+     - -8.66
+   * - 1.72
+     - 5.38
+     - 0.75
+     - 7.48
+     - 3.76
+     - -5.17
+     - -5.82
+     - -8.11
+     - -8.37
+   * - 1.70
+     - 5.44
+     - 0.69
+     - 7.87
+     - 3.78
+     -
+     -
+     -
+     - -8.18
+
+At ff_hot_high no width brings the two levels within 1 dB of each other. At 1.78 um they read -9.35 and -10.70 dBm
+(1.35 dB apart, read from the bench's raw files), and at 1.70 um -8.81 and -10.05 dBm. The same gap already
+appears at the pad (1.05 dB) in a copy of the two-tone deck that also writes the inner nodes (not kept), so it
+starts in the inverter, whose swing at y is largest with the high resistors.
+Rf1 shortened from 31 to 30 or 29 um closed the gap only to 1.31 and 1.27 dB and raised NF at ss_hot by 0.02 and
+0.05 dB, so Rf1 stays at 31 um. The refusal at ff_hot_high remains open.
+
+The kept width moves the schematic's figures as below (before / after, ``signoff sim signoff/abaxo.toml
+BENCH --corner C --schematic``). The spread is the range of ``gain_dev_db`` over 20 samples.
+
+.. list-table:: Schematic before and after attempt 7 (before / after)
+   :header-rows: 1
+
+   * - Figure (bench)
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+   * - Highest NF, dB (noise)
+     - 2.84 / 2.83
+     - 2.55 / 2.49
+     - 3.75 / 3.74
+     - 2.18 / 2.17
+   * - Lowest gain, dB (ac)
+     - 22.30 / 22.40
+     - 22.10 / 22.17
+     - 21.78 / 21.81
+     - 22.09 / 22.19
+   * - Highest S11, dB (ac)
+     - -13.26 / -13.35
+     - -13.58 / -13.68
+     - -12.07 / -12.16
+     - -12.24 / -12.25
+   * - Lowest mu (stab)
+     -
+     -
+     - 1.78 / 1.77
+     - 2.15 / 2.14
+   * - IIP3, dBm (iip3)
+     - -4.38 / -4.38
+     - -4.98 / -5.22
+     - -8.39 / -8.05
+     - -1.05 / -1.05
+   * - Supply current, mA (tone)
+     - 10.86 / 10.87
+     -
+     -
+     -
+   * - Gain spread, dB (spread)
+     -
+     -
+     -
+     - -0.67 to -0.45 / -0.68 to -0.29
+   * - Avc (op)
+     - 5.68 / 6.63
+     - 4.70 / 5.35
+     - 6.13 / 7.15
+     - 4.95 / 5.61
+
+.. list-table:: Crossings before and after attempt 7 (before / after)
+   :header-rows: 1
+
+   * - Corner
+     - IIP3, dBm (iip3)
+     - Gain spread, dB (spread)
+     - Avc (op)
+     - M2c's margin, mV (op)
+   * - ff_hot_lv
+     - -10.10 / -8.95
+     - -1.27 to -0.94 / -1.31 to -0.89
+     - 6.10 / 6.76
+     - 134 / 158
+   * - ff_hot_high
+     - refused (-10.34 and -11.67) / refused (-9.35 and -10.70)
+     -
+     - 5.70 / 6.47
+     - 138 / 160
+
+Headroom holds at every locked corner and crossing (``op``). s sits 18 to 28 mV higher, which gives M2c that
+margin, and M2 keeps 114 mV above saturation at ss_cold and 107 mV at ss_cold_low. M4 carries more current and
+keeps 702 mV above saturation at ss_cold and 397 mV at ss_hot_low, its least. ib_m3's feed keeps 98 mV at ss_hot
+and 36 mV at ss_hot_low, as before. The smaller I3 widens the gain spread, because the mismatch of I2 and I4 lands
+on it, and the widest sample at ff_hot_lv now sits 0.19 dB inside the row. The table of the crossings in
+"Crossings" still holds the cells before attempt 7.
