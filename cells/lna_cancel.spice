@@ -15,7 +15,7 @@ xrvc ibc vc vss sky130_fd_pr__res_high_po w=0.35 l=30 $ 31 kohm with xcvc, casco
 xcvc vc vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pF, holds vc at rf ground
 
 * m3 follower in its own p-well
-xm3 vdd g3 s s sky130_fd_pr__nfet_01v8_lvt w=50 l=0.2 nf=20 ad=7.25 as=7.975 pd=5.8 ps=11.38 $ 12.6 mS at 1.25 mA; wide for a low vgs, which leaves s its swing at 1.62 V
+xm3 vdd g3 s s sky130_fd_pr__nfet_01v8_lvt w=50 l=0.2 nf=20 ad=7.25 as=7.975 pd=5.8 ps=11.38 $ 10.8 mS at 0.93 mA; wide for a low vgs, which leaves s its swing at 1.62 V
 
 * m3 gate level
 xm3r vb3 vb3 vr3 vr3 sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.2 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ one finger of m3 at its density, so vr3 is the level of s
