@@ -1,7 +1,7 @@
-import os
 import sys
 
-import klayout.db as db
+from devices import Drawing, above_head, grid, nm, print_budget
+from stack import draw_stack
 
 # transistors: total width w, length l and fingers nf (um)
 MOS = {
@@ -24,10 +24,10 @@ MOS = {
     "msr": dict(kind="lvt", w=4, l=0.3, nf=2),
 }
 
-# poly resistors: width w and body length l (um)
+# poly resistors: width w and body length l (um), rows of contacts across each head
 RES = {
-    "rf2": dict(kind="generic", w=30, l=6, rows=4),
-    "rf1": dict(kind="generic", w=2, l=25, rows=2),
+    "rf2": dict(kind="generic", w=30, l=6, rows=12),
+    "rf1": dict(kind="generic", w=2, l=25, rows=4),
     "rcm": dict(kind="high", w=0.69, l=23),
     "rvc": dict(kind="high", w=0.35, l=30),
     "rs": dict(kind="high", w=0.69, l=34),
@@ -57,677 +57,330 @@ SHORT_STRIPS = {"mn": "d", "mp": "d", "m2": "d", "m2c": "sd", "m3": "d", "m4": "
 # gm at tt (S) of the gates whose resistance is budgeted
 GM = {"m2": 0.083, "m2c": 0.083, "mn": 0.025, "mp": 0.0116}
 
-# series resistance of the kit (Magic's tech file)
-POLY_SQ = 48.2
-LICON_POLY = 152.0
-MET1_SQ = 0.125
-
-LAYERS = {
-    "dnw": (64, 18), "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44),
-    "poly": (66, 20), "polyres": (66, 13), "licon": (66, 44), "npc": (95, 20),
-    "nsdm": (93, 44), "psdm": (94, 20), "lvtn": (125, 44), "rpm": (86, 20),
-    "li": (67, 20), "mcon": (67, 44), "m1": (68, 20), "via1": (68, 44),
-    "m2": (69, 20), "via2": (69, 44), "m3": (70, 20), "via3": (70, 44),
-    "m4": (71, 20), "capm": (89, 44), "m4label": (71, 5),
-}
-
-SD = 290          # source/drain strip between gates
-BAND = 500        # m2 source and drain bands over the fingers
-# m1 gate rail over the poly bar (distance from the diffusion), kept inside the bar so that
-# its edges see the bar and not the substrate
-RAIL = (220, 450)
-RAIL_Y = 335
-GATE_EVERY = 9    # centres per gate drop
-MIM_GAP = 900     # capm to capm within a row
-MIM_EDGE = 150    # m3 bottom plate past the capm
-TRACK = 400       # m4 track width
-TRACK_GAP = 400   # m4 track to track
-# wider tracks: the supplies, and the signal nets that carry the signal current
-TRACK_WIDTH = {"vdd": 6000, "vss": 6000, "in": 1500, "tap": 1500, "y": 1500, "s": 1500,
-               "out": 1500, "d2": 1500, "g2": 1500, "gp": 1500, "g4": 1000}
-# m3 line from a MIM plate or island to its track: the coupling current of the whole row runs in it
-LINE = 400
-PLATE_LINE = 1200
-
-
-def nm(value):
-    return int(round(value * 1000))
-
-
-class Drawing:
-    def __init__(self, name):
-        self.layout = db.Layout()
-        self.layout.dbu = 0.001
-        self.cell = self.layout.create_cell(name)
-        self.index = {key: self.layout.layer(*value) for key, value in LAYERS.items()}
-        self.drops = []        # (net, x, y) start of an m3 line to the net's track
-        self.widths = {}       # (net, x): width of a line wider than LINE
-        self.places = {}       # device name: drawn box
-        self.report = []
-
-    # shapes
-    def box(self, layer, x0, y0, x1, y1):
-        x0, x1 = sorted((x0, x1))
-        y0, y1 = sorted((y0, y1))
-        for value in (x0, y0, x1, y1):
-            assert value % 5 == 0, (layer, x0, y0, x1, y1)
-        assert x1 > x0 and y1 > y0, (layer, x0, y0, x1, y1)
-        self.cell.shapes(self.index[layer]).insert(db.Box(x0, y0, x1, y1))
-
-    def frame(self, layer, x0, y0, x1, y1, width):
-        self.box(layer, x0, y0, x1, y0 + width)
-        self.box(layer, x0, y1 - width, x1, y1)
-        self.box(layer, x0, y0, x0 + width, y1)
-        self.box(layer, x1 - width, y0, x1, y1)
-
-    def label(self, text, x, y):
-        self.cell.shapes(self.index["m4label"]).insert(db.Text(text, db.Trans(x, y)))
-
-    def cuts(self, layer, x0, y0, x1, y1, size, pitch_x, pitch_y=None):
-        """Array of square cuts centred in a box; returns the count."""
-        pitch_y = pitch_y or pitch_x
-        x0, x1 = sorted((x0, x1))
-        y0, y1 = sorted((y0, y1))
-        count_x = max(0, (x1 - x0 - size) // pitch_x + 1)
-        count_y = max(0, (y1 - y0 - size) // pitch_y + 1)
-        start_x = x0 + ((x1 - x0 - size - (count_x - 1) * pitch_x) // 10) * 5
-        start_y = y0 + ((y1 - y0 - size - (count_y - 1) * pitch_y) // 10) * 5
-        for i in range(count_x):
-            for j in range(count_y):
-                x = start_x + i * pitch_x
-                y = start_y + j * pitch_y
-                self.box(layer, x, y, x + size, y + size)
-        return count_x * count_y
-
-    def via2_drop(self, net, x, y):
-        """via2 on m2 at (x, y) and an m3 line from there to the net's track."""
-        self.box("via2", x - 100, y - 100, x + 100, y + 100)
-        self.box("m2", x - 140, y - 185, x + 140, y + 185)
-        self.drops.append((net, x, y))
-
-    def m1_drop(self, net, x, y):
-        """via1 and via2 stacked off an m1 shape at (x, y)."""
-        self.box("via1", x - 75, y - 75, x + 75, y + 75)
-        self.box("m1", x - 160, y - 160, x + 160, y + 160)
-        self.via2_drop(net, x, y)
-
-    # transistors
-    def mos(self, name, x0, y0, nets, dummies=False, diode=False):
-        """Multi-finger transistor with its gate contacted at both ends.
-
-        nets is (drain, gate, source). Returns the bounding box of what was drawn.
-        """
-        size = MOS[name]
-        kind = size["kind"]
-        length = nm(size["l"])
-        finger = nm(size["w"] / size["nf"])
-        nf = size["nf"]
-        pitch = SD + length
-        gates = nf + (2 if dummies else 0)
-        strips = gates + 1
-        right = gates * pitch + SD
-        top = finger
-
-        def X(value):
-            return x0 + value
-
-        def Y(value):
-            return y0 + value
-
-        # strip roles, with the dummies' outer strips as source
-        roles = []
-        for index in range(strips):
-            real = index - (1 if dummies else 0)
-            if dummies and (index == 0 or index == strips - 1):
-                roles.append("s")
-            else:
-                roles.append("s" if real % 2 == 0 else "d")
-
-        # diffusion, implants and threshold layers
-        self.box("diff", X(0), Y(0), X(right), Y(top))
-        implant = "psdm" if kind == "pfet" else "nsdm"
-        self.box(implant, X(-125), Y(-125), X(right + 125), Y(top + 125))
-        if kind == "lvt":
-            self.box("lvtn", X(-180), Y(-180), X(right + 180), Y(top + 180))
-
-        # gate fingers and the contact bars at both ends
-        bar_lo, bar_hi = 170, 500
-        first_real = 1 if dummies else 0
-        last_real = gates - 1 - (1 if dummies else 0)
-        for k in range(gates):
-            gx = SD + k * pitch
-            if first_real <= k <= last_real:
-                self.box("poly", X(gx), Y(-bar_hi), X(gx + length), Y(top + bar_hi))
-            else:
-                self.box("poly", X(gx), Y(-130), X(gx + length), Y(top + 130))
-        bar_x0 = SD + first_real * pitch
-        bar_x1 = SD + last_real * pitch + length
-        if bar_x1 - bar_x0 < 330:
-            grow = (330 - (bar_x1 - bar_x0) + 9) // 10 * 5
-            bar_x0, bar_x1 = bar_x0 - grow, bar_x1 + grow
-        licon_count = 0
-        for sign in (1, -1):
-            def YB(value):
-                return Y(top + value) if sign > 0 else Y(-value)
-            self.box("poly", X(bar_x0), YB(bar_lo), X(bar_x1), YB(bar_hi))
-            row = self.cuts("licon", X(bar_x0 + 50), YB(250), X(bar_x1 - 50), YB(420), 170, 340)
-            licon_count += row
-            self.box("li", X(bar_x0 + 50 - 80), YB(250), X(bar_x1 - 50 + 80), YB(420))
-            self.cuts("mcon", X(bar_x0 + 50), YB(250), X(bar_x1 - 50), YB(420), 170, 360)
-            self.box("m1", X(-1165), YB(RAIL[0]), X(right + 1165), YB(RAIL[1]))
-        self.box("npc", X(min(bar_x0 + 50, 190) - 100), Y(top + 150),
-                 X(max(bar_x1 - 50, right - 190) + 100), Y(top + 520))
-        self.box("npc", X(min(bar_x0 + 50, 190) - 100), Y(-520),
-                 X(max(bar_x1 - 50, right - 190) + 100), Y(-150))
-        # side straps join the two bars in m1
-        self.box("m1", X(-1165), Y(-RAIL[1]), X(-165), Y(top + RAIL[1]))
-        self.box("m1", X(right + 165), Y(-RAIL[1]), X(right + 1165), Y(top + RAIL[1]))
-
-        # dummy gates tied to the outer source strip
-        if dummies:
-            for side in ("left", "right"):
-                if side == "left":
-                    gx = SD
-                    pad = (gx + length - 330, gx + length)
-                    strip_x = 0
-                else:
-                    gx = SD + (gates - 1) * pitch
-                    pad = (gx, gx + 330)
-                    strip_x = (strips - 1) * pitch
-                self.box("poly", X(pad[0]), Y(top + 130), X(pad[1]), Y(top + 500))
-                self.box("licon", X(pad[0] + 80), Y(top + 250), X(pad[0] + 250), Y(top + 420))
-                li_x0 = min(pad[0], strip_x + 60)
-                li_x1 = max(pad[1], strip_x + 230)
-                self.box("li", X(li_x0), Y(top + 250), X(li_x1), Y(top + 420))
-                self.box("li", X(strip_x + 60), Y(top), X(strip_x + 230), Y(top + 420))
-
-        # source and drain strips
-        for index, role in enumerate(roles):
-            sx = index * pitch
-            self.cuts("licon", X(sx + 60), Y(60), X(sx + 230), Y(top - 60), 170, 340)
-            self.box("li", X(sx + 60), Y(-20), X(sx + 230), Y(top + 20))
-            lo, hi = 0, top
-            if role in SHORT_STRIPS.get(name, "") and not diode:
-                if role == "d":
-                    lo = (top - 30 - BAND - 250) // 5 * 5
-                else:
-                    hi = 30 + BAND + 250
-            self.cuts("mcon", X(sx + 60), Y(lo + 60), X(sx + 230), Y(hi - 60), 170, 360)
-            self.box("m1", X(sx + 15), Y(lo), X(sx + 275), Y(hi))
-            if diode and role == "d":
-                self.box("li", X(sx + 60), Y(-420), X(sx + 230), Y(top + 420))
-
-        # m2 bands over the fingers: source below, drain above
-        if diode:
-            bands = {"s": (130, top - 130)}
-        else:
-            band = BAND
-            bands = {"s": (30, 30 + band), "d": (top - 30 - band, top - 30)}
-        for role, (lo, hi) in bands.items():
-            assert hi - lo >= 280, (name, role, lo, hi)
-            self.box("m2", X(-100), Y(lo), X(right + 100), Y(hi))
-            for index, strip_role in enumerate(roles):
-                if strip_role == role:
-                    sx = index * pitch
-                    self.cuts("via1", X(sx + 70), Y(lo + 55), X(sx + 220), Y(hi - 55), 150, 320)
-
-        # drops: source and drain take every other gate centre in turn, and the gate one in
-        # GATE_EVERY, because the m1 rails need few feeds and every gate drop loads the gate net
-        drain, gate, source = nets
-        step = 2 if gates < 40 else 4
-        centres = [SD + k * pitch + length // 2 for k in range(0, gates, step)]
-        band_y = {role: (lo + hi) // 2 // 5 * 5 for role, (lo, hi) in bands.items()}
-        gate_count = 0
-        channel_count = 0
-        for count, cx in enumerate(centres):
-            if diode:
-                role = ["s", "g"][count % 2]
-            elif count % GATE_EVERY == GATE_EVERY // 2:
-                role = "g"
-            else:
-                role = ["s", "d"][channel_count % 2]
-                channel_count += 1
-            if role == "g":
-                self.m1_drop(gate, X(cx), Y(-RAIL_Y) if gate_count % 2 == 0 else Y(top + RAIL_Y))
-                gate_count += 1
-            else:
-                self.via2_drop(source if role == "s" else drain, X(cx), Y(band_y[role]))
-        self.m1_drop(gate, X(-665), Y(-RAIL_Y))
-        self.m1_drop(gate, X(right + 665), Y(-RAIL_Y))
-
-        # gate resistance of fingers contacted at both ends
-        squares = finger / length
-        fingers_r = POLY_SQ * squares / 12 / nf
-        contacts_r = LICON_POLY / licon_count
-        # each m1 rail is fed at its own drops and at the side straps
-        feeds = max(1, (gate_count + 1) // 2) + 1
-        segment = (right + 2330) / feeds / 1000
-        strap_r = MET1_SQ * segment / ((RAIL[1] - RAIL[0]) / 1000) / 12 / feeds
-        bar_r = strap_r / 2
-        self.report.append((name, fingers_r, contacts_r, bar_r, licon_count))
-        self.places[name] = (X(-1165), Y(-1445), X(right + 1165), Y(top + 1445))
-        return self.places[name]
-
-    # taps
-    def ring(self, box, kind, net, margin=500, drops="down"):
-        """Tap ring round box, in li and m1, with a drop at each lower corner.
-
-        With drops="up" the drops leave the top side at free places instead.
-        """
-        x0, y0, x1, y1 = box
-        x0 -= margin + 290
-        y0 -= margin + 290
-        x1 += margin + 290
-        y1 += margin + 290
-        self.frame("tap", x0, y0, x1, y1, 290)
-        self.frame("psdm" if kind == "p" else "nsdm", x0 - 125, y0 - 125, x1 + 125, y1 + 125, 540)
-        self.cuts("licon", x0 + 400, y0 + 60, x1 - 400, y0 + 230, 170, 340)
-        self.cuts("licon", x0 + 400, y1 - 230, x1 - 400, y1 - 60, 170, 340)
-        self.cuts("licon", x0 + 60, y0 + 400, x0 + 230, y1 - 400, 170, 340)
-        self.cuts("licon", x1 - 230, y0 + 400, x1 - 60, y1 - 400, 170, 340)
-        self.frame("li", x0 + 60, y0 + 60, x1 - 60, y1 - 60, 170)
-        self.cuts("mcon", x0 + 400, y0 + 60, x1 - 400, y0 + 230, 170, 360)
-        self.cuts("mcon", x0 + 400, y1 - 230, x1 - 400, y1 - 60, 170, 360)
-        self.frame("m1", x0, y0, x1, y1, 290)
-        if drops == "down":
-            self.m1_drop(net, x0 + 145, y0 + 145)
-            self.m1_drop(net, x1 - 145, y0 + 145)
-        else:
-            placed = 0
-            for wanted in (x0 + 1000, x1 - 1000):
-                try:
-                    x = self.free_x(wanted, x0 + 700, x1 - 700)
-                except RuntimeError:
-                    continue
-                self.m1_drop(net, x, y1 - 145)
-                placed += 1
-            assert placed, ("ring without a drop", box)
-        return (x0, y0, x1, y1)
-
-    def nwell_group(self, box):
-        """pfets: n-tap ring to vdd in an n-well, then a substrate ring."""
-        ring = self.ring(box, "n", "vdd")
-        well = (ring[0] - 300, ring[1] - 300, ring[2] + 300, ring[3] + 300)
-        self.box("nwell", *well)
-        return self.ring(well, "p", "vss", margin=300)
-
-    def pocket(self, box, body):
-        """Isolated p-well over deep n-well, n-well ring to vdd, substrate ring."""
-        inner = self.ring(box, "p", body, margin=500)
-        # n-well ring from 0.4 um outside to 1.03 um inside the deep n-well
-        hole = (inner[0] - 500, inner[1] - 500, inner[2] + 500, inner[3] + 500)
-        dnw = (hole[0] - 1030, hole[1] - 1030, hole[2] + 1030, hole[3] + 1030)
-        outer = (dnw[0] - 400, dnw[1] - 400, dnw[2] + 400, dnw[3] + 400)
-        self.box("dnw", *dnw)
-        self.frame("nwell", *outer, 1430)
-        tap = (outer[0] + 570, outer[1] + 570, outer[2] - 570, outer[3] - 570)
-        self.ring((tap[0] + 790, tap[1] + 790, tap[2] - 790, tap[3] - 790), "n", "vdd")
-        return self.ring(outer, "p", "vss", margin=300)
-
-    # resistors
-    def res_generic(self, name, x0, y0, top_net, bottom_net):
-        """res_generic_po along y, with rows of contacts across each head."""
-        size = RES[name]
-        width, length, rows = nm(size["w"]), nm(size["l"]), size["rows"]
-        head = 200 + rows * 340 - 170 + 80
-        self.box("poly", x0, y0 - head, x0 + width, y0 + length + head)
-        self.box("polyres", x0, y0, x0 + width, y0 + length)
-        contacts = 0
-        for net, lo, hi in ((top_net, y0 + length + 200, y0 + length + head - 80),
-                            (bottom_net, y0 - head + 80, y0 - 200)):
-            count = self.cuts("licon", x0 + 80, lo, x0 + width - 80, hi, 170, 340)
-            contacts = count
-            self.box("npc", x0 - 20, lo - 100, x0 + width + 20, hi + 100)
-            self.box("li", x0, lo - 80, x0 + width, hi + 80)
-            self.cuts("mcon", x0 + 80, lo, x0 + width - 80, hi, 170, 360)
-            self.box("m1", x0, lo - 80, x0 + width, hi + 80)
-            self.cuts("via1", x0 + 100, lo + 10, x0 + width - 100, hi - 10, 150, 340)
-            self.box("m2", x0, lo - 80, x0 + width, hi + 80)
-        ohms = POLY_SQ * length / width
-        self.report.append((name, ohms, contacts, LICON_POLY / contacts))
-        head_y = {top_net: y0 + length + head // 2 // 5 * 5, bottom_net: y0 - head // 2 // 5 * 5}
-        return head, head_y
-
-    def res_high(self, name, x0, y0, top_net, bottom_net):
-        """res_high_po along y from y0 up; heads of 2.16 um with one contact slot."""
-        size = RES[name]
-        width, length = nm(size["w"]), nm(size["l"])
-        head = 2160
-        self.box("poly", x0, y0 - head, x0 + width, y0 + length + head)
-        self.box("polyres", x0, y0, x0 + width, y0 + length)
-        grow = max(200, (1270 - width + 9) // 10 * 5)
-        self.box("rpm", x0 - grow, y0 - head - 200, x0 + width + grow, y0 + length + head + 200)
-        self.box("psdm", x0 - 110, y0 - head - 110, x0 + width + 110, y0 + length + head + 110)
-        self.box("npc", x0 - 95, y0 - head - 95, x0 + width + 95, y0 + length + head + 95)
-        centre = x0 + width // 2 // 5 * 5
-        ends = {}
-        for net, lo in ((top_net, y0 + length), (bottom_net, y0 - head)):
-            self.box("licon", centre - 95, lo + 80, centre + 95, lo + 2080)
-            self.box("li", centre - 175, lo, centre + 175, lo + head)
-            self.cuts("mcon", centre - 85, lo + 80, centre + 85, lo + 2080, 170, 360)
-            self.box("m1", centre - 175, lo + 20, centre + 175, lo + head - 20)
-            ends[net] = lo + head // 2
-        # the lower head's drop steps 1 um aside so that it passes the upper head
-        low = y0 - head
-        self.box("m1", centre - 175, low + 800, centre + 1160, low + 1360)
-        self.m1_drop(top_net, centre, ends[top_net])
-        self.m1_drop(bottom_net, centre + 1000, low + 1080)
-        return centre
-
-    # capacitors
-    def mim_row(self, x0, y0, width, length, units, top_net, bottom_net, top_x, bottom_x, above=False):
-        """cap_mim_m3_1 units side by side on one bottom plate, their top plates bridged in m4.
-
-        One m3 island takes the top plate to the channel and one line the bottom plate, at top_x
-        and bottom_x, each an (x, line width) pair, so the row adds two drops however many units
-        it has. A row above the channel (above=True) has its island below it.
-        """
-        pitch = width + MIM_GAP
-        right = x0 + units * pitch - MIM_GAP
-        self.box("m3", x0 - MIM_EDGE, y0 - MIM_EDGE, right + MIM_EDGE, y0 + length + MIM_EDGE)
-        for unit in range(units):
-            x = x0 + unit * pitch
-            self.box("capm", x, y0, x + width, y0 + length)
-            self.box("m4", x + 200, y0 + 200, x + width - 200, y0 + length - 200)
-            self.cuts("via3", x + 340, y0 + 340, x + width - 340, y0 + length - 340, 200, 1000)
-            if unit:
-                self.box("m4", x - MIM_GAP - 200, y0 + length // 2 - 2000, x + 200, y0 + length // 2 + 2000)
-        # top plate strap in m4 to an m3 island clear of the bottom plate
-        if above:
-            edge, sign = y0, -1
-        else:
-            edge, sign = y0 + length, 1
-        self.box("m4", top_x[0] - 1000, edge - sign * 1000, top_x[0] + 1000, edge + sign * 3000)
-        self.box("m3", top_x[0] - 1000, edge + sign * 2000, top_x[0] + 1000, edge + sign * 3000)
-        self.cuts("via3", top_x[0] - 900, edge + sign * 2100, top_x[0] + 900, edge + sign * 2900, 200, 400)
-        self.drops.append((top_net, top_x[0], edge + sign * 2500))
-        self.widths[(top_net, top_x[0])] = top_x[1]
-        self.drops.append((bottom_net, bottom_x[0], edge + sign * MIM_EDGE))
-        self.widths[(bottom_net, bottom_x[0])] = bottom_x[1]
-        return right
-
-    # channel
-    def channel(self, tracks, top):
-        """One m4 track a net below y=top; every drop runs in m3 to its track."""
-        y = top
-        track_y = {}
-        for net in tracks:
-            if isinstance(net, int):
-                y -= net
-                continue
-            width = TRACK_WIDTH.get(net, TRACK)
-            y -= TRACK_GAP + width
-            track_y[net] = (y, y + width)
-        spans = {}
-        ends = {}
-        for net, x, start in self.drops:
-            lo, hi = track_y[net]
-            centre = (lo + hi) // 2 // 5 * 5
-            half = self.widths.get((net, x), LINE) // 2
-            # via3 across the whole track and the whole line, since each cut is 3.4 ohm
-            if start > hi:
-                self.box("m3", x - half, min(lo, centre - 200), x + half, start + 165)
-            else:
-                self.box("m3", x - half, start - 165, x + half, max(hi, centre + 200))
-            self.cuts("via3", x - half + 100, lo + 65, x + half - 100, hi - 65, 200, 400)
-            spans.setdefault(net, []).append(x)
-            ends.setdefault(net, []).extend((x - half - 200, x + half + 200))
-        for net, xs in ends.items():
-            lo, hi = track_y[net]
-            self.box("m4", min(xs), lo, max(xs), hi)
-        return track_y, spans
-
-    def clear(self, x, line=LINE, clearance=800):
-        """True when a line of width line at x keeps clearance (for two LINE lines) to every drop."""
-        return all(abs(x - other) >= clearance + (self.widths.get((net, other), LINE) - LINE) // 2
-                   + (line - LINE) // 2 for net, other, _ in self.drops)
-
-    def plate_x(self, wanted, low, high):
-        """(x, width) of a plate's line: PLATE_LINE wide where the drops leave room, else LINE."""
-        try:
-            return self.free_x(wanted, low, high, line=PLATE_LINE), PLATE_LINE
-        except RuntimeError:
-            return self.free_x(wanted, low, high), LINE
-
-    def free_x(self, wanted, low=None, high=None, clearance=800, line=LINE):
-        """Nearest x on the 5 nm grid whose line keeps clearance to every existing drop."""
-        low = wanted - 40000 if low is None else low
-        high = wanted + 40000 if high is None else high
-        for offset in range(0, 80000, 5):
-            for x in (wanted + offset, wanted - offset):
-                if low <= x <= high and self.clear(x, line, clearance):
-                    return x
-        raise RuntimeError("no free x near %d" % wanted)
-
-    def write(self, path):
-        os.makedirs(os.path.dirname(path), exist_ok=True)
-        self.layout.write(path)
-
-
-# the signal nets lie at the top of the channel, nearest the devices that most of their drops
-# come from, in pairs that follow each other (y and g3, in and gp, tap and g2, s and gb) with
-# a space between pairs; y is on top, so that no line of y crosses in or gp
-SPACE = 800
-TRACKS = ["y", "g3", SPACE, "in", "gp", SPACE, "tap", "g2", SPACE, "d2", SPACE, "s", "gb", SPACE,
-          "vc", "ib_inv", "ib_m2", "d2r", "ib_cas", "vcm", "ib_m3", "vr3", "g4", "ib_pu", "gs", "vbs",
-          "ib_buf", "out", "vdd", "vss"]
 PORTS = ["in", "out", "ib_inv", "ib_m2", "ib_m3", "ib_pu", "ib_cas", "ib_buf", "vdd", "vss"]
 
-# upper row: transistor groups (devices, well), each device (name, (drain, gate, source),
-# dummies, diode), and the feedback resistors, M3's coupling and the gate resistors whose
-# gate side must stay short
-GROUPS = [
-    ("res", [("rbp", "ib_inv", "gp")]),
-    ([("mpr", ("ib_inv", "ib_inv", "vdd"), True, True),
-      ("mp", ("y", "gp", "vdd"), True, False)], "nwell"),
-    ([("mn", ("y", "in", "vss"), True, False)], "vss"),
-    ("cap", ("cb3", "y", "g3")),
-    ("feedback", None),
-    ("res", [("rb3", "ib_m3", "g3")]),
-    ([("m3", ("vdd", "g3", "s"), False, False)], "pocket:s"),
-    ([("m3r", ("ib_m3", "ib_m3", "vr3"), False, True)], "pocket:vr3"),
-    ([("m3d", ("vr3", "vr3", "vss"), False, True)], "vss"),
-    ([("m2c", ("s", "vc", "d2"), False, False),
-      ("m2cr", ("ib_cas", "ib_cas", "vcm"), False, True)], "vss"),
-    ([("m4r", ("ib_pu", "ib_pu", "vdd"), True, True),
-      ("m4", ("s", "g4", "vdd"), True, False)], "nwell"),
-    ([("m2r", ("d2r", "ib_m2", "vss"), True, False),
-      ("m2", ("d2", "g2", "vss"), True, False),
-      ("m2rc", ("ib_m2", "vc", "d2r"), True, False)], "vss"),
-    ("res", [("rb2", "ib_m2", "g2")]),
-    ([("msr", ("vbs", "vbs", "vss"), True, True),
-      ("ms", ("out", "gs", "vss"), True, False)], "vss"),
-    ([("mf", ("vdd", "gb", "out"), False, False)], "pocket:out"),
-    ([("mfr", ("ib_buf", "ib_buf", "vbs"), False, True)], "pocket:vbs"),
-]
-
-# lower row: MIM units (top plate, bottom plate) and bias resistors (upper, lower head),
-# each resistor group in its own substrate ring beside the MIM that it biases
-LOWER = [
-    ("cap", "cbp", "in", "gp", {"island": "right", "plate": "mp"}),
-    ("res", [("rs", "vr3", "vss")]),
-    ("cap", "cb2", "tap", "g2", {"plate": "m2"}),
-    ("cap", "cbb", "s", "gb"),
-    ("res", [("rbb", "ib_buf", "gb")]),
-    ("res", [("rcm", "vcm", "vss"), ("rvc", "ib_cas", "vc")]),
-    ("cap", "cvc", "vc", "vss"),
-    ("cap", "cf4", "vdd", "g4"),
-    ("res", [("rf4", "ib_pu", "g4")]),
-    ("res", [("rfs", "vbs", "gs")]),
-    ("cap", "cfs", "vss", "gs"),
-]
-
-GAP = 5000
-ROW_Y = 0
-DEVICE_Y = ROW_Y + 4755
+GAP = 1500        # ring to ring
+WELL_GAP = 3000   # deep n-well pocket to an n-well
+POCKET_GAP = 4500 # deep n-well pocket to another pocket
+BUS_GAP = 400
+SUPPLY = 2000     # supply bus width
+SIGNAL = 1500     # signal bus width
+BIAS = 600        # bias bus width
 
 
-def mos_width(name, dummies):
+def extent(name, dummies):
     size = MOS[name]
     gates = size["nf"] + (2 if dummies else 0)
-    return gates * (SD + nm(size["l"])) + SD + 2330
+    return gates * (290 + nm(size["l"])) + 290 + 2330, nm(size["w"] / size["nf"]) + 2890
 
 
-def feedback(drawing, x):
-    """Rf1 and Rf2 side by side in a substrate ring, Rf1 next to the inverter's drains."""
-    rf2, rf1 = RES["rf2"], RES["rf1"]
-    head2 = 200 + rf2["rows"] * 340 - 170 + 80
-    head1 = 200 + rf1["rows"] * 340 - 170 + 80
-    base = ROW_Y + 290 + 1500 + 290
-    x1 = x + 290 + 1500
-    _, heads1 = drawing.res_generic("rf1", x1, base + head1, "tap", "y")
-    drawing.via2_drop("y", x1 + 500, heads1["y"])
-    drawing.via2_drop("tap", x1 + nm(rf1["w"]) - 500, heads1["tap"])
-    x2 = x1 + nm(rf1["w"]) + 3000
-    _, heads2 = drawing.res_generic("rf2", x2, base + head2, "in", "tap")
-    width2 = nm(rf2["w"])
-    for offset in range(500, width2 - 2400, 4000):
-        drawing.via2_drop("tap", x2 + offset, heads2["tap"])
-        drawing.via2_drop("in", x2 + offset + 2000, heads2["in"])
-    top = max(base + 2 * head2 + nm(rf2["l"]), base + 2 * head1 + nm(rf1["l"]))
-    ring = drawing.ring((x1, base, x2 + width2, top), "p", "vss", margin=1500)
-    return ring[2]
+def devices(d, parts, x, y):
+    """Devices side by side from (x, y), the lower left corner of the first one's box."""
+    boxes, drops = [], []
+    for name, nets, dummies, diode in parts:
+        part = d.mos(name, MOS[name], x + 1165, y + 1445, nets, dummies=dummies, diode=diode,
+                     short=SHORT_STRIPS.get(name, ""), gate_every=3 if name == "mn" else 9)
+        boxes.append(part["box"])
+        drops += part["drops"]
+        x = part["box"][2] + 1000
+    box = (min(b[0] for b in boxes), min(b[1] for b in boxes), max(b[2] for b in boxes), max(b[3] for b in boxes))
+    return box, drops
 
 
-def draw_row(drawing):
-    x = 0
-    for devices, well in GROUPS:
-        if devices == "feedback":
-            x = feedback(drawing, x) + GAP
-            continue
-        if devices == "res":
-            # gate-side head at the bottom, next to the channel
-            ring_x = x
-            x += 290 + 1500 + 500
-            base = ROW_Y + 290 + 1500 + 290
-            top = base
-            for name, upper, lower in well:
-                centre = drawing.free_x(x + 345, low=x + 345)
-                drawing.res_high(name, centre - nm(RES[name]["w"]) // 2 // 5 * 5, base + 2160, upper, lower)
-                top = max(top, base + 2 * 2160 + nm(RES[name]["l"]))
-                x = centre + 3000
-            ring = drawing.ring((ring_x + 790, base, x - 1500, top), "p", "vss", margin=1500)
-            x = ring[2] + GAP
-            continue
-        if devices == "cap":
-            name, top_net, bottom_net = well
-            size = MIM[name]
-            width, length = nm(size["w"]), nm(size["l"])
-            x0 = x + MIM_EDGE
-            right = x0 + size["units"] * (width + MIM_GAP) - MIM_GAP
-            island = drawing.plate_x(x0 + 1200, x0 + 1200, x0 + width - 1200)
-            plate = drawing.plate_x(island[0] + 2600, island[0] + 2600, right - 300)
-            drawing.mim_row(x0, ROW_Y + 1500, width, length, size["units"], top_net, bottom_net,
-                            island, plate, above=True)
-            x = right + MIM_EDGE + GAP
-            continue
-        inset = {"nwell": 1680, "vss": 790}.get(well, 3310)
-        cursor = x + inset + 1165
-        boxes = []
-        for name, nets, dummies, diode in devices:
-            boxes.append(drawing.mos(name, cursor, DEVICE_Y, nets, dummies=dummies, diode=diode))
-            cursor += mos_width(name, dummies) + 1000
-        box = (min(b[0] for b in boxes), min(b[1] for b in boxes),
-               max(b[2] for b in boxes), max(b[3] for b in boxes))
-        if well == "nwell":
-            outer = drawing.nwell_group(box)
-        elif well == "vss":
-            outer = drawing.ring(box, "p", "vss")
-        else:
-            outer = drawing.pocket(box, well.split(":")[1])
-        x = outer[2] + GAP
+def stack_buses(y, nets, widths=None):
+    """Bus y ranges upward from y in the order given; returns them and the top."""
+    buses = {}
+    for net in nets:
+        width = (widths or {}).get(net, BIAS)
+        buses[net] = (y, y + width)
+        y += width + BUS_GAP
+    return buses, y
 
 
-def draw_lower(drawing, top):
-    x = 0
-    for item in LOWER:
-        if item[0] == "cap":
-            name, top_net, bottom_net = item[1:4]
-            where = item[4] if len(item) > 4 else {}
-            size = MIM[name]
-            width, length = nm(size["w"]), nm(size["l"])
-            y0 = top - 3000 - length
-            right = x + size["units"] * (width + MIM_GAP) - MIM_GAP
-            # the top plate's island at the end nearer the resistors and drains that it meets
-            if where.get("island") == "right":
-                island = drawing.plate_x(right - 2500, right - width + 1200, right - 1200)
-                plate = drawing.plate_x(x + 800, x - 300, island[0] - 2600)
-            else:
-                island = drawing.plate_x(x + 1200, x + 1200, x + width - 1200)
-                try:
-                    plate = drawing.plate_x(island[0] + 2600, island[0] + 2600, right - 300)
-                except RuntimeError:
-                    # the wide island line pushed the bottom plate's line out of the row
-                    island = (drawing.free_x(x + 1200, x + 1200, x + width - 1200), LINE)
-                    plate = drawing.plate_x(island[0] + 2600, island[0] + 2600, right - 300)
-            if "plate" in where:
-                # the bottom plate rises under the gate that it feeds
-                lo, hi = drawing.places[where["plate"]][0], drawing.places[where["plate"]][2]
-                lo, hi = max(lo, x - 300), min(hi, right - 300)
-                if lo > hi:
-                    lo = hi = right - 300 if lo > right - 300 else x - 300
-                # one wide line as near the gate as the drops allow, clear of the island
-                near = (island[0] + 2600, right - 300) if island[0] < lo else (x - 300, island[0] - 2600)
-                plate = drawing.plate_x(min(max((lo + hi) // 10 * 5, near[0]), near[1]), *near)
-                print("%s: bottom plate line %d nm wide at x %.2f um" % (name, plate[1], plate[0] / 1000))
-            x = drawing.mim_row(x, y0, width, length, size["units"], top_net, bottom_net, island, plate) + 3000
-            continue
-        ring_x = x
-        x += 290 + 1500 + 500
-        bottom = top
-        for name, upper, lower in item[1]:
-            length = nm(RES[name]["l"])
-            while True:
-                centre = drawing.free_x(x + 345, low=x + 345)
-                if drawing.clear(centre + 1000):
-                    break
-                x = centre + 5
-            x0 = centre - nm(RES[name]["w"]) // 2 // 5 * 5
-            y0 = top - 2500 - 2160 - length
-            drawing.res_high(name, x0, y0, upper, lower)
-            bottom = min(bottom, y0 - 2160)
-            x = centre + 3000
-        ring = drawing.ring((ring_x + 790, bottom, x - 1500, top - 2500), "p", "vss",
-                            margin=1500, drops="up")
-        x = ring[2] + 3000
+def inverter(d, x, y):
+    """Mp and its reference in one n-well, y above it, then Mn in its ring and the in bus."""
+    below, top = stack_buses(y, ["vss", "vdd", "ib_inv", "gp"], {"vss": SUPPLY, "vdd": SUPPLY, "gp": 1000})
+    box, drops = devices(d, [("mpr", ("ib_inv", "ib_inv", "vdd"), True, True),
+                             ("mp", ("y", "gp", "vdd"), True, False)], x + 1680, top + BUS_GAP + 1680)
+    well, more = d.nwell_group(box)
+    y_bus = (well[3] + 300, well[3] + 300 + SIGNAL)
+    below["y"] = y_bus
+    lower = d.route(drops + more, below, extend={"gp": [x - 1800], "ib_inv": [x - 4000], "vss": [x - 500]})
+
+    box, drops = devices(d, [("mn", ("y", "in", "vss"), True, False)], x + 790, y_bus[1] + 300 + 790)
+    ring, more = d.ring(box, "p", "vss", side="upper")
+    above, _ = stack_buses(ring[3] + BUS_GAP, ["vss", "in"], {"vss": SUPPLY, "in": 3000})
+    above["y"] = y_bus
+    upper = d.route(drops + more, above)
+    return dict(lower=lower, upper=upper, right=max(well[2], ring[2]))
 
 
-def build():
-    drawing = Drawing("abaxo_core")
-    draw_row(drawing)
-    channel_top = ROW_Y - 2000
-    height = sum(net if isinstance(net, int) else TRACK_GAP + TRACK_WIDTH.get(net, TRACK) for net in TRACKS)
-    lower_top = channel_top - height - 1500
-    draw_lower(drawing, lower_top)
-    tracks, spans = drawing.channel(TRACKS, channel_top)
-    # each port is labelled at the middle of its track, which halves the longest run from the pin
-    for net in PORTS:
-        lo, hi = tracks[net]
-        drawing.label(net, (min(spans[net]) + max(spans[net])) // 10 * 5, (lo + hi) // 2 // 5 * 5)
-    return drawing
+def s_cluster(d, x, y, g3_end):
+    """M3 in its pocket and M4 beside it in an n-well, their bias buses below and s above."""
+    buses, top = stack_buses(y, ["vss", "vdd", "ib_pu", "g4"], {"vss": SUPPLY, "vdd": SUPPLY})
+    buses["g3"] = buses["g4"]
+    box, drops = devices(d, [("m3", ("vdd", "g3", "s"), False, False)], x + 3310, top + 3310)
+    pocket, more = d.pocket(box, "s", side="upper")
+    drops += more
+    box, group = devices(d, [("m4r", ("ib_pu", "ib_pu", "vdd"), True, True),
+                             ("m4", ("s", "g4", "vdd"), True, False)], pocket[2] + WELL_GAP + 1680, top + 1680)
+    well, more = d.nwell_group(box)
+    drops += group + more
+    buses["s"] = (max(pocket[3], well[3]) + BUS_GAP, max(pocket[3], well[3]) + BUS_GAP + SUPPLY)
+    routed = d.route(drops, buses, extend={"g3": [g3_end]})
+    routed["right"] = well[2]
+    return routed
 
 
-def print_budget(drawing):
-    print("feedback resistors (contacts at each end, licon on poly %.0f ohm)" % LICON_POLY)
-    for entry in drawing.report:
-        if entry[0] in ("rf1", "rf2"):
-            name, ohms, contacts, per_end = entry
-            print("  %-4s body %7.2f ohm  %4d contacts an end  %6.2f ohm an end  %5.1f %% of the body"
-                  % (name, ohms, contacts, per_end, 200 * per_end / ohms))
-    print("gate resistance against a tenth of 1/gm")
-    for entry in drawing.report:
-        if entry[0] in GM:
-            name, fingers, contacts, bars, licons = entry
-            total = fingers + contacts + bars
-            print("  %-4s fingers %5.2f  contacts %5.2f (%d)  straps %5.2f  total %5.2f ohm  limit %5.2f ohm"
-                  % (name, fingers, contacts, licons, bars, total, 0.1 / GM[name]))
+def buffer(d, x, y, extra):
+    """Follower and its replica in pockets, the sink and its reference above, out between them."""
+    buses, top = stack_buses(y, ["gb", "vss", "vdd"], {"vss": SUPPLY, "vdd": SUPPLY})
+    buses["ib_buf"] = buses["gb"]
+    box, drops = devices(d, [("mf", ("vdd", "gb", "out"), False, False)], x + 3310, top + 3310)
+    follower, more = d.pocket(box, "out", side="upper")
+    drops += more
+    box, replica = devices(d, [("mfr", ("ib_buf", "ib_buf", "vbs"), False, True)],
+                           follower[2] + POCKET_GAP + 3310, top + 3310)
+    replica_pocket, more = d.pocket(box, "vbs", side="upper")
+    drops += replica + more
+    level = max(follower[3], replica_pocket[3]) + BUS_GAP
+    buses["out"] = (level, level + SIGNAL)
+    buses["vbs"] = (level + SIGNAL + BUS_GAP, level + SIGNAL + BUS_GAP + BIAS)
+    lower = d.route(drops + extra, buses)
+
+    box, drops = devices(d, [("ms", ("out", "gs", "vss"), True, False),
+                             ("msr", ("vbs", "vbs", "vss"), True, True)], x + 790, buses["vbs"][1] + 300 + 790)
+    ring, more = d.ring(box, "p", "vss", side="upper")
+    above, _ = stack_buses(ring[3] + BUS_GAP, ["vss", "gs"], {"vss": SUPPLY})
+    above["out"], above["vbs"] = buses["out"], buses["vbs"]
+    upper = d.route(drops + more, above, extend={net: lower[net][0::2] for net in ("out", "vbs")})
+    return dict(lower=lower, upper=upper, right=max(replica_pocket[2], ring[2]))
+
+
+def m3_level(d, x, y):
+    """M3's gate-level replica: m3r in its pocket over rs, with m3d across rs; buses at the bottom."""
+    rs = d.res_high(RES["rs"], x + 2160, y + 500, "vr3", "vss", across=True)
+    buses, top = stack_buses(y + 2000, ["vss", "vdd", "ib_m3", "vr3"], {"vss": SUPPLY, "vdd": SUPPLY})
+    box, drops = devices(d, [("m3r", ("ib_m3", "ib_m3", "vr3"), False, True)], x + 3310, top + 3310)
+    pocket, more = d.pocket(box, "vr3")
+    drops += more
+    box, diode = devices(d, [("m3d", ("vr3", "vr3", "vss"), False, True)], pocket[2] + WELL_GAP + 790, top + 790)
+    ring, more = d.ring(box, "p", "vss")
+    routed = d.route(drops + diode + more + rs, buses)
+    routed["right"] = ring[2]
+    return routed
+
+
+def cascode_level(d, x, y, extra, ib_cas_x):
+    """M2c's gate level: m2cr over rcm; buses at the bottom."""
+    rcm = d.res_high(RES["rcm"], x + 2160, y + 500, "vcm", "vss", across=True)
+    buses, top = stack_buses(y + 2000, ["vss", "ib_cas", "vcm"], {"vss": SUPPLY})
+    box, drops = devices(d, [("m2cr", ("ib_cas", "ib_cas", "vcm"), False, True)], x + 790, top + 790)
+    ring, more = d.ring(box, "p", "vss")
+    return d.route(drops + more + rcm + extra, buses, extend={"ib_cas": [ib_cas_x]})
+
+
+def centred(box):
+    return (box[0] + box[2]) // 10 * 5, (box[1] + box[3]) // 10 * 5
+
+
+def mim_size(name, columns):
+    size = MIM[name]
+    rows = (size["units"] + columns - 1) // columns
+    return columns * (nm(size["w"]) + 900) - 900, rows * (nm(size["l"]) + 900) - 900
 
 
 def main():
-    drawing = build()
+    d = Drawing("abaxo_core")
+
+    # inverter, with Mp's coupling above it on the in bus and its bias resistor beside
+    inv = inverter(d, 6000, 0)
+    in_bus, y_bus, gp_bus = inv["upper"]["in"], inv["lower"]["y"], inv["lower"]["gp"]
+    cbp = d.mim(4350, in_bus[3] + 1400, MIM["cbp"], 2, "in", "gp")
+    d.wire("m4", "in", 0, in_bus[1], in_bus[0] + 5, in_bus[3])
+    d.wire("m4", "in", 8000, in_bus[1], 12000, cbp["top"][1] + 1000)
+    d.wire("m4", "in", 26000, in_bus[1], 30000, cbp["top"][1] + 1000)
+    d.via3_patch("gp", (4200, gp_bus[1], 5400, gp_bus[3]))
+    d.wire("m3", "gp", 4200, gp_bus[1], 5400, cbp["bottom"][1] + 1000)
+    rbp = d.res_high(RES["rbp"], 1000, centred(inv["lower"]["ib_inv"])[1] + 1080, "gp", "ib_inv")
+    d.route(rbp[1:], {"ib_inv": inv["lower"]["ib_inv"][1::2]}, extend={"ib_inv": [inv["lower"]["ib_inv"][0] + 100]})
+    d.wire("m3", "gp", rbp[0][1] - 200, rbp[0][2] - 165, 4300, rbp[0][2] + 600)
+
+    # feedback: Rf1 from y up to the tap, Rf2 from in to the tap, one strap over both tap heads
+    x = inv["right"] + GAP
+    rf1 = d.res_generic("rf1", RES["rf1"], x, above_head(RES["rf1"], centred(y_bus)[1]), "tap", "y")
+    d.wire("m4", "y", y_bus[2] - 5, y_bus[1], rf1["y"][2], y_bus[3])
+
+    # M3's bias resistor between Rf1 and M3's coupling, its gate end on the coupling's plate
+    vdd_top = inv["lower"]["vdd"][3]
+    rb3 = d.res_high(RES["rb3"], rf1["y"][2] + 900, vdd_top + 2100, "ib_m3", "g3")
+    x = rf1["y"][2] + 3000
+    cb3 = d.mim(x, vdd_top + 450, MIM["cb3"], 1, "y", "g3")
+    d.wire("m4", "y", rf1["y"][2] - 5, y_bus[1], cb3["top"][0] + 2000, y_bus[3])
+    d.wire("m3", "g3", rb3[1][1] - 200, rb3[1][2] - 300, cb3["bottom"][0] + 500, rb3[1][2] + 300)
+
+    rf2 = d.res_generic("rf2", RES["rf2"], x, above_head(RES["rf2"], centred(in_bus)[1] + 700), "tap", "in")
+    d.wire("m4", "in", in_bus[2] - 5, in_bus[1], rf2["in"][2], in_bus[3])
+    tap = d.wire("m4", "tap", rf1["tap"][0], rf2["tap"][1], rf2["tap"][2], rf1["tap"][3])
+
+    # node s: M3 and M4 under the stack, M3's gate fed from cb3's bottom plate
+    plate = cb3["bottom"][2]
+    s = s_cluster(d, plate + 1600, 0, plate + 100)
+    g3 = s["g3"]
+    d.wire("m3", "g3", plate - 5, g3[1], plate + 300, g3[3])
+    d.via3_patch("g3", (plate + 100, g3[1], plate + 900, g3[3]))
+    d.wire("m4", "vss", inv["lower"]["vss"][2] - 5, 0, s["vss"][0] + 5, SUPPLY)
+    d.wire("m4", "vdd", inv["lower"]["vdd"][2] - 5, inv["lower"]["vdd"][1], s["vdd"][0] + 5, vdd_top)
+
+    # the stack over s, M2's coupling above it with its plate run down onto the stack's top g2 strap
+    array = draw_stack(d, rf2["tap"][2] + 4000, s["s"][3] + 1000)
+    stack = array["box"]
+    pads = {net: rects for net, rects in array["nets"].items()}
+    strap = max((box for layer, box in pads["g2"] if layer == "m3" and box[2] - box[0] > box[3] - box[1]),
+                key=lambda box: box[1])
+    cb2_width, _ = mim_size("cb2", 2)
+    cb2 = d.mim(grid((stack[0] + stack[2] - cb2_width) / 2), stack[3] + 3000, MIM["cb2"], 2, "tap", "g2")
+    d.wire("m3", "g2", strap[0] + 1500, strap[1], strap[2] - 1500, cb2["bottom"][1] + 5)
+
+    # the tap strap rises beside the stack and turns into the coupling's first unit
+    riser = d.wire("m4", "tap", tap[2] - 3500, tap[1], stack[0] - 2000, cb2["top"][1] + 2000)
+    d.wire("m4", "tap", riser[0], cb2["top"][1], cb2["top"][0] + 2000, cb2["top"][1] + 2000)
+
+    # s down the stack's left edge onto the s bus, vss from the stack's strap down in m5
+    strip = [box for layer, box in pads["s"] if layer == "m2"][0]
+    d.via2_patch("s", (strip[0], strip[1], strip[2], strip[1] + 3000))
+    d.wire("m3", "s", strip[0], s["s"][1], strip[2], strip[1] + 3000)
+    d.via3_patch("s", (strip[0], s["s"][1], strip[2], s["s"][3]))
+    rail = [box for layer, box in pads["vss"] if layer == "m2"][0]
+    drop = (rail[0], rail[1], rail[2], rail[1] + 4000)
+    d.via2_patch("vss", drop)
+    d.via3_patch("vss", drop)
+    d.via4_patch("vss", drop)
+    d.wire("m5", "vss", rail[0], 0, rail[2], drop[3])
+    d.via4_patch("vss", (rail[0], 0, rail[2], SUPPLY))
+
+    # M2's bias resistor up the coupling's right side, from the reference's ib_m2 pad
+    ib_pad = [box for layer, box in pads["ib_m2"] if layer == "m2"][0]
+    d.via2_patch("ib_m2", ib_pad)
+    rb2 = d.res_high(RES["rb2"], cb2["bottom"][2] + 1500, ib_pad[3] + 2500, "g2", "ib_m2")
+    d.wire("m3", "g2", cb2["bottom"][2] - 500, rb2[0][2] - 300, rb2[0][1] + 200, rb2[0][2] + 300)
+    d.wire("m3", "ib_m2", rb2[1][1] - 200, ib_pad[1], rb2[1][1] + 200, rb2[1][2] + 165)
+    d.wire("m3", "ib_m2", ib_pad[0], ib_pad[1], rb2[1][1] + 200, ib_pad[3])
+
+    # M4's filter beside M4 and its resistor under both, the buffer's coupling above the filter
+    cx = max(s["right"] + 4500, rb2[0][1] + 3500)
+    cf4 = d.mim(cx, vdd_top - 1300, MIM["cf4"], 2, "vdd", "g4")
+    g4 = s["g4"]
+    d.via3_patch("g4", (cx - 1200, g4[1], cx - 200, g4[3]))
+    d.wire("m4", "g4", g4[2] - 5, g4[1], cx - 1195, g4[3])
+    d.wire("m3", "g4", cx - 205, g4[1], cx + 500, g4[3])
+    d.wire("m4", "vdd", s["vdd"][2] - 5, s["vdd"][1], cf4["top"][0] + 1000, s["vdd"][3])
+    x = cf4["bottom"][2] + 1500 - nm(RES["rf4"]["l"])
+    while not d.free("m3", "ib_pu", (x - 1500, 0, x - 700, s["ib_pu"][3])):
+        x += 100
+    rf4 = d.res_high(RES["rf4"], x, 500, "g4", "ib_pu", across=True)
+    d.route(rf4[1:], {"ib_pu": s["ib_pu"][1::2]}, extend={"ib_pu": [s["ib_pu"][2] - 100]})
+    d.wire("m3", "g4", rf4[0][1] - 200, rf4[0][2] - 165, rf4[0][1] + 200, cf4["bottom"][1] + 1000)
+    d.wire("m3", "g4", cf4["bottom"][2] - 500, cf4["bottom"][1] + 400, rf4[0][1] + 200, cf4["bottom"][1] + 1000)
+
+    cbb = d.mim(cx, cf4["bottom"][3] + 2500, MIM["cbb"], 2, "s", "gb")
+    riser = (cx - 2500, s["s"][1], cx - 500, cbb["top"][1] + 3000)
+    d.wire("m4", "s", s["s"][2] - 5, s["s"][1], riser[2], s["s"][3])
+    d.wire("m4", "s", *riser)
+    d.wire("m4", "s", riser[0], riser[3] - 2000, cbb["top"][0] + 2000, riser[3])
+
+    # the buffer above its coupling, with the coupling's resistor between them
+    rbb = d.res_high(RES["rbb"], cx + 2500, cbb["bottom"][3] + 600, "ib_buf", "gb", across=True)
+    d.wire("m3", "gb", rbb[1][1] - 200, cbb["bottom"][3] - 500, rbb[1][1] + 200, rbb[1][2] + 165)
+    buf = buffer(d, cx - 150, cbb["bottom"][3] + 2000, rbb)
+
+    # the sink's filter above the sink, its resistor up the right side from vbs
+    gs, vbs = buf["upper"]["gs"], buf["lower"]["vbs"]
+    x = max(buf["right"], rbb[0][1] + 600) + 1500
+    rfs = d.res_high(RES["rfs"], x, centred(vbs)[1] + 1080, "gs", "vbs")
+    d.route(rfs[1:], {"vbs": vbs[1::2]}, extend={"vbs": [vbs[2] - 100]})
+    width, _ = mim_size("cfs", 1)
+    cfs = d.mim(x - 2000 - width, gs[3] + 1000, MIM["cfs"], 1, "vss", "gs")
+    d.wire("m4", "gs", gs[2] - 5, gs[1], cfs["bottom"][0] + 2000, gs[3])
+    d.via3_patch("gs", (cfs["bottom"][0] + 1000, gs[1], cfs["bottom"][0] + 2000, gs[3]))
+    d.wire("m3", "gs", cfs["bottom"][0] + 1000, gs[1], cfs["bottom"][0] + 2000, cfs["bottom"][1] + 500)
+    d.wire("m3", "gs", cfs["bottom"][2] - 500, rfs[0][2] - 300, rfs[0][1] + 200, rfs[0][2] + 300)
+
+    # supplies up the right side: vss in m5 over the rows, vdd in m4 beside it
+    right = rfs[0][1] + 1500
+    vss_riser = d.wire("m5", "vss", right, 0, right + SUPPLY, cfs["top"][3])
+    vdd_riser = d.wire("m4", "vdd", right + SUPPLY + BUS_GAP, cf4["top"][1], right + 2 * SUPPLY + BUS_GAP, buf["lower"]["vdd"][3])
+    d.wire("m4", "vdd", cf4["top"][2] - 1000, cf4["top"][1], vdd_riser[2], cf4["top"][1] + SUPPLY)
+    d.wire("m4", "vss", s["vss"][2] - 5, 0, right + SUPPLY, SUPPLY)
+    d.via4_patch("vss", (right, 0, right + SUPPLY, SUPPLY))
+    for row in (buf["lower"]["vss"], buf["upper"]["vss"]):
+        d.wire("m4", "vss", row[2] - 5, row[1], right + SUPPLY, row[3])
+        d.via4_patch("vss", (right, row[1], right + SUPPLY, row[3]))
+    row = buf["lower"]["vdd"]
+    d.wire("m4", "vdd", row[2] - 5, row[1], vdd_riser[2], row[3])
+    d.wire("m4", "vss", cfs["top"][2] - 1000, cfs["top"][3] - SUPPLY, right + SUPPLY, cfs["top"][3])
+    d.via4_patch("vss", (right, cfs["top"][3] - SUPPLY, right + SUPPLY, cfs["top"][3]))
+
+    # supplies up the left side in m5, to the bias levels above Mp's coupling
+    d.wire("m4", "vss", 0, 0, inv["lower"]["vss"][0] + 5, SUPPLY)
+    d.wire("m4", "vdd", 3600, inv["lower"]["vdd"][1], inv["lower"]["vdd"][0] + 5, vdd_top)
+    d.via4_patch("vss", (0, 0, SUPPLY, SUPPLY))
+    d.via4_patch("vdd", (3600, inv["lower"]["vdd"][1], 3600 + SUPPLY, vdd_top))
+
+    # M3's and M2c's gate levels above Mp's coupling, vc's filter under M2c's, fed from the stack's side
+    level = cbp["bottom"][3] + 1000
+    m3l = m3_level(d, 6000, level)
+    lane = cbp["bottom"][2] + 1400
+    cvc_width, cvc_height = mim_size("cvc", 1)
+    cvc = d.mim(lane + 1550, level - 3500 - cvc_height, MIM["cvc"], 1, "vc", "vss")
+    centre = cvc["bottom"][2] + 1400
+    vc_x = centre + 700
+    rvc = d.res_high(RES["rvc"], centre - nm(RES["rvc"]["w"]) // 2, level - 2000 - nm(RES["rvc"]["l"]), "ib_cas", "vc")
+    d.wire("m3", "vc", rvc[1][1] - 200, rvc[1][2] - 300, vc_x + 200, rvc[1][2] + 300)
+    casc = cascode_level(d, cvc["bottom"][0], level, [rvc[0]], rvc[0][1] + 300)
+    d.wire("m5", "vss", 0, 0, SUPPLY, m3l["vss"][3])
+    d.wire("m5", "vdd", 3600, inv["lower"]["vdd"][1], 3600 + SUPPLY, m3l["vdd"][3])
+    d.wire("m4", "vss", 0, m3l["vss"][1], m3l["vss"][0] + 5, m3l["vss"][3])
+    d.via4_patch("vss", (0, m3l["vss"][1], SUPPLY, m3l["vss"][3]))
+    d.wire("m4", "vdd", 3600, m3l["vdd"][1], m3l["vdd"][0] + 5, m3l["vdd"][3])
+    d.via4_patch("vdd", (3600, m3l["vdd"][1], 3600 + SUPPLY, m3l["vdd"][3]))
+    d.wire("m4", "vss", m3l["vss"][2] - 5, m3l["vss"][1], casc["vss"][0] + 5, m3l["vss"][3])
+
+    # vc from the stack's corner up the coupling's left side; cvc's plates onto vc and vss
+    vc_pad = [box for layer, box in pads["vc"] if layer == "m2"][0]
+    d.box("m2", vc_pad[0], vc_pad[1], vc_pad[2], stack[3] + 1600)
+    d.via2_patch("vc", (vc_pad[0], stack[3] + 600, vc_pad[2], stack[3] + 1600))
+    d.wire("m3", "vc", vc_x - 200, stack[3] + 600, vc_pad[2], stack[3] + 1600)
+    d.wire("m3", "vc", vc_x - 200, stack[3] + 600, vc_x + 200, cvc["top"][1] + 4000)
+    d.wire("m4", "vc", cvc["top"][2] - 1000, cvc["top"][1] + 2000, vc_x + 400, cvc["top"][1] + 4000)
+    d.via3_patch("vc", (vc_x - 200, cvc["top"][1] + 2000, vc_x + 400, cvc["top"][1] + 4000))
+    x = cvc["bottom"][0] + 1000
+    while not d.free("m3", "vss", (x, cvc["bottom"][3] - 500, x + 1000, casc["vss"][3])):
+        x += 100
+    d.wire("m3", "vss", x, cvc["bottom"][3] - 500, x + 1000, casc["vss"][3])
+    d.via3_patch("vss", (x, casc["vss"][1], x + 1000, casc["vss"][3]))
+
+    # ib_m3 from rb3's top head between the couplings to M3's level
+    d.wire("m3", "ib_m3", lane - 200, rb3[0][2] - 300, rb3[0][1] + 200, rb3[0][2] + 300)
+    d.wire("m3", "ib_m3", lane - 200, rb3[0][2] - 300, lane + 200, m3l["ib_m3"][3])
+    d.wire("m4", "ib_m3", m3l["ib_m3"][2] - 5, m3l["ib_m3"][1], lane + 200, m3l["ib_m3"][3])
+    d.via3_patch("ib_m3", (lane - 200, m3l["ib_m3"][1], lane + 400, m3l["ib_m3"][3]))
+
+    # ports
+    d.label("in", 300, centred(in_bus)[1])
+    d.label("vss", *centred((0, 0, right, SUPPLY)))
+    d.label("vdd", *centred(inv["lower"]["vdd"]))
+    d.label("out", *centred(buf["lower"]["out"]))
+    d.label("ib_inv", *centred(inv["lower"]["ib_inv"]))
+    d.label("ib_pu", *centred(s["ib_pu"]))
+    d.label("ib_buf", *centred(buf["lower"]["ib_buf"]))
+    d.label("ib_m3", *centred(m3l["ib_m3"]))
+    d.label("ib_cas", *centred(casc["ib_cas"]))
+    d.label("ib_m2", *centred(ib_pad), "m3label")
+
     path = sys.argv[1] if len(sys.argv) > 1 else "build/gds/abaxo_core.gds"
-    drawing.write(path)
-    print_budget(drawing)
+    d.write(path)
+    print_budget(d.report, GM)
     print("wrote %s" % path)
 
 
