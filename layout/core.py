@@ -1,7 +1,7 @@
 import sys
 
 from devices import Drawing, above_head, grid, nm, print_budget
-from stack import draw_stack
+from stack import draw_stack, print_budget as print_stack_budget
 
 # transistors: total width w, length l and fingers nf (um)
 MOS = {
@@ -74,12 +74,12 @@ def extent(name, dummies):
     return gates * (290 + nm(size["l"])) + 290 + 2330, nm(size["w"] / size["nf"]) + 2890
 
 
-def devices(d, parts, x, y):
+def devices(d, parts, x, y, **options):
     """Devices side by side from (x, y), the lower left corner of the first one's box."""
     boxes, drops = [], []
     for name, nets, dummies, diode in parts:
         part = d.mos(name, MOS[name], x + 1165, y + 1445, nets, dummies=dummies, diode=diode,
-                     short=SHORT_STRIPS.get(name, ""), gate_every=3 if name == "mn" else 9)
+                     short=SHORT_STRIPS.get(name, ""), gate_every=3 if name == "mn" else 9, **options)
         boxes.append(part["box"])
         drops += part["drops"]
         x = part["box"][2] + 1000
@@ -101,13 +101,16 @@ def inverter(d, x, y):
     """Mp and its reference in one n-well, y above it, then Mn in its ring and the in bus."""
     below, top = stack_buses(y, ["vss", "vdd", "ib_inv", "gp"], {"vss": SUPPLY, "vdd": SUPPLY, "gp": 1000})
     box, drops = devices(d, [("mpr", ("ib_inv", "ib_inv", "vdd"), True, True),
-                             ("mp", ("y", "gp", "vdd"), True, False)], x + 1680, top + BUS_GAP + 1680)
+                             ("mp", ("y", "gp", "vdd"), True, False)], x + 1680, top + BUS_GAP + 1680,
+                         gate_side="lower")
     well, more = d.nwell_group(box)
     y_bus = (well[3] + 300, well[3] + 300 + SIGNAL)
     below["y"] = y_bus
     lower = d.route(drops + more, below, extend={"gp": [x - 1800], "ib_inv": [x - 4000], "vss": [x - 500]})
 
-    box, drops = devices(d, [("mn", ("y", "in", "vss"), True, False)], x + 790, y_bus[1] + 300 + 790)
+    # Mn upside down, so that its drains face y and its gate drops leave on the side of in alone
+    box, drops = devices(d, [("mn", ("y", "in", "vss"), True, False)], x + 790, y_bus[1] + 300 + 790,
+                         flip=True, gate_side="upper")
     ring, more = d.ring(box, "p", "vss", side="upper")
     above, _ = stack_buses(ring[3] + BUS_GAP, ["vss", "in"], {"vss": SUPPLY, "in": 3000})
     above["y"] = y_bus
@@ -233,7 +236,9 @@ def main():
     d.wire("m4", "vdd", inv["lower"]["vdd"][2] - 5, inv["lower"]["vdd"][1], s["vdd"][0] + 5, vdd_top)
 
     # the stack over s, M2's coupling above it with its plate run down onto the stack's top g2 strap
-    array = draw_stack(d, rf2["tap"][2] + 4000, s["s"][3] + 1000)
+    m2, m2r = MOS["m2"], MOS["m2r"]
+    array = draw_stack(d, rf2["tap"][2] + 4000, s["s"][3] + 1000, fingers=m2["nf"], finger_width=m2["w"] / m2["nf"],
+                       length=m2["l"], reference_fingers=m2r["nf"], reference_width=m2r["w"] / m2r["nf"])
     stack = array["box"]
     pads = {net: rects for net, rects in array["nets"].items()}
     strap = max((box for layer, box in pads["g2"] if layer == "m3" and box[2] - box[0] > box[3] - box[1]),
@@ -381,6 +386,7 @@ def main():
     path = sys.argv[1] if len(sys.argv) > 1 else "build/gds/abaxo_core.gds"
     d.write(path)
     print_budget(d.report, GM)
+    print_stack_budget(array["budget"])
     print("wrote %s" % path)
 
 

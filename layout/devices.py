@@ -146,10 +146,12 @@ class Drawing:
         return self.box(layer, x0, y0, x1, y1, net=net)
 
     # transistors
-    def mos(self, name, size, x0, y0, nets, dummies=False, diode=False, short="", gate_every=9):
+    def mos(self, name, size, x0, y0, nets, dummies=False, diode=False, short="", gate_every=9, flip=False,
+            gate_side=None):
         """Multi-finger transistor with its gate contacted at both ends.
 
-        nets is (drain, gate, source). Returns the drawn box and the drops.
+        nets is (drain, gate, source). The drain band is on top, or at the bottom when flipped; gate_side
+        ("upper" or "lower") puts every gate drop on that rail. Returns the drawn box and the drops.
         """
         kind = size["kind"]
         length = nm(size["l"])
@@ -165,7 +167,7 @@ class Drawing:
             return x0 + value
 
         def Y(value):
-            return y0 + value
+            return y0 + top - value if flip else y0 + value
 
         # strip roles, with the dummies' outer strips as source
         roles = []
@@ -281,19 +283,24 @@ class Drawing:
                 role = ["s", "d"][channel_count % 2]
                 channel_count += 1
             if role == "g":
-                drops.append(self.m1_drop(gate, X(cx), Y(-RAIL_Y) if gate_count % 2 == 0 else Y(top + RAIL_Y)))
+                rails = sorted((Y(-RAIL_Y), Y(top + RAIL_Y)))
+                rail = {"lower": rails[0], "upper": rails[1]}.get(gate_side, rails[gate_count % 2])
+                drops.append(self.m1_drop(gate, X(cx), rail))
                 gate_count += 1
             else:
                 drops.append(self.via2_drop(source if role == "s" else drain, X(cx), Y(band_y[role])))
-        drops.append(self.m1_drop(gate, X(-665), Y(-RAIL_Y)))
-        drops.append(self.m1_drop(gate, X(right + 665), Y(-RAIL_Y)))
+        rail = sorted((Y(-RAIL_Y), Y(top + RAIL_Y)))[1 if gate_side == "upper" else 0]
+        drops.append(self.m1_drop(gate, X(-665), rail))
+        drops.append(self.m1_drop(gate, X(right + 665), rail))
 
-        # each m1 rail is fed at its own drops and at the side straps
-        feeds = max(1, (gate_count + 1) // 2) + 1
+        # each m1 rail is fed at its own drops and at the side straps; with the drops on one rail, the
+        # other is counted as fed at the side straps alone
+        feeds = 2 if gate_side else max(1, (gate_count + 1) // 2) + 1
         poly, contacts, rails = gate_ohms(finger / 1000, length / 1000, nf, licon_count,
                                           (right + 2330) / 1000, (RAIL[1] - RAIL[0]) / 1000, feeds)
         self.report.append(("gate", name, poly, contacts, rails, licon_count))
-        return dict(box=(X(-1165), Y(-1445), X(right + 1165), Y(top + 1445)), drops=drops)
+        low, high = sorted((Y(-1445), Y(top + 1445)))
+        return dict(box=(X(-1165), low, X(right + 1165), high), drops=drops)
 
     # taps
     def ring(self, box, kind, net, margin=500, side="lower"):

@@ -465,7 +465,7 @@ def print_budget(budget):
 
 def main():
     import klayout.db as db
-    from core import Drawing
+    from devices import Drawing
 
     drawing = Drawing("stack")
     ports = draw_stack(drawing, 0, 0)
