@@ -89,11 +89,12 @@ picture: gds
 plots: $(VENV)/bin/python
 	$(PYTHON) doc/plots.py
 
-# outside CI: the ac and noise benches once on the core extracted with its wire, contact and gate resistance, on
-# Magic's own netlist, because the merged one has capacitance only
+# outside CI: the ac, noise and tone benches once on the core extracted with its wire, contact and gate resistance,
+# on Magic's own netlist, because the merged one has capacitance only; tone gives the supply current to compare
+# with the merged netlist's
 rc: $(VENV)/bin/python gds model
 	@status=0; for corner in tt ss_hot; do \
-	  for bench in ac noise; do signoff sim $(CONFIG) $$bench --corner $$corner -D parasitics=rc -D extracted= || status=1; done; \
+	  for bench in ac noise tone; do signoff sim $(CONFIG) $$bench --corner $$corner -D parasitics=rc -D extracted= || status=1; done; \
 	done; exit $$status
 
 # outside CI: compression and the gate-voltage limit at every locked corner, two corners at a time

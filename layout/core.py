@@ -57,8 +57,6 @@ SHORT_STRIPS = {"mn": "d", "mp": "d", "m2": "d", "m2c": "sd", "m3": "d", "m4": "
 # gm at tt (S) of the gates whose resistance is budgeted
 GM = {"m2": 0.083, "m2c": 0.083, "mn": 0.025, "mp": 0.0116}
 
-PORTS = ["in", "out", "ib_inv", "ib_m2", "ib_m3", "ib_pu", "ib_cas", "ib_buf", "vdd", "vss"]
-
 GAP = 1500        # ring to ring
 WELL_GAP = 3000   # deep n-well pocket to an n-well
 POCKET_GAP = 4500 # deep n-well pocket to another pocket
@@ -66,12 +64,6 @@ BUS_GAP = 400
 SUPPLY = 2000     # supply bus width
 SIGNAL = 1500     # signal bus width
 BIAS = 600        # bias bus width
-
-
-def extent(name, dummies):
-    size = MOS[name]
-    gates = size["nf"] + (2 if dummies else 0)
-    return gates * (290 + nm(size["l"])) + 290 + 2330, nm(size["w"] / size["nf"]) + 2890
 
 
 def devices(d, parts, x, y, **options):
@@ -193,70 +185,77 @@ def mim_size(name, columns):
     return columns * (nm(size["w"]) + 900) - 900, rows * (nm(size["l"]) + 900) - 900
 
 
-def main():
-    d = Drawing("abaxo_core")
+def rect(pads, net, layer):
+    return [box for kind, box in pads[net] if kind == layer][0]
 
-    # inverter, with Mp's coupling above it on the in bus and its bias resistor beside
+
+def input_side(d):
+    """Inverter, Mp's coupling on the in bus, the feedback pair, cb3 and rb3 beside them."""
     inv = inverter(d, 6000, 0)
-    in_bus, y_bus, gp_bus = inv["upper"]["in"], inv["lower"]["y"], inv["lower"]["gp"]
+    lower, in_bus = inv["lower"], inv["upper"]["in"]
+    y_bus, gp_bus, vdd_top = lower["y"], lower["gp"], lower["vdd"][3]
+
+    # Mp's coupling above the in bus, gp down its left side, rbp beside that
     cbp = d.mim(4350, in_bus[3] + 1400, MIM["cbp"], 2, "in", "gp")
     d.wire("m4", "in", 0, in_bus[1], in_bus[0] + 5, in_bus[3])
     d.wire("m4", "in", 8000, in_bus[1], 12000, cbp["top"][1] + 1000)
     d.wire("m4", "in", 26000, in_bus[1], 30000, cbp["top"][1] + 1000)
     d.via3_patch("gp", (4200, gp_bus[1], 5400, gp_bus[3]))
     d.wire("m3", "gp", 4200, gp_bus[1], 5400, cbp["bottom"][1] + 1000)
-    rbp = d.res_high(RES["rbp"], 1000, centred(inv["lower"]["ib_inv"])[1] + 1080, "gp", "ib_inv")
-    d.route(rbp[1:], {"ib_inv": inv["lower"]["ib_inv"][1::2]}, extend={"ib_inv": [inv["lower"]["ib_inv"][0] + 100]})
+    rbp = d.res_high(RES["rbp"], 1000, centred(lower["ib_inv"])[1] + 1080, "gp", "ib_inv")
+    d.route(rbp[1:], {"ib_inv": lower["ib_inv"][1::2]}, extend={"ib_inv": [lower["ib_inv"][0] + 100]})
     d.wire("m3", "gp", rbp[0][1] - 200, rbp[0][2] - 165, 4300, rbp[0][2] + 600)
 
-    # feedback: Rf1 from y up to the tap, Rf2 from in to the tap, one strap over both tap heads
+    # Rf1 from y up to the tap, rb3 beside it with its gate end on cb3's plate
     x = inv["right"] + GAP
     rf1 = d.res_generic("rf1", RES["rf1"], x, above_head(RES["rf1"], centred(y_bus)[1]), "tap", "y")
     d.wire("m4", "y", y_bus[2] - 5, y_bus[1], rf1["y"][2], y_bus[3])
-
-    # M3's bias resistor between Rf1 and M3's coupling, its gate end on the coupling's plate
-    vdd_top = inv["lower"]["vdd"][3]
     rb3 = d.res_high(RES["rb3"], rf1["y"][2] + 900, vdd_top + 2100, "ib_m3", "g3")
     x = rf1["y"][2] + 3000
     cb3 = d.mim(x, vdd_top + 450, MIM["cb3"], 1, "y", "g3")
     d.wire("m4", "y", rf1["y"][2] - 5, y_bus[1], cb3["top"][0] + 2000, y_bus[3])
     d.wire("m3", "g3", rb3[1][1] - 200, rb3[1][2] - 300, cb3["bottom"][0] + 500, rb3[1][2] + 300)
 
+    # Rf2 over cb3 from the in bus, one strap over both tap heads
     rf2 = d.res_generic("rf2", RES["rf2"], x, above_head(RES["rf2"], centred(in_bus)[1] + 700), "tap", "in")
     d.wire("m4", "in", in_bus[2] - 5, in_bus[1], rf2["in"][2], in_bus[3])
     tap = d.wire("m4", "tap", rf1["tap"][0], rf2["tap"][1], rf2["tap"][2], rf1["tap"][3])
+    return dict(inv=inv, cbp=cbp, rb3=rb3, cb3=cb3, rf2=rf2, tap=tap)
 
-    # node s: M3 and M4 under the stack, M3's gate fed from cb3's bottom plate
-    plate = cb3["bottom"][2]
+
+def cancel_path(d, pad):
+    """M3 and M4 round s, the stack above them and cb2 above the stack; rb2 on cb2's right."""
+    plate, lower = pad["cb3"]["bottom"][2], pad["inv"]["lower"]
     s = s_cluster(d, plate + 1600, 0, plate + 100)
     g3 = s["g3"]
     d.wire("m3", "g3", plate - 5, g3[1], plate + 300, g3[3])
     d.via3_patch("g3", (plate + 100, g3[1], plate + 900, g3[3]))
-    d.wire("m4", "vss", inv["lower"]["vss"][2] - 5, 0, s["vss"][0] + 5, SUPPLY)
-    d.wire("m4", "vdd", inv["lower"]["vdd"][2] - 5, inv["lower"]["vdd"][1], s["vdd"][0] + 5, vdd_top)
+    d.wire("m4", "vss", lower["vss"][2] - 5, 0, s["vss"][0] + 5, SUPPLY)
+    d.wire("m4", "vdd", lower["vdd"][2] - 5, lower["vdd"][1], s["vdd"][0] + 5, lower["vdd"][3])
 
-    # the stack over s, M2's coupling above it with its plate run down onto the stack's top g2 strap
+    # the stack over s, cb2's plate run down onto the stack's top g2 strap
     m2, m2r = MOS["m2"], MOS["m2r"]
-    array = draw_stack(d, rf2["tap"][2] + 4000, s["s"][3] + 1000, fingers=m2["nf"], finger_width=m2["w"] / m2["nf"],
-                       length=m2["l"], reference_fingers=m2r["nf"], reference_width=m2r["w"] / m2r["nf"])
-    stack = array["box"]
-    pads = {net: rects for net, rects in array["nets"].items()}
+    array = draw_stack(d, pad["rf2"]["tap"][2] + 4000, s["s"][3] + 1000, fingers=m2["nf"],
+                       finger_width=m2["w"] / m2["nf"], length=m2["l"], reference_fingers=m2r["nf"],
+                       reference_width=m2r["w"] / m2r["nf"])
+    stack, pads = array["box"], array["nets"]
     strap = max((box for layer, box in pads["g2"] if layer == "m3" and box[2] - box[0] > box[3] - box[1]),
                 key=lambda box: box[1])
-    cb2_width, _ = mim_size("cb2", 2)
-    cb2 = d.mim(grid((stack[0] + stack[2] - cb2_width) / 2), stack[3] + 3000, MIM["cb2"], 2, "tap", "g2")
+    width, _ = mim_size("cb2", 2)
+    cb2 = d.mim(grid((stack[0] + stack[2] - width) / 2), stack[3] + 3000, MIM["cb2"], 2, "tap", "g2")
     d.wire("m3", "g2", strap[0] + 1500, strap[1], strap[2] - 1500, cb2["bottom"][1] + 5)
 
-    # the tap strap rises beside the stack and turns into the coupling's first unit
+    # the tap strap rises beside the stack and turns into cb2's first unit
+    tap = pad["tap"]
     riser = d.wire("m4", "tap", tap[2] - 3500, tap[1], stack[0] - 2000, cb2["top"][1] + 2000)
     d.wire("m4", "tap", riser[0], cb2["top"][1], cb2["top"][0] + 2000, cb2["top"][1] + 2000)
 
     # s down the stack's left edge onto the s bus, vss from the stack's strap down in m5
-    strip = [box for layer, box in pads["s"] if layer == "m2"][0]
+    strip = rect(pads, "s", "m2")
     d.via2_patch("s", (strip[0], strip[1], strip[2], strip[1] + 3000))
     d.wire("m3", "s", strip[0], s["s"][1], strip[2], strip[1] + 3000)
     d.via3_patch("s", (strip[0], s["s"][1], strip[2], s["s"][3]))
-    rail = [box for layer, box in pads["vss"] if layer == "m2"][0]
+    rail = rect(pads, "vss", "m2")
     drop = (rail[0], rail[1], rail[2], rail[1] + 4000)
     d.via2_patch("vss", drop)
     d.via3_patch("vss", drop)
@@ -264,16 +263,20 @@ def main():
     d.wire("m5", "vss", rail[0], 0, rail[2], drop[3])
     d.via4_patch("vss", (rail[0], 0, rail[2], SUPPLY))
 
-    # M2's bias resistor up the coupling's right side, from the reference's ib_m2 pad
-    ib_pad = [box for layer, box in pads["ib_m2"] if layer == "m2"][0]
+    # rb2 from the reference's ib_m2 pad up cb2's right side
+    ib_pad = rect(pads, "ib_m2", "m2")
     d.via2_patch("ib_m2", ib_pad)
     rb2 = d.res_high(RES["rb2"], cb2["bottom"][2] + 1500, ib_pad[3] + 2500, "g2", "ib_m2")
     d.wire("m3", "g2", cb2["bottom"][2] - 500, rb2[0][2] - 300, rb2[0][1] + 200, rb2[0][2] + 300)
     d.wire("m3", "ib_m2", rb2[1][1] - 200, ib_pad[1], rb2[1][1] + 200, rb2[1][2] + 165)
     d.wire("m3", "ib_m2", ib_pad[0], ib_pad[1], rb2[1][1] + 200, ib_pad[3])
+    return dict(s=s, array=array, stack=stack, cb2=cb2, rb2=rb2, ib_pad=ib_pad)
 
-    # M4's filter beside M4 and its resistor under both, the buffer's coupling above the filter
-    cx = max(s["right"] + 4500, rb2[0][1] + 3500)
+
+def output_side(d, cancel):
+    """cf4 beside M4 with rf4 under both, cbb above, the buffer, then cfs and rfs up the right side."""
+    s, vdd_top = cancel["s"], cancel["s"]["vdd"][3]
+    cx = max(s["right"] + 4500, cancel["rb2"][0][1] + 3500)
     cf4 = d.mim(cx, vdd_top - 1300, MIM["cf4"], 2, "vdd", "g4")
     g4 = s["g4"]
     d.via3_patch("g4", (cx - 1200, g4[1], cx - 200, g4[3]))
@@ -288,18 +291,19 @@ def main():
     d.wire("m3", "g4", rf4[0][1] - 200, rf4[0][2] - 165, rf4[0][1] + 200, cf4["bottom"][1] + 1000)
     d.wire("m3", "g4", cf4["bottom"][2] - 500, cf4["bottom"][1] + 400, rf4[0][1] + 200, cf4["bottom"][1] + 1000)
 
+    # cbb over cf4, s run up to it beside cf4
     cbb = d.mim(cx, cf4["bottom"][3] + 2500, MIM["cbb"], 2, "s", "gb")
     riser = (cx - 2500, s["s"][1], cx - 500, cbb["top"][1] + 3000)
     d.wire("m4", "s", s["s"][2] - 5, s["s"][1], riser[2], s["s"][3])
     d.wire("m4", "s", *riser)
     d.wire("m4", "s", riser[0], riser[3] - 2000, cbb["top"][0] + 2000, riser[3])
 
-    # the buffer above its coupling, with the coupling's resistor between them
+    # the buffer above cbb, with rbb between them
     rbb = d.res_high(RES["rbb"], cx + 2500, cbb["bottom"][3] + 600, "ib_buf", "gb", across=True)
     d.wire("m3", "gb", rbb[1][1] - 200, cbb["bottom"][3] - 500, rbb[1][1] + 200, rbb[1][2] + 165)
     buf = buffer(d, cx - 150, cbb["bottom"][3] + 2000, rbb)
 
-    # the sink's filter above the sink, its resistor up the right side from vbs
+    # cfs above the sink, rfs up the right side from vbs
     gs, vbs = buf["upper"]["gs"], buf["lower"]["vbs"]
     x = max(buf["right"], rbb[0][1] + 600) + 1500
     rfs = d.res_high(RES["rfs"], x, centred(vbs)[1] + 1080, "gs", "vbs")
@@ -311,48 +315,52 @@ def main():
     d.wire("m3", "gs", cfs["bottom"][0] + 1000, gs[1], cfs["bottom"][0] + 2000, cfs["bottom"][1] + 500)
     d.wire("m3", "gs", cfs["bottom"][2] - 500, rfs[0][2] - 300, rfs[0][1] + 200, rfs[0][2] + 300)
 
-    # supplies up the right side: vss in m5 over the rows, vdd in m4 beside it
+    # vss in m5 and vdd in m4 up the right side
     right = rfs[0][1] + 1500
-    vss_riser = d.wire("m5", "vss", right, 0, right + SUPPLY, cfs["top"][3])
-    vdd_riser = d.wire("m4", "vdd", right + SUPPLY + BUS_GAP, cf4["top"][1], right + 2 * SUPPLY + BUS_GAP, buf["lower"]["vdd"][3])
-    d.wire("m4", "vdd", cf4["top"][2] - 1000, cf4["top"][1], vdd_riser[2], cf4["top"][1] + SUPPLY)
+    d.wire("m5", "vss", right, 0, right + SUPPLY, cfs["top"][3])
+    vdd = d.wire("m4", "vdd", right + SUPPLY + BUS_GAP, cf4["top"][1], right + 2 * SUPPLY + BUS_GAP,
+                 buf["lower"]["vdd"][3])
+    d.wire("m4", "vdd", cf4["top"][2] - 1000, cf4["top"][1], vdd[2], cf4["top"][1] + SUPPLY)
     d.wire("m4", "vss", s["vss"][2] - 5, 0, right + SUPPLY, SUPPLY)
     d.via4_patch("vss", (right, 0, right + SUPPLY, SUPPLY))
     for row in (buf["lower"]["vss"], buf["upper"]["vss"]):
         d.wire("m4", "vss", row[2] - 5, row[1], right + SUPPLY, row[3])
         d.via4_patch("vss", (right, row[1], right + SUPPLY, row[3]))
     row = buf["lower"]["vdd"]
-    d.wire("m4", "vdd", row[2] - 5, row[1], vdd_riser[2], row[3])
+    d.wire("m4", "vdd", row[2] - 5, row[1], vdd[2], row[3])
     d.wire("m4", "vss", cfs["top"][2] - 1000, cfs["top"][3] - SUPPLY, right + SUPPLY, cfs["top"][3])
     d.via4_patch("vss", (right, cfs["top"][3] - SUPPLY, right + SUPPLY, cfs["top"][3]))
+    return dict(buf=buf, right=right)
 
-    # supplies up the left side in m5, to the bias levels above Mp's coupling
-    d.wire("m4", "vss", 0, 0, inv["lower"]["vss"][0] + 5, SUPPLY)
-    d.wire("m4", "vdd", 3600, inv["lower"]["vdd"][1], inv["lower"]["vdd"][0] + 5, vdd_top)
+
+def bias_levels(d, pad, cancel):
+    """M3's and M2c's gate levels above cbp, cvc under M2c's, fed up the left side in m5."""
+    lower, cbp, stack = pad["inv"]["lower"], pad["cbp"], cancel["stack"]
+    d.wire("m4", "vss", 0, 0, lower["vss"][0] + 5, SUPPLY)
+    d.wire("m4", "vdd", 3600, lower["vdd"][1], lower["vdd"][0] + 5, lower["vdd"][3])
     d.via4_patch("vss", (0, 0, SUPPLY, SUPPLY))
-    d.via4_patch("vdd", (3600, inv["lower"]["vdd"][1], 3600 + SUPPLY, vdd_top))
+    d.via4_patch("vdd", (3600, lower["vdd"][1], 3600 + SUPPLY, lower["vdd"][3]))
 
-    # M3's and M2c's gate levels above Mp's coupling, vc's filter under M2c's, fed from the stack's side
     level = cbp["bottom"][3] + 1000
     m3l = m3_level(d, 6000, level)
     lane = cbp["bottom"][2] + 1400
-    cvc_width, cvc_height = mim_size("cvc", 1)
-    cvc = d.mim(lane + 1550, level - 3500 - cvc_height, MIM["cvc"], 1, "vc", "vss")
+    _, height = mim_size("cvc", 1)
+    cvc = d.mim(lane + 1550, level - 3500 - height, MIM["cvc"], 1, "vc", "vss")
     centre = cvc["bottom"][2] + 1400
     vc_x = centre + 700
     rvc = d.res_high(RES["rvc"], centre - nm(RES["rvc"]["w"]) // 2, level - 2000 - nm(RES["rvc"]["l"]), "ib_cas", "vc")
     d.wire("m3", "vc", rvc[1][1] - 200, rvc[1][2] - 300, vc_x + 200, rvc[1][2] + 300)
     casc = cascode_level(d, cvc["bottom"][0], level, [rvc[0]], rvc[0][1] + 300)
     d.wire("m5", "vss", 0, 0, SUPPLY, m3l["vss"][3])
-    d.wire("m5", "vdd", 3600, inv["lower"]["vdd"][1], 3600 + SUPPLY, m3l["vdd"][3])
+    d.wire("m5", "vdd", 3600, lower["vdd"][1], 3600 + SUPPLY, m3l["vdd"][3])
     d.wire("m4", "vss", 0, m3l["vss"][1], m3l["vss"][0] + 5, m3l["vss"][3])
     d.via4_patch("vss", (0, m3l["vss"][1], SUPPLY, m3l["vss"][3]))
     d.wire("m4", "vdd", 3600, m3l["vdd"][1], m3l["vdd"][0] + 5, m3l["vdd"][3])
     d.via4_patch("vdd", (3600, m3l["vdd"][1], 3600 + SUPPLY, m3l["vdd"][3]))
     d.wire("m4", "vss", m3l["vss"][2] - 5, m3l["vss"][1], casc["vss"][0] + 5, m3l["vss"][3])
 
-    # vc from the stack's corner up the coupling's left side; cvc's plates onto vc and vss
-    vc_pad = [box for layer, box in pads["vc"] if layer == "m2"][0]
+    # vc from the stack's corner up cb2's left side; cvc's plates onto vc and vss
+    vc_pad = rect(cancel["array"]["nets"], "vc", "m2")
     d.box("m2", vc_pad[0], vc_pad[1], vc_pad[2], stack[3] + 1600)
     d.via2_patch("vc", (vc_pad[0], stack[3] + 600, vc_pad[2], stack[3] + 1600))
     d.wire("m3", "vc", vc_x - 200, stack[3] + 600, vc_pad[2], stack[3] + 1600)
@@ -366,27 +374,37 @@ def main():
     d.via3_patch("vss", (x, casc["vss"][1], x + 1000, casc["vss"][3]))
 
     # ib_m3 from rb3's top head between the couplings to M3's level
+    rb3 = pad["rb3"]
     d.wire("m3", "ib_m3", lane - 200, rb3[0][2] - 300, rb3[0][1] + 200, rb3[0][2] + 300)
     d.wire("m3", "ib_m3", lane - 200, rb3[0][2] - 300, lane + 200, m3l["ib_m3"][3])
     d.wire("m4", "ib_m3", m3l["ib_m3"][2] - 5, m3l["ib_m3"][1], lane + 200, m3l["ib_m3"][3])
     d.via3_patch("ib_m3", (lane - 200, m3l["ib_m3"][1], lane + 400, m3l["ib_m3"][3]))
+    return dict(m3l=m3l, casc=casc)
 
-    # ports
-    d.label("in", 300, centred(in_bus)[1])
-    d.label("vss", *centred((0, 0, right, SUPPLY)))
-    d.label("vdd", *centred(inv["lower"]["vdd"]))
-    d.label("out", *centred(buf["lower"]["out"]))
-    d.label("ib_inv", *centred(inv["lower"]["ib_inv"]))
-    d.label("ib_pu", *centred(s["ib_pu"]))
-    d.label("ib_buf", *centred(buf["lower"]["ib_buf"]))
-    d.label("ib_m3", *centred(m3l["ib_m3"]))
-    d.label("ib_cas", *centred(casc["ib_cas"]))
-    d.label("ib_m2", *centred(ib_pad), "m3label")
+
+def main():
+    d = Drawing("abaxo_core")
+    pad = input_side(d)
+    cancel = cancel_path(d, pad)
+    output = output_side(d, cancel)
+    bias = bias_levels(d, pad, cancel)
+
+    lower = pad["inv"]["lower"]
+    d.label("in", 300, centred(pad["inv"]["upper"]["in"])[1])
+    d.label("vss", *centred((0, 0, output["right"], SUPPLY)))
+    d.label("vdd", *centred(lower["vdd"]))
+    d.label("out", *centred(output["buf"]["lower"]["out"]))
+    d.label("ib_inv", *centred(lower["ib_inv"]))
+    d.label("ib_pu", *centred(cancel["s"]["ib_pu"]))
+    d.label("ib_buf", *centred(output["buf"]["lower"]["ib_buf"]))
+    d.label("ib_m3", *centred(bias["m3l"]["ib_m3"]))
+    d.label("ib_cas", *centred(bias["casc"]["ib_cas"]))
+    d.label("ib_m2", *centred(cancel["ib_pad"]), "m3label")
 
     path = sys.argv[1] if len(sys.argv) > 1 else "build/gds/abaxo_core.gds"
     d.write(path)
     print_budget(d.report, GM)
-    print_stack_budget(array["budget"])
+    print_stack_budget(cancel["array"]["budget"])
     print("wrote %s" % path)
 
 

@@ -1,6 +1,7 @@
 import os
 import sys
 
+import klayout.db as db
 import klayout.lay as lay
 
 gds, png = sys.argv[1], sys.argv[2]
@@ -13,5 +14,9 @@ view.set_config("background-color", "#ffffff")
 view.set_config("grid-visible", "false")
 view.set_config("text-visible", "true")
 view.zoom_fit()
-view.save_image(png, 1600, 560)
+layout = db.Layout()
+layout.read(gds)
+box = layout.top_cell().bbox()
+width = 800
+view.save_image(png, width, round(width * box.height() / box.width()))
 print("wrote %s (%d bytes)" % (png, os.path.getsize(png)))
