@@ -220,6 +220,11 @@ def input_side(d):
     rf2 = d.res_generic("rf2", RES["rf2"], x, above_head(RES["rf2"], centred(in_bus)[1] + 700), "tap", "in")
     d.wire("m4", "in", in_bus[2] - 5, in_bus[1], rf2["in"][2], in_bus[3])
     tap = d.wire("m4", "tap", rf1["tap"][0], rf2["tap"][1], rf2["tap"][2], rf1["tap"][3])
+
+    # the in bus doubled in m5 from clear of the supply risers to Rf2's far end
+    for x in range(7200, rf2["in"][2] - 3000, 10000):
+        d.via4_patch("in", (x, in_bus[1], x + 3000, in_bus[3]))
+    d.wire("m5", "in", 7200, in_bus[1], rf2["in"][2], in_bus[3])
     return dict(inv=inv, cbp=cbp, rb3=rb3, cb3=cb3, rf2=rf2, tap=tap)
 
 
@@ -255,13 +260,13 @@ def cancel_path(d, pad):
     d.via2_patch("s", (strip[0], strip[1], strip[2], strip[1] + 3000))
     d.wire("m3", "s", strip[0], s["s"][1], strip[2], strip[1] + 3000)
     d.via3_patch("s", (strip[0], s["s"][1], strip[2], s["s"][3]))
+    # M2's sources carry 6 mA, so its strap is doubled in m3, m4 and m5 over its whole length
     rail = rect(pads, "vss", "m2")
-    drop = (rail[0], rail[1], rail[2], rail[1] + 4000)
-    d.via2_patch("vss", drop)
-    d.via3_patch("vss", drop)
-    d.via4_patch("vss", drop)
-    d.wire("m5", "vss", rail[0], 0, rail[2], drop[3])
-    d.via4_patch("vss", (rail[0], 0, rail[2], SUPPLY))
+    d.via2_patch("vss", rail)
+    d.via3_patch("vss", rail)
+    d.via4_patch("vss", rail)
+    d.wire("m5", "vss", rail[0] - 1000, 0, rail[2] + 1000, rail[3])
+    d.via4_patch("vss", (rail[0] - 1000, 0, rail[2] + 1000, SUPPLY))
 
     # rb2 from the reference's ib_m2 pad up cb2's right side
     ib_pad = rect(pads, "ib_m2", "m2")
@@ -270,7 +275,7 @@ def cancel_path(d, pad):
     d.wire("m3", "g2", cb2["bottom"][2] - 500, rb2[0][2] - 300, rb2[0][1] + 200, rb2[0][2] + 300)
     d.wire("m3", "ib_m2", rb2[1][1] - 200, ib_pad[1], rb2[1][1] + 200, rb2[1][2] + 165)
     d.wire("m3", "ib_m2", ib_pad[0], ib_pad[1], rb2[1][1] + 200, ib_pad[3])
-    return dict(s=s, array=array, stack=stack, cb2=cb2, rb2=rb2, ib_pad=ib_pad)
+    return dict(s=s, array=array, stack=stack, cb2=cb2, rb2=rb2, ib_pad=ib_pad, rail=rail)
 
 
 def output_side(d, cancel):
@@ -336,6 +341,9 @@ def output_side(d, cancel):
 def bias_levels(d, pad, cancel):
     """M3's and M2c's gate levels above cbp, cvc under M2c's, fed up the left side in m5."""
     lower, cbp, stack = pad["inv"]["lower"], pad["cbp"], cancel["stack"]
+    upper = pad["inv"]["upper"]["vss"]
+    d.wire("m4", "vss", 0, upper[1], upper[0] + 5, upper[3])
+    d.via4_patch("vss", (0, upper[1], SUPPLY, upper[3]))
     d.wire("m4", "vss", 0, 0, lower["vss"][0] + 5, SUPPLY)
     d.wire("m4", "vdd", 3600, lower["vdd"][1], lower["vdd"][0] + 5, lower["vdd"][3])
     d.via4_patch("vss", (0, 0, SUPPLY, SUPPLY))
@@ -391,7 +399,7 @@ def main():
 
     lower = pad["inv"]["lower"]
     d.label("in", 300, centred(pad["inv"]["upper"]["in"])[1])
-    d.label("vss", *centred((0, 0, output["right"], SUPPLY)))
+    d.label("vss", centred(cancel["rail"])[0], SUPPLY // 2)
     d.label("vdd", *centred(lower["vdd"]))
     d.label("out", *centred(output["buf"]["lower"]["out"]))
     d.label("ib_inv", *centred(lower["ib_inv"]))
