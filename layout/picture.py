@@ -17,6 +17,6 @@ view.zoom_fit()
 layout = db.Layout()
 layout.read(gds)
 box = layout.top_cell().bbox()
-width = 800
+width = 640
 view.save_image(png, width, round(width * box.height() / box.width()))
 print("wrote %s (%d bytes)" % (png, os.path.getsize(png)))

@@ -92,13 +92,13 @@ caught):
 
 | Figure | Value |
 |---|---|
-| Area (`abaxo_core.area_um2`) | 111454 um2 |
-| Extracted wiring capacitance (`abaxo_core.wiring_fF`) | 3577 fF |
-| Lowest gain at ss_hot, core configuration | 17.66 dB |
+| Area (`abaxo_core.area_um2`) | 36648 um2 |
+| Extracted wiring capacitance (`abaxo_core.wiring_fF`) | 2727 fF |
+| Lowest gain at ss_hot, core configuration | 18.31 dB |
 
 ![abaxo_core](doc/abaxo_core.png)
 
-Magic's netlist of the drawn core holds one MOS instance a finger (742). `abaxo.merge` writes each group of
+Magic's netlist of the drawn core holds one MOS instance a finger (748). `abaxo.merge` writes each group of
 fingers that share their nets, model, length and finger width as one finger repeated by `m`, with the kit's
 `mult` set to the same count so that the mismatch scales with the group's area. Both configurations simulate that
 netlist through the cell's `extracted` key. It reads the same gain, S11, NF and IIP3 as Magic's netlist at tt and
@@ -106,8 +106,8 @@ ss_hot and runs the two-tone bench in about half a minute instead of a quarter o
 (`doc/design_notes.rst`, "Merged netlist of the extracted core"). `-D extracted=` on a `signoff` command
 simulates Magic's netlist instead.
 
-`make rc` runs the ac and noise benches at tt and ss_hot once on Magic's netlist of the core extracted with its
-wire, contact and gate resistance, and `make crossings` runs each block's shortest bench at six crossings of the ranges. Both are
+`make rc` runs the ac, noise and tone benches at tt and ss_hot once on Magic's netlist of the core extracted with
+its wire, contact and gate resistance, and `make crossings` runs each block's shortest bench at six crossings of the ranges. Both are
 outside CI, and their figures are in `doc/design_notes.rst`.
 
 ## Use
@@ -126,7 +126,7 @@ fresh clone needs no set-up beyond the tools above.
 | `make typical` | runs the ac, noise, stab, iip3, tone, startup and op benches at the typical corner at the same time, each in its own folder under `build/signoff/typical`, prints their figures in that order, and fails when a bench fails or prints none |
 | `make check` | the test command: pytest on the measurement code, `make gds`, `make model`, then `signoff run` whole on `signoff/abaxo.toml` and `signoff/abaxo_core.toml`, then `signoff/pending` |
 | `make model` | compiles `model/abaxo_lna.va` with OpenVAF into `build/model/abaxo_lna.osdi`, which every bench of `signoff/abaxo.toml` loads |
-| `make gds` | draws `abaxo_core` with `layout/core.py` into `build/gds/abaxo_core.gds`, prints the feedback resistors' contact resistance and the gate resistances, extracts the drawing with `signoff extract` and writes its merged netlist `build/merged/abaxo_core.spice` with `python3 -m abaxo.merge` |
+| `make gds` | draws `abaxo_core` with `layout/core.py` into `build/gds/abaxo_core.gds`, prints the feedback resistors' head resistance with every cut counted and the gate resistances, extracts the drawing with `signoff extract` and writes its merged netlist `build/merged/abaxo_core.spice` with `python3 -m abaxo.merge` |
 | `make picture` | renders `doc/abaxo_core.png` from the GDS |
 | `make plots` | redraws the datasheet's plots under `doc/` from the sign-off run in `build/signoff/abaxo` and names the run that it read |
 | `make rc`, `make crossings`, `make drive` | one-off runs outside CI (resistance extraction; crossings of the ranges; 1 dB compression and the gate-voltage limit at the four corners) |
@@ -150,7 +150,7 @@ about 20 minutes, most of it the two-tone bench on Magic's netlist.
 | Path | Contents |
 |---|---|
 | `cells/` | one ngspice subcircuit a block (`lna_match`, `lna_cancel`, `lna_gatebias`, `lna_buffer`, `lna_bias`) and the levels `abaxo_core` and `abaxo_lna` |
-| `layout/` | the drawing script of `abaxo_core` and its picture script |
+| `layout/` | the floorplan script of `abaxo_core` (`core.py`), its drawing primitives (`devices.py`), the stacked array of M2 and M2c (`stack.py`), the head and gate budgets (`budget.py`) and the picture script |
 | `crossings/` | the configuration of the crossings, which includes the project's own |
 | `benches/` | the ngspice decks of the sign-off benches |
 | `model/` | the Verilog-A model `abaxo_lna.va` |
