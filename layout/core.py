@@ -257,8 +257,8 @@ def cancel_path(d, pad):
 
     # s down the stack's left edge onto the s bus, vss from the stack's strap down in m5
     strip = rect(pads, "s", "m2")
-    d.via2_patch("s", (strip[0], strip[1], strip[2], strip[1] + 3000))
-    d.wire("m3", "s", strip[0], s["s"][1], strip[2], strip[1] + 3000)
+    d.via2_patch("s", strip)
+    d.wire("m3", "s", strip[0], s["s"][1], strip[2], strip[3])
     d.via3_patch("s", (strip[0], s["s"][1], strip[2], s["s"][3]))
     # M2's sources carry 6 mA, so its strap is doubled in m3, m4 and m5 over its whole length
     rail = rect(pads, "vss", "m2")
@@ -328,6 +328,13 @@ def output_side(d, cancel):
     d.wire("m4", "vdd", cf4["top"][2] - 1000, cf4["top"][1], vdd[2], cf4["top"][1] + SUPPLY)
     d.wire("m4", "vss", s["vss"][2] - 5, 0, right + SUPPLY, SUPPLY)
     d.via4_patch("vss", (right, 0, right + SUPPLY, SUPPLY))
+
+    # vss along the bottom edge widened below the rows and doubled in m5, since Mn's and M2's sources
+    # return through it to the port at M2's drop
+    d.wire("m4", "vss", 0, -2000, right + SUPPLY, 0)
+    d.wire("m5", "vss", 0, -2000, right + SUPPLY, 800)
+    for x in range(0, right - 1000, 10000):
+        d.via4_patch("vss", (x, -2000, x + 3000, 800))
     for row in (buf["lower"]["vss"], buf["upper"]["vss"]):
         d.wire("m4", "vss", row[2] - 5, row[1], right + SUPPLY, row[3])
         d.via4_patch("vss", (right, row[1], right + SUPPLY, row[3]))
