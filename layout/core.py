@@ -153,7 +153,7 @@ def buffer(d, x, y, extra):
 
 
 def m3_level(d, x, y):
-    """M3's gate-level replica: m3r in its pocket over rs, with m3d across rs; buses at the bottom."""
+    """M3's gate-level replica: m3r in its pocket and m3d beside it, both over rs; buses at the bottom."""
     rs = d.res_high(RES["rs"], x + 2160, y + 500, "vr3", "vss", across=True)
     buses, top = stack_buses(y + 2000, ["vss", "vdd", "ib_m3", "vr3"], {"vss": SUPPLY, "vdd": SUPPLY})
     box, drops = devices(d, [("m3r", ("ib_m3", "ib_m3", "vr3"), False, True)], x + 3310, top + 3310)

@@ -92,9 +92,9 @@ caught):
 
 | Figure | Value |
 |---|---|
-| Area (`abaxo_core.area_um2`) | 36648 um2 |
-| Extracted wiring capacitance (`abaxo_core.wiring_fF`) | 2727 fF |
-| Lowest gain at ss_hot, core configuration | 18.31 dB |
+| Area (`abaxo_core.area_um2`) | 37072 um2 |
+| Extracted wiring capacitance (`abaxo_core.wiring_fF`) | 2732 fF |
+| Lowest gain at ss_hot, core configuration | 18.30 dB |
 
 ![abaxo_core](doc/abaxo_core.png)
 
