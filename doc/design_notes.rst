@@ -1147,3 +1147,221 @@ of two of each other, but the tails differ, and the case is not explained yet. B
 On the merged netlist the two-tone bench, with its two levels run at once, took 34 s at tt on the present
 drawing. On the drawing before M3's replica changed, the deck bench (two levels one after the other) took 943 s
 at tt on Magic's netlist and 57 s on the summed one, and the spread bench's 20 samples 98 s against 26 s.
+
+Compact drawing of the core
+---------------------------
+
+``layout/core.py`` draws the core as a block of 212 by 175 um (37,072 um2, signoff's ``abaxo_core.area_um2``) in
+place of the first drawing's strip of 675 by 165 um (111,454 um2). The inverter sits at the lower left with Mp's
+coupling above its in bus, Rf1 and rb3 beside it, and Rf2 over cb3. M3 and M4 lie along the bottom under the
+stacked array of M2 and M2c (``layout/stack.py``), whose top g2 strap carries cb2's bottom plate, so the tap strap
+runs from the heads of Rf1 and Rf2 into cb2's first unit over about 15 um. cf4, cbb, the buffer and cfs fill the
+right side, and the gate levels of M3 and M2c with cvc sit above Mp's coupling. Each group routes its drops in m3
+to m4 buses of its own, vss and vdd run along the bottom edge in m4 and up both sides in m5, and no track spans
+the block. The drawing primitives moved to ``layout/devices.py`` unchanged where they were DRC-proven.
+
+The failures met while drawing it:
+
+- MIM plates next to other m3. The kit's deck (capm.2b_a) wants 1.2 um from a bottom plate to m3 that does not
+  touch it, and Magic 1.34 um from the capacitor (capm.11). Mn's gate lines ended 0.4 um under cbp's plate, rb2's
+  ib_m2 line ran 1.1 um from cb2's, and Rf2's in head 0.7 um from cb3's. The plates were moved clear, and the
+  script now fails before writing the GDS when any m3 of another net comes within 1.2 um of a plate.
+- A notch in a part-filled MIM grid. cbp's three units on a two-by-two grid, with the plate drawn unit by unit,
+  left a notch that the deck's capm.2b reads as two plates 0.8 um apart. A grid with an empty place keeps one
+  whole plate, which adds about 11 fF of gp to the substrate.
+- Overlapping via3. Lines of one net that land side by side on one bus (vbs from the follower's replica and from
+  the sink's reference), and patches over buses that lines had already cut, merged their cuts into longer ones
+  (via3.1_b, via3.2). A via2, via3 or via4 cut is now left out where another lies within the spacing.
+- Short lines and wide metal. A drop inside its own bus left a line of 0.4 by 0.47 um (m3.6), so every line is at
+  least 0.7 um long. The g3 patch at cb3 came 0.35 um from cb3's top plate, which is wider than 3 um and needs
+  0.4 um (m4.5ab).
+- Deep n-well spacing. Pockets side by side need 6.3 um between deep n-wells and 4.5 um to another n-well, so
+  pocket rings are placed 4.5 um apart and 3 um from an n-well group's ring.
+- Bus pieces that did not meet. Where two routing calls drew one net's bus (vbs under the sink's reference and over
+  the replica, ib_inv at rbp, ib_pu at rf4), the pieces spanned their own lines only and left gaps, and LVS
+  reported the resistors' ends and msr's drain apart. Each call now extends its bus to the other's end.
+- Mn's vss row tied through the substrate alone. The row above Mn reached vss only through Mn's tap ring and the
+  substrate, which LVS and Magic's extraction take as one node, so neither reported it. The row now runs to the m5
+  riser on the left edge.
+- Supply and input resistance. The first ``make rc`` of the compact drawing gave NF 4.42 dB at tt. With the
+  resistors of one net set to 1 mohm at a time in copies of that run's netlist, vss gave 4.03 dB, in 4.29 dB and
+  g2 4.38 dB. M2's vss strap in the array is now doubled in m3, m4 and m5 over its length, M2c's s strap in m3,
+  the in bus in m5, the vss edge along the bottom is 4 um of m4 under 2.8 um of m5, and the vss port sits at M2's
+  drop. NF with resistance at tt fell to 4.16 dB, and NF with capacitance only at ss_hot rose from 4.684 to 4.696
+  dB, mostly from the m5 over the in bus.
+- Contacts of the feedback resistors. With every cut from the body to the strap counted (licon, mcon, via1, via2
+  and via3 at the per-cut values of the layout notes), Rf2's four rows of contacts came to 10.6 % of its body.
+  Twelve rows give 0.17 ohm an end, 3.5 % in all, and Rf1's four rows 8.90 ohm an end, 3.0 % (``make gds``).
+- Gate lines across the drain band. Mn's gate drops on its lower rail ran up across its drain band to the in bus,
+  and Mp's upper drops down across its drains to gp. Mn is drawn upside down, so that its drains face the y bus and
+  all its gate drops leave on the in side, and Mp's gate drops are all on its lower rail. The in to y capacitance
+  fell from 8.1 to 7.0 fF and NF at ss_hot from 4.690 to 4.684 dB.
+
+The committed drawing, on the merged netlist (``signoff sim signoff/abaxo.toml BENCH --corner C``) and on Magic's
+netlist extracted with resistance (``make rc``):
+
+.. list-table:: Compact drawing with capacitance only and with resistance
+   :header-rows: 1
+
+   * - Figure (bench)
+     - tt
+     - ss_hot
+     - tt, ``make rc``
+     - ss_hot, ``make rc``
+   * - Lowest gain, ``gain_min_db`` (ac), dB
+     - 19.49
+     - 18.30
+     - 18.22
+     - 17.04
+   * - Highest S11, ``s11_max_db`` (ac), dB
+     - -10.75
+     - -9.54
+     - -10.88
+     - -8.90
+   * - Highest NF, ``nf_max_db`` (noise), dB
+     - 3.59
+     - 4.70
+     - 4.16
+     - 5.31
+   * - Supply current, ``idd_ma`` (tone), mA
+     - 10.73
+     - 9.95
+     - 10.34
+     - 9.64
+
+``signoff run signoff/abaxo_core.toml`` gave SIGNOFF PASS: DRC clean, LVS matched, 2,732 fF of wiring
+(``abaxo_core.wiring_fF``, 3,577 fF on the first drawing), a lowest gain of 18.30 dB at ss_hot and the planted
+layout fault caught by LVS. ``make gds`` puts M2's gate at 1.17 ohm against its 1.20 ohm limit, Mn's at 1.92 ohm
+(4.00) and Mp's at 1.68 ohm (8.62).
+
+The schematic gives NF 4.12 dB at ss_hot (``signoff sim signoff/abaxo.toml noise --corner ss_hot --schematic``), so
+the drawing costs 0.57 dB there with capacitance against a budget of 0.35 dB, and 1.19 dB with resistance against
+0.75 dB. Both miss. NF with resistance at tt, 4.16 dB, meets its 4.5 dB. The supply current falls with resistance
+by 3.6 % at tt and 3.1 % at ss_hot, outside the 1 % of review finding 35. ``make rc`` exits with an error,
+because its noise run at ss_hot misses the NF row.
+
+An op run at tt on ``make rc``'s netlist (ngspice on the noise bench's deck, not kept) gives 10.34 mA, 10.64 mA
+with vss's resistors shorted and 10.43 mA with vdd's, against 10.73 mA on the merged netlist, so most of the shift
+is on vss. M2's sources return along m2 bands in each row of the stacked array to its vss strap, where m2r's
+source is tied, so M2's fingers sit above their reference's source, and at M2's 83 mS the 0.3 mA takes about
+4 mV. The drawing's own vss, from the strap down to the port, is doubled up to m5.
+
+With capacitance only, copies of the merged netlist with one net's capacitors removed (all but those in parallel
+with the net's own coupling MIM), run as ``signoff sim signoff/abaxo.toml noise --corner ss_hot -D
+extracted=COPY``, give:
+
+.. list-table:: NF at ss_hot with one net's capacitance removed
+   :header-rows: 1
+
+   * - Removed
+     - fF
+     - NF, dB
+     - Change, dB
+   * - nothing
+     -
+     - 4.696
+     -
+   * - g2, all but to tap
+     - 287
+     - 4.374
+     - -0.32
+   * - g2 to vss alone
+     - 219
+     - 4.467
+     - -0.23
+   * - g2 to vc alone
+     - 48
+     - 4.642
+     - -0.05
+   * - in, all but to gp
+     - 95
+     - 4.588
+     - -0.11
+   * - gp, all but to in
+     - 92
+     - 4.594
+     - -0.10
+   * - s, all but to gb
+     - 207
+     - 4.603
+     - -0.09
+   * - tap, all but to g2
+     - 45
+     - 4.648
+     - -0.05
+   * - gb, all but to s
+     - 55
+     - 4.668
+     - -0.03
+   * - y, all but to g3
+     - 63
+     - 4.682
+     - -0.01
+   * - out
+     - 128
+     - 4.687
+     - -0.01
+
+g2 costs most. About 120 fF of its 219 fF to vss is cb2's plate over bare substrate (7,493 um2 at the layout
+notes' 0.016 fF/um2), which any drawing of the 14.5 pF coupling carries, and the rest lies in the stacked array's
+gate network, the plate's tab onto the array's strap and rb2's lines. The 48 fF to vc sits inside the array, where
+the gates of M2 and M2c run side by side. in and gp are the inverter's own rails and bands for the most part,
+with the in bus and the gp line beside Mp's coupling, and s holds the drains of M2c, M3 and M4.
+
+With resistance, copies of ``make rc``'s netlist at ss_hot with one net's resistors set to 1 mohm (ngspice on
+that run's deck, not kept) give:
+
+.. list-table:: NF at ss_hot with one net's resistance shorted
+   :header-rows: 1
+
+   * - Shorted
+     - NF, dB
+     - Change, dB
+   * - nothing
+     - 5.310
+     - 
+   * - vss
+     - 5.109
+     - -0.20
+   * - in
+     - 5.171
+     - -0.14
+   * - tap
+     - 5.239
+     - -0.07
+   * - g2
+     - 5.266
+     - -0.04
+   * - s
+     - 5.281
+     - -0.03
+   * - gb
+     - 5.282
+     - -0.03
+   * - out
+     - 5.284
+     - -0.03
+   * - gp
+     - 5.297
+     - -0.01
+   * - vc
+     - 5.301
+     - -0.01
+   * - d2
+     - 5.308
+     - 0.00
+   * - y
+     - 5.343
+     - +0.03
+   * - vdd
+     - 5.383
+     - +0.07
+
+vss and in cost most. in holds Mn's gate poly, which the kit's models leave out and which adds about Rg/Rs of
+noise factor (1.9 ohm against 50 ohm), and vss holds the bands, cuts and rows from Mn's and the sink's sources to
+the port at M2's drop. vdd's resistance lowers NF, because it degenerates M4, whose reference is tied on M4's own
+row, so M4's current holds. tap's resistance runs from the strap into cb2's first unit and on through the units'
+m4 bridges to the far ones. Neither budget closes with the drawing alone. The largest steps left are g2's
+capacitance, bound by the plate and the array, the vss bands inside the array, Mn's source drops, which carry one
+via2 each, and the tap's way into cb2.
+
