@@ -380,3 +380,94 @@ redraw of ``abaxo_core`` and has not been run yet.
      - One ``iip3`` command bench runs both levels at once, one ngspice thread each, and judges them
        together. The time goal is met by the merged netlist.
      - the ``iip3`` bench's checks and ``tests/test_twotone.py``; the times in ``README.md``
+
+Review of the changed current budget
+------------------------------------
+
+The cells resized for NF margin at ss_hot (design notes, "NF margin at ss_hot on the schematic", attempts 1 to 6)
+moved the current budget: the inverter from 2.20 to 2.40 mA, M2 from 6.00 to 6.12 mA with M2 and M2c narrowed
+from 550 to 400 um, the buffer from 2.18 to 1.96 mA. The changed plan was given with the specification to one
+reviewer who had no part in it. The reviewer ran the cells' schematic with the project's benches at the four
+locked corners and the six crossings (op, ac, noise, stab, startup, tone, iip3, spread with 20 samples, model
+at five corners, drive at two) and compared each figure with the cells before the resize. Gain, S11, NF, mu,
+start-up, the tone's gain, the model's gain and the gain spread held at all ten corners. No requirement was
+eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 47
+     - IIP3 at the crossing ff_hot_lv (ff, 1.62 V, 105 C, low passives) fell to -10.35 dBm on the schematic,
+       under the row's -10 dBm (-8.65 dBm before the resize). At ff_hot_high the iip3 bench refused its record,
+       its two levels 1.27 dB apart.
+     - blocks
+     - Attempt 7: M4's reference narrowed from 1.9 to 1.78 um moves 0.33 mA from M3 to M4, which raises Avc
+       and gives -8.95 dBm at ff_hot_lv. At ff_hot_high the two levels stay 1.35 dB apart, since the level
+       dependence starts at the pad, and that crossing is listed.
+     - ``signoff sim crossings/abaxo_crossings.toml iip3 --corner ff_hot_lv --schematic``, recorded in the
+       design notes; ``iip3_ff_hot_high`` in ``signoff/pending``
+   * - 48
+     - Avc = gM2/gM3 fell from 7.43 to 5.68 at tt, against a window of 11.98 to 14.81, so the inverter's
+       distortion is canceled less, which IIP3 at the hot crossings shows.
+     - blocks
+     - Attempt 7 raises Avc to 6.63 at tt. A reference at 1.70 um gives 7.87 but misses the IIP3 stretch row
+       at tt, and the whole circuit's NF at ss_hot is least below the window.
+     - ``avc_window`` in ``signoff/pending``; ``python3 -m abaxo.sizing``
+   * - 49
+     - NF with the wires' resistance was 5.29 dB at ss_hot on the first drawing with the resized cells
+       (``make rc``), against the 4.5 dB row, which sign-off does not see because it extracts capacitance only.
+     - blocks
+     - The compact drawing. NF with resistance stays pending at ss_hot while it misses.
+     - ``make rc`` on the compact drawing; ``abaxo_core_rc_extraction`` in ``signoff/pending``
+   * - 50
+     - The cascodes of the bias sinks that feed Mp's and M4's references (``xoinvc``, ``xopuc`` in
+       ``lna_bias``) run under the 100 mV headroom rule: ``xopuc`` 2 mV at tt and -170 mV at ss_hot,
+       ``xoinvc`` 34 mV at ss_cold. Narrowing Mp's reference lowered ib_inv's level by 12 to 24 mV. The
+       delivered current moves little (35.05 against 35.26 uA from 1.62 to 1.98 V at ss_cold).
+     - costs margin
+     - Not changed here: the two sinks need a cascode gate of their own, lower than the shared one, and the op
+       bench has to print their margins. ``lna_bias`` is redrawn next.
+     - ``lna_bias_sink_headroom`` in ``signoff/pending``
+   * - 51
+     - M3's gate feed keeps 97.9 mV above saturation at ss_hot and 36 mV at the crossing ss_hot_low (``op``
+       bench, ``margin_m3_feed_mv``), and g3 sits 161 mV under the rail there.
+     - costs margin
+     - None in this change. The 200 mV gate-level rule is held at ss_cold (239 mV), and the feed delivers its
+       current within 3.3 % at the hot crossings.
+     - the ``op`` bench at every corner and crossing (design notes, "M3's gate level at 105 C")
+   * - 52
+     - IIP3 lost margin at every locked corner with the higher main gain (ss_hot -7.31 to -8.24 dBm on the
+       schematic).
+     - costs margin
+     - Attempt 7 gives -8.05 dBm at ss_hot on the schematic.
+     - row ``iip3``
+   * - 53
+     - The gain spread at ff_hot_lv reaches -1.27 dB in 20 samples on the schematic (-1.11 before), inside
+       the 1.5 dB row by 0.23 dB.
+     - costs margin
+     - None. With attempt 7 it reads -1.31 to -0.89 dB.
+     - ``signoff sim crossings/abaxo_crossings.toml spread --corner ff_hot_lv --schematic``, recorded in the
+       design notes
+   * - 54
+     - The iip3 bench gives no figure where IIP3 nears -10 dBm, because the -35 dBm level then lies past the
+       region of slope 3 (ff_hot_high; tt at 1.62 V and 105 C).
+     - minor
+     - The levels are kept, since the bench's checks rest on them. The crossing is listed.
+     - ``iip3_ff_hot_high`` in ``signoff/pending``
+   * - 55
+     - The supply current reaches 12.5 to 12.7 mA at 1.8 V and 27 C with fast or low-resistance corners,
+       while the row is locked at tt.
+     - minor
+     - The datasheet states the corner of the row and gives the crossing figures.
+     - the datasheet
+   * - 56
+     - The input-referred 1 dB compression point fell from -16.6 to -18.0 dBm at ss_cold with the higher gain.
+     - minor
+     - No row. The datasheet gives it.
+     - ``make drive``; the datasheet
