@@ -1,6 +1,6 @@
 import sys
 
-from devices import Drawing, above_head, grid, nm, print_budget
+from devices import BAND, Drawing, above_head, grid, nm, print_budget
 from stack import draw_stack, print_budget as print_stack_budget
 
 # transistors: total width w, length l and fingers nf (um)
@@ -50,6 +50,15 @@ MIM = {
     "cvc": dict(units=1, w=30, l=30),
 }
 
+# diffusion contacts on each source strip of a mirror reference. The kit's contact resistance (185 ohm a
+# cut on n+, 585 ohm on p+) drops a few mV in every source strip, so each reference carries about the
+# current per contact of its device's strips, to keep its vgs equal to the device's
+SOURCE_LICONS = {"mpr": 4, "m4r": 1, "msr": 4}
+
+# M4's m2 source band over four times the usual height, for more via1 on each strip, because m4r can carry
+# one contact a strip or two and M4's own strips fall between them
+SOURCE_BANDS = {"m4": 2000}
+
 # strips whose m1 covers only their own band, so that the drain and source strips of a
 # signal device face each other in li alone
 SHORT_STRIPS = {"mn": "d", "mp": "d", "m2": "d", "m2c": "sd", "m3": "d", "m4": "d"}
@@ -66,15 +75,29 @@ SIGNAL = 1500     # signal bus width
 BIAS = 600        # bias bus width
 
 
-def devices(d, parts, x, y, **options):
-    """Devices side by side from (x, y), the lower left corner of the first one's box."""
-    boxes, drops = [], []
+def devices(d, parts, x, y, kelvin=False, **options):
+    """Devices side by side from (x, y), the lower left corner of the first one's box.
+
+    With kelvin set, a mirror reference (the diode of a pair) has no source drop of its own. Its source
+    band runs across the gap onto its device's source band instead, so that it sees the device's own
+    sources and not the bus, which the device's current drops through its drops and lines.
+    """
+    boxes, drops, bands = [], [], []
     for name, nets, dummies, diode in parts:
         part = d.mos(name, MOS[name], x + 1165, y + 1445, nets, dummies=dummies, diode=diode,
-                     short=SHORT_STRIPS.get(name, ""), gate_every=3 if name == "mn" else 9, **options)
+                     short=SHORT_STRIPS.get(name, ""), gate_every=3 if name == "mn" else 9,
+                     source_drops=not (kelvin and diode), source_licons=SOURCE_LICONS.get(name),
+                     source_band=SOURCE_BANDS.get(name, BAND), **options)
         boxes.append(part["box"])
         drops += part["drops"]
+        bands.append(part["source_band"])
         x = part["box"][2] + 1000
+    if kelvin:
+        assert len(parts) == 2 and parts[0][3] != parts[1][3], "a Kelvin pair is one diode and one device"
+        assert parts[0][1][2] == parts[1][1][2], "a Kelvin pair shares its source net"
+        low, high = max(bands[0][1], bands[1][1]), min(bands[0][3], bands[1][3])
+        assert high - low >= 280, ("source bands too far apart for a bridge", bands)
+        d.box("m2", bands[0][2] - 100, low, bands[1][0] + 100, high)
     box = (min(b[0] for b in boxes), min(b[1] for b in boxes), max(b[2] for b in boxes), max(b[3] for b in boxes))
     return box, drops
 
@@ -94,7 +117,7 @@ def inverter(d, x, y):
     below, top = stack_buses(y, ["vss", "vdd", "ib_inv", "gp"], {"vss": SUPPLY, "vdd": SUPPLY, "gp": 1000})
     box, drops = devices(d, [("mpr", ("ib_inv", "ib_inv", "vdd"), True, True),
                              ("mp", ("y", "gp", "vdd"), True, False)], x + 1680, top + BUS_GAP + 1680,
-                         gate_side="lower")
+                         kelvin=True, gate_side="lower")
     well, more = d.nwell_group(box)
     y_bus = (well[3] + 300, well[3] + 300 + SIGNAL)
     below["y"] = y_bus
@@ -118,7 +141,8 @@ def s_cluster(d, x, y, g3_end):
     pocket, more = d.pocket(box, "s", side="upper")
     drops += more
     box, group = devices(d, [("m4r", ("ib_pu", "ib_pu", "vdd"), True, True),
-                             ("m4", ("s", "g4", "vdd"), True, False)], pocket[2] + WELL_GAP + 1680, top + 1680)
+                             ("m4", ("s", "g4", "vdd"), True, False)], pocket[2] + WELL_GAP + 1680, top + 1680,
+                           kelvin=True)
     well, more = d.nwell_group(box)
     drops += group + more
     buses["s"] = (max(pocket[3], well[3]) + BUS_GAP, max(pocket[3], well[3]) + BUS_GAP + SUPPLY)
@@ -144,7 +168,8 @@ def buffer(d, x, y, extra):
     lower = d.route(drops + extra, buses)
 
     box, drops = devices(d, [("ms", ("out", "gs", "vss"), True, False),
-                             ("msr", ("vbs", "vbs", "vss"), True, True)], x + 790, buses["vbs"][1] + 300 + 790)
+                             ("msr", ("vbs", "vbs", "vss"), True, True)], x + 790, buses["vbs"][1] + 300 + 790,
+                           kelvin=True)
     ring, more = d.ring(box, "p", "vss", side="upper")
     above, _ = stack_buses(ring[3] + BUS_GAP, ["vss", "gs"], {"vss": SUPPLY})
     above["out"], above["vbs"] = buses["out"], buses["vbs"]

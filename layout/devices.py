@@ -147,7 +147,7 @@ class Drawing:
 
     # transistors
     def mos(self, name, size, x0, y0, nets, dummies=False, diode=False, short="", gate_every=9, flip=False,
-            gate_side=None):
+            gate_side=None, source_drops=True, source_licons=None, source_band=BAND):
         """Multi-finger transistor with its gate contacted at both ends.
 
         nets is (drain, gate, source). The drain band is on top, or at the bottom when flipped; gate_side
@@ -236,7 +236,12 @@ class Drawing:
         # source and drain strips
         for index, role in enumerate(roles):
             sx = index * pitch
-            self.cuts("licon", X(sx + 60), Y(60), X(sx + 230), Y(top - 60), 170, 340)
+            licon_pitch = 340
+            if role == "s" and source_licons == 1:
+                licon_pitch = 2 * top
+            elif role == "s" and source_licons:
+                licon_pitch = max(340, (top - 290) // (source_licons - 1) // 5 * 5)
+            self.cuts("licon", X(sx + 60), Y(60), X(sx + 230), Y(top - 60), 170, licon_pitch)
             self.box("li", X(sx + 60), Y(-20), X(sx + 230), Y(top + 20))
             lo, hi = 0, top
             if role in short and not diode:
@@ -259,7 +264,7 @@ class Drawing:
         if diode:
             bands = {"s": (130, top - 130)}
         else:
-            bands = {"s": (30, 30 + BAND), "d": (top - 30 - BAND, top - 30)}
+            bands = {"s": (30, 30 + source_band), "d": (top - 30 - BAND, top - 30)}
         for role, (lo, hi) in bands.items():
             assert hi - lo >= 280, (name, role, lo, hi)
             self.box("m2", X(-100), Y(lo), X(right + 100), Y(hi))
@@ -290,7 +295,7 @@ class Drawing:
                 rail = {"lower": rails[0], "upper": rails[1]}.get(gate_side, rails[gate_count % 2])
                 drops.append(self.m1_drop(gate, X(cx), rail))
                 gate_count += 1
-            else:
+            elif role == "d" or source_drops:
                 drops.append(self.via2_drop(source if role == "s" else drain, X(cx), Y(band_y[role])))
         rail = sorted((Y(-RAIL_Y), Y(top + RAIL_Y)))[1 if gate_side == "upper" else 0]
         drops.append(self.m1_drop(gate, X(-665), rail))
@@ -303,7 +308,9 @@ class Drawing:
                                           (right + 2330) / 1000, (RAIL[1] - RAIL[0]) / 1000, feeds)
         self.report.append(("gate", name, poly, contacts, rails, licon_count))
         low, high = sorted((Y(-1445), Y(top + 1445)))
-        return dict(box=(X(-1165), low, X(right + 1165), high), drops=drops)
+        source_band = (X(-100), min(Y(bands["s"][0]), Y(bands["s"][1])), X(right + 100),
+                       max(Y(bands["s"][0]), Y(bands["s"][1])))
+        return dict(box=(X(-1165), low, X(right + 1165), high), drops=drops, source_band=source_band)
 
     # taps
     def ring(self, box, kind, net, margin=500, side="lower"):
