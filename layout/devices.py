@@ -308,9 +308,9 @@ class Drawing:
                                           (right + 2330) / 1000, (RAIL[1] - RAIL[0]) / 1000, feeds)
         self.report.append(("gate", name, poly, contacts, rails, licon_count))
         low, high = sorted((Y(-1445), Y(top + 1445)))
-        source_band = (X(-100), min(Y(bands["s"][0]), Y(bands["s"][1])), X(right + 100),
-                       max(Y(bands["s"][0]), Y(bands["s"][1])))
-        return dict(box=(X(-1165), low, X(right + 1165), high), drops=drops, source_band=source_band)
+        band_lo, band_hi = sorted((Y(bands["s"][0]), Y(bands["s"][1])))
+        band = (X(-100), band_lo, X(right + 100), band_hi)
+        return dict(box=(X(-1165), low, X(right + 1165), high), drops=drops, source_band=band)
 
     # taps
     def ring(self, box, kind, net, margin=500, side="lower"):

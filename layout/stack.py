@@ -110,11 +110,12 @@ def cascode_centres(units, length):
 
 
 def stacked_row(drawing, x0, y0, finger, length, units, flipped=False, shield=True, both_ends=True,
-                source_licons=None):
+                single_contacts=False):
     """One row of stacked units with its heads, strips and band vias.
 
     The row is drawn with its cascode side on top, or at the bottom when flipped. The gate is
-    contacted on the other side too when both_ends is set. Rails and bands are the caller's.
+    contacted on the other side too when both_ends is set, and single_contacts leaves one diffusion contact
+    in each half of the lower strips. Rails and bands are the caller's.
     """
     strips, gates, width = row_plan(units, length)
     mid = grid(finger // 2)
@@ -186,7 +187,7 @@ def stacked_row(drawing, x0, y0, finger, length, units, flipped=False, shield=Tr
             continue
         # the li stops at the diffusion edge to keep its space to the heads' li
         trim = UPPER_TRIM if role == "upper" else 0
-        pitch = 340 if role != "lower" or not source_licons else finger
+        pitch = finger if role == "lower" and single_contacts else 340
         for lo, hi in ((trim, mid - 255), (mid + 255, finger - trim)):
             drawing.box("li", X(left), Y(lo), X(right), Y(hi))
             drawing.cuts("licon", X(left), Y(lo + 80), X(right), Y(hi - 80), 170, pitch)
@@ -304,7 +305,7 @@ def draw_stack(drawing, x0, y0, rows=5, fingers=220, finger_width=2.5, length=0.
     # one diffusion contact in each half of m2r's source strips, about the current per contact of M2's own
     # strips with their band's drop added, so that m2r's vgs is M2's
     reference = stacked_row(drawing, reference_x, reference_y, reference_finger, gate_length, reference_units,
-                            flipped=flips[-1], shield=False, both_ends=False, source_licons=1)
+                            flipped=flips[-1], shield=False, both_ends=False, single_contacts=True)
 
     # rails and m3 strips, gap by gap: each cascode side has its gate rail and the cascode rail shared with
     # the facing row, under an m3 strip that feeds both gate rails; a plain side has a gate rail of its own
