@@ -1868,3 +1868,232 @@ m4 bridges to the far ones. Neither budget closes with the drawing alone. The la
 capacitance, bound by the plate and the array, the vss bands inside the array, Mn's source drops, which carry one
 via2 each, and the tap's way into cb2.
 
+
+Mirror references on the compact drawing
+----------------------------------------
+
+Each mirror's reference is tied where its device's sources sit. mpr, m4r and msr have no source drop of their own.
+Their m2 source band runs across the gap onto the source band of Mp, M4 or the sink, so that the bus, the drops and
+the m3 lines, which carry the device's current, are common to both. Inside every source strip the kit's diffusion
+contacts (185 ohm a cut on n+, 585 ohm on p+ in Magic's tech file) still drop a few mV, which the reference sees
+only if it carries the device's current per contact. ``SOURCE_LICONS`` in ``layout/core.py`` sets the contacts on
+each reference's source strips, and m2r in the stacked array carries one contact in each half of its source
+strips, which also covers the drop along M2's vss bands. M4's source band is 2 um high, because its strips fall
+between one and two contacts of m4r. The area stays at 36,988 um2, and the wiring capacitance
+(``abaxo_core.wiring_fF``) goes from 2,662 to 2,663 fF.
+
+The supply current and the branch currents come from ngspice ``op`` runs on copies of the decks of the noise
+runs below (not kept), the whole LNA with ``lna_bias`` as its schematic. The capacitance-only columns are the
+same before and after, because the merged netlist holds no resistance.
+
+.. list-table:: Branch currents with capacitance only and with resistance, mA
+   :header-rows: 1
+
+   * - Branch
+     - tt, C
+     - tt, RC before
+     - tt, RC after
+     - ss_hot, C
+     - ss_hot, RC before
+     - ss_hot, RC after
+   * - M2
+     - 6.125
+     - 5.951 (-2.8 %)
+     - 6.160 (+0.6 %)
+     - 5.662
+     - 5.525 (-2.4 %)
+     - 5.688 (+0.5 %)
+   * - Inverter (Mp, Mn)
+     - 2.440
+     - 2.354 (-3.5 %)
+     - 2.427 (-0.5 %)
+     - 2.213
+     - 2.147 (-3.0 %)
+     - 2.204 (-0.4 %)
+   * - Buffer sink
+     - 1.965
+     - 1.899 (-3.4 %)
+     - 1.965 (0.0 %)
+     - 1.796
+     - 1.746 (-2.8 %)
+     - 1.795 (-0.1 %)
+   * - M4
+     - 5.202
+     - 4.889 (-6.0 %)
+     - 5.170 (-0.6 %)
+     - 4.962
+     - 4.678 (-5.7 %)
+     - 4.895 (-1.4 %)
+   * - M3
+     - 0.923
+     - 1.062 (+15 %)
+     - 0.990 (+7.3 %)
+     - 0.700
+     - 0.847 (+21 %)
+     - 0.793 (+13 %)
+   * - Supply
+     - 10.869
+     - 10.543 (-3.0 %)
+     - 10.890 (+0.2 %)
+     - 9.982
+     - 9.730 (-2.5 %)
+     - 9.998 (+0.2 %)
+
+The supply current now holds within 1 % with resistance at both corners. M3 carries the difference of I2 and I4,
+so a fraction of a percent in each of them is several percent in I3. At ss_hot M4's fingers reach the vgs of m4r
+within 0.4 mV, and the 1.4 % left comes from ``lna_bias``'s ib_pu, 0.6 % lower with resistance, and from M4's
+drain level.
+
+NF with capacitance only (``signoff sim signoff/abaxo.toml noise --corner C``) and with resistance (the same bench
+with ``-D parasitics=rc -D extracted=``, the noise step of ``make rc``), in dB:
+
+.. list-table:: NF of the compact drawing before and after the Kelvin ties
+   :header-rows: 1
+
+   * - Netlist
+     - tt before
+     - tt after
+     - ss_hot before
+     - ss_hot after
+   * - Capacitance only
+     - 3.216
+     - 3.217
+     - 4.336
+     - 4.336
+   * - With resistance
+     - 3.717
+     - 3.686
+     - 4.876
+     - 4.850
+
+The failures met:
+
+- Bridges alone. With the three references on their devices' bands and every contact as before, the supply
+  current with resistance at ss_hot only rose from 9.730 to 9.775 mA (-2.1 %), with M4 at -3.9 %, the inverter at
+  -2.3 % and M2 at -2.4 %. The references carried a half to three quarters of their devices' current per contact. Their
+  source contacts were then cut to the counts of ``SOURCE_LICONS``.
+- Two rows of poly contacts on Mn's gate bars. The gate budget's contact term fell from 0.89 to 0.45 ohm, but NF
+  with resistance rose to 5.47 dB at ss_hot and 4.31 dB at tt. With in's resistors shorted the same netlist gave
+  4.74 dB, and Magic's network of in held 360 resistors in place of 1,336, so the extraction of the wider bars
+  went wrong. The cause was not found, and the bars keep one row.
+- Lines of one net on a shared bus. With Mn's drops at every other gate, one of its drain lines landed 75 nm from
+  one of Mp's on the y bus (m3.2), which ``Drawing.check`` passes because both are y. A fill over the bus cleared
+  it, and both went out with the step, which gained too little.
+
+Three changes were drawn, checked clean and left out for too little gain, each against 4.850 dB with resistance
+at ss_hot: Mn's drops at every other gate (4.847 dB), MIM top-plate bridges as wide as the plates on top of that
+(4.846 dB), and M2's vss bands run across the middle strips to 200 nm from the s band (4.841 dB, with M2's
+current at +1.0 % of its capacitance-only value at tt and NF with capacitance at ss_hot 0.002 dB higher).
+
+With resistance at ss_hot, copies of the final noise run's netlist with one net's resistors set to 1 mohm (ngspice
+on that run's deck, not kept) give:
+
+.. list-table:: NF at ss_hot with one net's resistance shorted, final drawing
+   :header-rows: 1
+
+   * - Shorted
+     - NF, dB
+     - Change, dB
+   * - nothing
+     - 4.850
+     -
+   * - vss
+     - 4.691
+     - -0.16
+   * - in
+     - 4.733
+     - -0.12
+   * - tap
+     - 4.804
+     - -0.05
+   * - g2
+     - 4.809
+     - -0.04
+   * - gb
+     - 4.826
+     - -0.02
+   * - out
+     - 4.830
+     - -0.02
+   * - gp
+     - 4.830
+     - -0.02
+   * - s
+     - 4.839
+     - -0.01
+   * - vdd
+     - 4.840
+     - -0.01
+   * - vc
+     - 4.844
+     - -0.01
+   * - d2
+     - 4.848
+     - 0.00
+   * - y
+     - 4.859
+     - +0.01
+
+vss was split by the device whose sources each node lies nearest to (in resistor hops): M2's part alone gives
+4.755 dB (-0.09), Mn's 4.796 dB (-0.05) and the sink's 4.859 dB (+0.01). M2's part holds its bands, contacts and
+strips in the stacked array, and widening the bands by 40 % gave only the 0.009 dB above. vdd's resistance no
+longer lowers NF, since M4's current no longer follows the drop on vdd.
+
+With capacitance only, copies of the final merged netlist with one net's capacitors removed (all but those in
+parallel with the net's own coupling MIM or, for y, M3's coupling), run as ``signoff sim signoff/abaxo.toml noise
+--corner ss_hot -D extracted=COPY``, give:
+
+.. list-table:: NF at ss_hot with one net's capacitance removed, final drawing
+   :header-rows: 1
+
+   * - Removed
+     - fF
+     - NF, dB
+     - Change, dB
+   * - nothing
+     -
+     - 4.336
+     -
+   * - g2, all but to tap
+     - 250
+     - 4.080
+     - -0.26
+   * - g2 to vss alone
+     - 197
+     - 4.144
+     - -0.19
+   * - g2 to vc alone
+     - 37
+     - 4.298
+     - -0.04
+   * - in, all but to gp
+     - 100
+     - 4.208
+     - -0.13
+   * - gp, all but to in
+     - 92
+     - 4.220
+     - -0.12
+   * - y, all but to g3
+     - 63
+     - 4.240
+     - -0.10
+   * - s, all but to gb
+     - 181
+     - 4.264
+     - -0.07
+   * - tap, all but to g2
+     - 53
+     - 4.286
+     - -0.05
+   * - gb, all but to s
+     - 55
+     - 4.312
+     - -0.02
+   * - out
+     - 120
+     - 4.328
+     - -0.01
+
+g2 to vss still costs most, and cb2's plate over bare substrate holds about 120 fF of it. The drawing does not yet
+lower g2's capacitance.
