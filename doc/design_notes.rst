@@ -1939,6 +1939,9 @@ same before and after, because the merged netlist holds no resistance.
      - 9.730 (-2.5 %)
      - 9.998 (+0.2 %)
 
+The tone bench, which review finding 35 reads, agrees. On the final drawing it gives 10.869 mA at tt and 9.982 mA
+at ss_hot with capacitance only (``signoff sim signoff/abaxo.toml tone --corner C``), and 10.889 mA (+0.2 %) and
+9.995 mA (+0.1 %) with resistance (the same with ``-D parasitics=rc -D extracted=``, the tone step of ``make rc``).
 The supply current now holds within 1 % with resistance at both corners. M3 carries the difference of I2 and I4,
 so a fraction of a percent in each of them is several percent in I3. At ss_hot M4's fingers reach the vgs of m4r
 within 0.4 mV, and the 1.4 % left comes from ``lna_bias``'s ib_pu, 0.6 % lower with resistance, and from M4's

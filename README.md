@@ -92,9 +92,9 @@ caught):
 
 | Figure | Value |
 |---|---|
-| Area (`abaxo_core.area_um2`) | 37072 um2 |
-| Extracted wiring capacitance (`abaxo_core.wiring_fF`) | 2732 fF |
-| Lowest gain at ss_hot, core configuration | 18.30 dB |
+| Area (`abaxo_core.area_um2`) | 36988 um2 |
+| Extracted wiring capacitance (`abaxo_core.wiring_fF`) | 2663 fF |
+| Lowest gain at ss_hot, core configuration | 19.20 dB |
 
 ![abaxo_core](doc/abaxo_core.png)
 
