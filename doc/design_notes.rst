@@ -776,13 +776,16 @@ slow and cold crossing at 1.62 V is the locked ss_cold, so the crossings run it 
      - high
      - fast transistors against high passives, hot
 
-Figures are from one run of ``make crossings`` on the present cells, in which ``ac`` and ``startup`` simulate
-the drawn core's merged netlist (capacitance only) and ``op`` the schematic. The bias columns (ib_inv, load change,
-start times) are from the run before M3's gate-level replica was reworked, since ``lna_bias`` did not change. They
-are from ``bias``: ib_inv at the mid-range load, the largest change of any output over its load range, and the
-time to 90 % of ib_m3 after supply ramps of 10 us and 1 ms. The least margin is the smallest
-drain-source voltage above saturation of the core's devices from ``op``, and "g3 under the rail" is the supply
-less M3's gate level.
+Figures are from one run of ``make crossings`` on the final cells (attempt 7) and drawing, in which ``ac`` and
+``startup`` simulate the drawn core's merged netlist (capacitance only) and ``op`` the schematic. ``startup`` at
+ff_cold_high and ff_hot_high and ``ac`` at ff_hot_high were run again alone (``signoff sim
+crossings/abaxo_crossings.toml BENCH --corner C``), because a ``make gds`` started beside them removed the merged
+netlist while they ran. The bias columns (ib_inv, load change, start times) are from the run before M3's gate-level
+replica was reworked, since ``lna_bias`` did not change, and this run's ``bias`` gives the same ib_inv and load
+change to the printed digit. They are from ``bias``: ib_inv at the mid-range load, the largest change of any
+output over its load range, and the time to 90 % of ib_m3 after supply ramps of 10 us and 1 ms. The least margin
+is the smallest drain-source voltage above saturation of the core's devices from ``op``, and "g3 under the rail"
+is the supply less M3's gate level.
 
 .. list-table::
    :header-rows: 1
@@ -802,66 +805,66 @@ less M3's gate level.
      - 35.3
      - 0.8
      - 6.3, 662
-     - 18.61
-     - -10.42
-     - 7.72
-     - 119 (M2)
+     - 20.37
+     - -10.78
+     - 7.76
+     - 118 (M2)
      - 588
-     - 6.42
+     - 5.95
    * - ff_hot_lv
      - 66.3
      - 2.3
      - 7.7, 733
-     - 18.42
-     - -10.06
-     - 14.01
-     - 146 (M2c)
+     - 19.91
+     - -9.78
+     - 14.28
+     - 158 (M2c)
      - 305
-     - 7.95
+     - 6.76
    * - ss_cold_low
      - 48.1
      - 1.7
      - 7.7, 825
-     - 18.73
-     - -11.77
+     - 20.27
+     - -11.95
      - 10.29
-     - 111 (M2)
+     - 107 (M2)
      - 202
-     - 6.70
+     - 5.58
    * - ss_hot_low
      - 63.5
      - 2.3
      - 7.9, 743
-     - 18.24
-     - -10.96
-     - 13.59
-     - 151 (M2)
+     - 19.60
+     - -10.73
+     - 13.60
+     - 142 (M2)
      - 161
-     - 8.33
+     - 6.72
    * - ff_cold_high
      - 36.6
      - 0.8
      - 6.3, 653
-     - 18.74
-     - -9.70
-     - 7.80
-     - 132 (M2)
+     - 20.59
+     - -9.80
+     - 8.04
+     - 134 (M2)
      - 679
-     - 5.47
+     - 4.89
    * - ff_hot_high
      - 48.2
      - 2.1
      - 6.5, 703
-     - 18.01
-     - -9.09
-     - 10.21
-     - 152 (M2c)
+     - 19.73
+     - -8.89
+     - 10.45
+     - 160 (M2c)
      - 358
-     - 7.19
+     - 6.47
 
 The bias block starts from both ramps at every crossing, settles within 0.01 % of its operating point, and its
 start-up pull-up leaks 0.1 uA at most. The gain, S11 and start-up rows are met at every crossing. The supply
-current reaches 14.0 mA at the hot corners with low resistors, because the beta multiplier's current rises as
+current reaches 14.3 mA at the hot corners with low resistors, because the beta multiplier's current rises as
 its resistor falls. The supply-current row holds at tt alone, so no row is missed.
 
 Before its rework, M3's gate level missed the plan's headroom. At 105 C and 1.62 V it sat 84 to 140 mV under the rail (96 mV at
@@ -1261,7 +1264,7 @@ three references were then put into their devices' bins (below).
    * - 7
      - the kept cells with their references in their bins (below), and ``xm4r`` w 1.9 to 1.78 um (two fingers)
      - 3.74
-     - not drawn yet
+     - 4.34 (compact drawing)
      - 6.63
      - -8.05
      - -0.68 to -0.29 (ff_cold)
@@ -1273,8 +1276,10 @@ signoff/abaxo_core.toml --only drc,lvs``). NF is ``nf_max_db`` of ``signoff sim 
 ss_hot``, with ``--schematic`` and without. Avc is ``gm2_gm3`` of ``op --corner tt --schematic``, IIP3 is from
 ``iip3 --corner ss_hot --schematic``, the spread is the range of ``gain_dev_db`` from ``spread --corner C`` (20
 samples, extracted) at the corner of the widest deviation among the four, and the supply current is ``idd_ma`` of
-``tone --corner tt`` on the extracted core. The first row is the previous cells, run the same way. Attempt 7 has no
-drawing yet, so its spread and supply current are from the same benches with ``--schematic``.
+``tone --corner tt`` on the extracted core. The first row is the previous cells, run the same way. Attempts 1 to 6
+were drawn on the first (strip) drawing. Attempt 7 is extracted on the compact drawing ("Compact drawing at the
+resized cells"), and its spread and supply current are from the same benches with ``--schematic``. On the compact
+drawing, ``signoff run signoff/abaxo.toml`` gives its widest spread at ss_hot (-0.67 to -0.16 dB) and 10.87 mA.
 
 The kept cells meet every row of the specification at every locked corner on the extracted core (capacitance
 only, merged netlist), from ``signoff sim signoff/abaxo.toml BENCH --corner C`` for the ac, noise, stab, iip3,
@@ -1700,8 +1705,10 @@ The failures met while drawing it:
   all its gate drops leave on the in side, and Mp's gate drops are all on its lower rail. The in to y capacitance
   fell from 8.1 to 7.0 fF and NF at ss_hot from 4.690 to 4.684 dB.
 
-The committed drawing, on the merged netlist (``signoff sim signoff/abaxo.toml BENCH --corner C``) and on Magic's
-netlist extracted with resistance (``make rc``):
+The figures of this note are of the drawing with the cells before they were resized for NF at ss_hot (M2 and M2c
+at 550 um), which is how the floorplan was first drawn and measured. The next two notes draw it at the resized
+cells. With the earlier cells, on the merged netlist (``signoff sim signoff/abaxo.toml BENCH --corner C``) and on
+Magic's netlist extracted with resistance (``make rc``):
 
 .. list-table:: Compact drawing with capacitance only and with resistance
    :header-rows: 1
@@ -1868,6 +1875,35 @@ m4 bridges to the far ones. Neither budget closes with the drawing alone. The la
 capacitance, bound by the plate and the array, the vss bands inside the array, Mn's source drops, which carry one
 via2 each, and the tap's way into cb2.
 
+
+Compact drawing at the resized cells
+-----------------------------------
+
+The floorplan was then drawn at the cells resized for NF at ss_hot and with the references in their devices'
+bins (M2 and M2c at 400 um in 160 fingers, M2's references as three 2.2 um fingers, Mp's and the sink's as one
+finger each, M3 at 50 um, the sink at 30 fingers of 4 um, Rf1 at 31 um, Rf2 36 by 6 um, rcm at 26 um). The
+failures met:
+
+- References of an odd finger count. LVS found an extra pfet on ib_inv and an extra lvt nfet on vbs. The dummy
+  beside a one-finger reference sat between its drain and an outer strip on the source, so it was a device of its
+  own, and msr's drain strip, at the end of its gate bar, missed the bar's li, so the diode's drain floated. Each
+  dummy's outer strip now takes its inner neighbour's net, an m1 bridge joins a drain-side outer strip to the
+  drain, and a diode's drain strip reaches the bar's li sideways. The stacked array's rows accept half units, so
+  that M2's three-finger reference ends on m2rc's drain strip, with no dummy on that side.
+- rpm spacing. rcm, 3 um longer, brought its implant 0.55 um from rvc's, under the 0.84 um of rpm.2. M2c's gate
+  level moved 0.4 um left and the vss line beside cvc 0.3 um right.
+- M2's gate resistance over its budget. With 160 fingers the gate came to 1.47 ohm against a tenth of 1/gm
+  (1.39 ohm at 72 mS). The rails are now fed from the m3 strips at every unit, the strips are 1.3 um wide and the
+  right strap 2.1 um, which gives 1.37 ohm (``make gds``). A right strap of 2.8 um reached the via stack of M2's
+  vss strap and shorted g2 to vss in LVS.
+
+``signoff run signoff/abaxo_core.toml`` gave SIGNOFF PASS on this drawing, with an area of 36,988 um2. NF at ss_hot
+with capacitance only is 4.34 dB (``signoff sim signoff/abaxo.toml noise --corner ss_hot``) against 3.74 dB on the
+schematic. The drawing costs 0.60 dB there, against the architecture's 0.35 dB, and the row is met with 0.16 dB
+to spare. On the first drawing the cells of attempt 6 gave 4.35 dB, so the compact floorplan gains little with
+capacitance alone. The noise that it saves in routing is given back at g2, whose capacitance to vss (cb2's plate over bare
+substrate and the array's g2 strips over M2's vss bands) and to vc (M2's and M2c's gates side by side) costs
+0.26 dB. The wires' resistance is where the floorplan gains (next note).
 
 Mirror references on the compact drawing
 ----------------------------------------

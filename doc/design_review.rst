@@ -103,8 +103,8 @@ run yet.
      - Each feedback resistor is drawn so that its contacts add at most 10 % of its value (about 300 contacts
        an end for 9.7 ohm, in rows across a wide body), or its body is sized so that body and contacts give the
        value. The layout script prints each feedback resistor's contact count and contact resistance.
-     - planned, not run yet: the drawn core's extracted rows, the contact resistances printed by the layout
-       script, and a ``make rc`` run with the drawn series resistance
+     - the extracted rows of ``signoff run signoff/abaxo.toml``; the head resistances that ``make gds`` prints
+       with every cut counted (Rf1 2.4 %, Rf2 3.5 % of the body); ``make rc``
    * - 14
      - M2's 5 um fingers at L = 0.15 um hold 33 squares of 48 ohm gate poly, about 530 ohm a finger from one
        end and 5 ohm for the device. That is close to 1/gM2 (12 ohm) and adds a quarter or more to M2's noise
@@ -112,8 +112,8 @@ run yet.
      - costs margin
      - The gates of M2, M2c, Mn and Mp are contacted at both ends, or the fingers shortened, so that each
        gate's resistance stays below a tenth of 1/gm. The layout script prints it.
-     - planned, not run yet: the gate resistances printed by the layout script and the ``make rc`` run with
-       the drawn series resistance
+     - the gate resistances that ``make gds`` prints (M2 1.37 ohm against 1.39, Mn 1.92 against 4.00, Mp 1.68
+       against 8.62); ``make rc``
    * - 15
      - The two-tone record began at 20 ns, while the gate couplings at g3, gb, vc and s (50 to 90 ns) moved for
        about 150 ns after the tones started, and the -30 dBm level lay past the region of slope 3. IIP3 read 1.1
@@ -156,7 +156,7 @@ run yet.
      - blocks
      - Two more recorded attempts, each by a different approach, to place Avc between the cancel gains with
        every row kept. Otherwise the row stays pending with its best figure.
-     - planned: the recorded Avc attempts in ``doc/design_notes.rst`` and the ``avc_window`` row of
+     - the recorded Avc attempts in ``doc/design_notes.rst`` and the ``avc_window`` row of
        ``signoff/pending`` until the window is reached; the placement of the built cells is printed by
        ``python3 -m abaxo.sizing``
    * - 20
@@ -170,8 +170,7 @@ run yet.
      - minor
      - No row. The datasheet gives the largest input at which every gate stays within 1.98 V.
      - the ``drive`` bench (``make drive``, outside CI), which gives the limit against each device's own
-       terminals at the four corners (see ``doc/design_notes.rst``); planned: the datasheet, which is not written
-       yet (``datasheet`` in ``signoff/pending``)
+       terminals at the four corners (see ``doc/design_notes.rst``); the datasheet's large-signal limits
    * - 22
      - The sizing script took the noise-cancel gain where the output noise of Mi and Rf2 is least, not where F
        is least, although the signal's gain to s grows with Avc as well. At the first reference's point (Rs 50,
@@ -261,8 +260,8 @@ and worked its cases by hand and with single-device ngspice checks. The findings
 
 The review of the drawn core read the layout script, both extractions, the configurations and the benches'
 waveforms, and ran a per-device noise breakdown and what-if runs on the extracted netlists. A second review of
-the plan that followed it added findings 42 to 46. A covering run marked as planned belongs to the compact
-redraw of ``abaxo_core`` and has not been run yet.
+the plan that followed it added findings 42 to 46. The covering runs of the compact redraw of ``abaxo_core`` were
+run on the final drawing.
 
 .. list-table::
    :header-rows: 1
@@ -280,7 +279,8 @@ redraw of ``abaxo_core`` and has not been run yet.
        real. Shorting every extracted resistor gives back the capacitance-only figure.
      - blocks
      - A compact 2-D floorplan around the signal path with no full-length channel, at most 40,000 um2.
-     - planned: ``make rc`` at tt and ss_hot on the compact drawing; row ``nf`` on the extracted core
+     - ``make rc`` at tt and ss_hot on the compact drawing: NF 3.69 and 4.85 dB (at ss_hot it stays in
+       ``signoff/pending``); row ``nf`` on the extracted core, met at every corner (4.34 dB at ss_hot)
    * - 33
      - On the extracted core at ss_hot and 1.6 GHz F - 1 grows from 1.57 to 1.96, all of it after the input:
        capacitance at s, d2 and out lowers the gain there, so every later source counts more. Without any
@@ -288,7 +288,8 @@ redraw of ``abaxo_core`` and has not been run yet.
      - blocks
      - M2 and M2c as one stacked array with d2 in shared diffusion; s and out short; NF margin on the
        schematic (finding 34).
-     - planned: row ``nf`` on the extracted compact core; the noise breakdown of ``make sizing``
+     - row ``nf`` on the extracted compact core (4.34 dB at ss_hot); the what-if tables by net in
+       ``doc/design_notes.rst`` ("Mirror references on the compact drawing"); ``make sizing``
    * - 34
      - The schematic's NF at ss_hot (4.10 dB) leaves 0.4 dB for the layout while the drawn devices alone cost
        0.36 dB. F - 1 at ss_hot: M2 0.51, Mn 0.34, Rf1 0.17, buffer 0.13, Rf2 0.11, M4 0.11, Mp 0.09, M3 0.08.
@@ -302,13 +303,15 @@ redraw of ``abaxo_core`` and has not been run yet.
        resistance alone changes NF by 0.26 dB.
      - costs margin
      - Each reference's source on its device's own local strap.
-     - planned: ``make rc``, supply current with and without resistance within 1 %
+     - ``make rc``: the tone bench's supply current with resistance is within 0.2 % of the capacitance-only
+       figure at tt and ss_hot
    * - 36
      - Rf1's heads carry about 40 ohm each in the resistance extraction (one via2 and ten contacts an end),
        13 % of Rf1, against 15.2 ohm an end in the budget that ``make gds`` prints, which leaves out the vias.
      - costs margin
      - Contacts and vias at each head for 5 % of the value, the printed budget counting every cut.
-     - planned: ``make gds``'s budget against ``make rc`` on the compact drawing
+     - ``make gds``'s budget, which counts every cut (Rf1 8.90 ohm an end, 2.4 % of its body; Rf2 3.5 %);
+       ``make rc`` on the compact drawing, whose netlist was not read out head by head
    * - 37
      - ``signoff`` labels every figure of ``abaxo.toml`` "schematic" because ``lna_bias`` has no layout, so no
        extracted row is signed off as extracted although the core is simulated extracted.
@@ -352,7 +355,8 @@ redraw of ``abaxo_core`` and has not been run yet.
      - blocks
      - Join the islands with a short li strap and count its capacitance, or write ``lna_cancel`` as the drawn
        pairs.
-     - planned: LVS of the compact ``abaxo_core``
+     - LVS of the compact ``abaxo_core`` in ``signoff run signoff/abaxo_core.toml``; the merged netlist folds
+       M2 and M2c into one instance each
    * - 43
      - Equal finger widths for every mirror would undo the trims that hold I3 (M2's reference as 2.5 um
        fingers gives I3 about 0.62 mA, M4's one 5 um finger about 3.9 mA).
@@ -372,7 +376,9 @@ redraw of ``abaxo_core`` and has not been run yet.
      - costs margin
      - The drawing's share is 0.35 dB with capacitance and 0.75 dB with resistance, the schematic at or under
        4.0 dB at ss_hot; NF with resistance at ss_hot needs the schematic near 3.75 dB and may stay pending.
-     - row ``nf``; planned: ``make rc`` on the compact drawing
+     - row ``nf``; ``make rc`` on the compact drawing: the drawing adds 0.60 dB at ss_hot with capacitance and
+       1.11 dB with resistance to the schematic's 3.74 dB, over both shares, and NF with resistance stays
+       pending there
    * - 46
      - Two-tone levels in separate benches could not be judged against each other, because benches share no
        results, so the slope and agreement checks that fail a linear amplifier would be lost.
