@@ -51,26 +51,26 @@ Ports
      - Source or load
    * - in
      - input
-     - DC 0.81 to 0.84 V, set by the inverter's self-bias
+     - DC 0.82 to 0.85 V, set by the inverter's self-bias
      - 50 ohm source through an off-chip DC block, with 200 fF of pad capacitance at the pin. The input must be
        AC-coupled.
    * - out
      - output
-     - DC 0.52 to 0.60 V
+     - DC 0.56 to 0.62 V
      - 250 fF, the passive mixer's input. No resistive load at out has been simulated.
    * - vdd
      - supply
      - 1.62 to 1.98 V, 1.8 V nominal
-     - 10.73 mA at tt, 7.52 to 10.73 mA over the four corners
+     - 10.87 mA at tt, 7.55 to 10.99 mA over the four corners
    * - vss
      - ground
      - 0 V
      -
 
-The DC levels are the ranges over the four corners of ``signoff sim signoff/abaxo.toml op --corner C
---schematic`` (run D below). The supply currents are from the tone bench of run A. The six bias inputs of
-``abaxo_core`` (``ib_inv``, ``ib_m2``, ``ib_m3``, ``ib_pu``, ``ib_cas``, ``ib_buf``) are fed by ``lna_bias``
-inside ``abaxo_lna`` and are not ports of the IP.
+The DC levels are the ranges over the four corners of the op bench on the schematic (run D below). The supply
+currents are from the tone bench of run A. The six bias inputs of ``abaxo_core`` (``ib_inv``, ``ib_m2``,
+``ib_m3``, ``ib_pu``, ``ib_cas``, ``ib_buf``) are fed by ``lna_bias`` inside ``abaxo_lna`` and are not ports of
+the IP.
 
 Operating conditions
 --------------------
@@ -100,7 +100,8 @@ Operating conditions
      - 1.6
      - GHz
 
-The rows are judged at the four corners below.
+The rows are judged at the four corners below, except the supply-current row, which is judged at tt alone
+(1.8 V, 27 C).
 
 .. list-table::
    :header-rows: 1
@@ -132,20 +133,27 @@ The rows are judged at the four corners below.
      - -40
      - low
 
-``make crossings`` runs the bias, ac, start-up and op benches once at the six crossings of these ranges that the
-corners leave out. The gain, S11 and start-up rows are met at every crossing. The supply current rises to
-14.0 mA at 105 C with low resistors, because the beta multiplier's current rises as its resistor falls. M3's
-gate level sits 209 mV under the rail at ss_hot and at least 161 mV under it at the 1.62 V, 105 C crossings,
-where the pfet source of ``ib_m3`` stays saturated and feeds within 3.3 % of the bias bench. These figures are
-recorded in ``doc/design_notes.rst``.
+``make crossings`` runs the bias, ac, start-up and op benches once, outside CI, at the six crossings of these
+ranges that the corners leave out (``doc/design_notes.rst``, "Crossings"). In its run on the final design the
+gain, S11 and start-up rows are met at every crossing (lowest gain 19.60 dB at ss_hot_low, highest S11 -8.89 dB at
+ff_hot_high), and the settled current reaches 14.3 mA at ff_hot_lv, where the beta multiplier's low resistor raises
+every bias current. At 1.8 V and 27 C with fast
+transistors or low-resistance passives the supply current reaches 12.5 to 12.7 mA on the schematic, above the
+11 mA that the row allows at tt (``doc/design_review.rst``, "Review of the changed current budget", finding 55).
+At the crossing ss_hot_low (ss, 1.62 V, 105 C, low passives), M3's gate sits 161 mV under the rail on the
+schematic, and the pfet source of ``ib_m3`` still feeds it within 3.3 % of the bias bench (finding 51 of the
+same review). At the crossing ff_hot_high (ff, 1.62 V, 105 C, high passives) the iip3 bench, run there on its
+own, gives no figure, because its two drive levels disagree by more than its 1 dB check. That case stays open in
+``signoff/pending`` (``iip3_ff_hot_high``).
 
 Sources of the figures
 ----------------------
 
 Each figure below is marked extracted, schematic or model, and names its run by letter. Extracted means that
-``abaxo_core``, drawn by ``layout/core.py``, was extracted by Magic with capacitance only and simulated with
-``lna_bias`` as its schematic. signoff labels such figures "schematic" in its own table, because ``lna_bias``
-has no layout.
+``abaxo_core``, drawn by ``layout/core.py``, was extracted by Magic with capacitance only, its MOS fingers
+merged into instances (``abaxo.merge``), and simulated with ``lna_bias`` as its schematic. signoff labels such
+figures "schematic" in its own table, because ``lna_bias`` has no layout. Extracted with resistance (run C)
+means Magic's netlist of the same drawing with wire, contact and gate resistance.
 
 .. list-table::
    :header-rows: 1
@@ -154,23 +162,26 @@ has no layout.
    * - Run
      - Command
    * - A
-     - ``signoff run signoff/abaxo.toml``, made by ``.ci/run`` on a clean clone of the present cells and model
-       (signoff 1.6c, report.json of 2026-12-23 22:03, verdict SIGNOFF OPEN). Every bench of the run simulated
-       the extracted core from its merged netlist, and the model bench fitted the model to it.
+     - ``signoff run signoff/abaxo.toml`` on the final design, made in the project's tree before the clean-clone
+       CI run of the same commit (signoff 1.6c, report.json of 2026-12-24 01:19 UTC, verdict SIGNOFF PASS).
+       Every bench simulated the extracted core from its merged netlist, and the model bench fitted the model
+       to it.
    * - B
-     - ``signoff run signoff/abaxo_core.toml`` in the same CI run (verdict SIGNOFF PASS)
+     - ``signoff run signoff/abaxo_core.toml`` on the same drawing (report.json of 2026-12-24 01:20 UTC, verdict
+       SIGNOFF PASS)
    * - C
-     - ``make rc``: the ac and noise benches at tt and ss_hot on the core extracted with wire, contact and gate
-       resistance, as recorded in ``doc/design_notes.rst``
+     - The ac, noise and tone benches of ``make rc`` at tt and ss_hot, run one at a time as ``signoff sim
+       signoff/abaxo.toml BENCH --corner C -D parasitics=rc -D extracted=`` on the same drawing extracted with
+       resistance
    * - D
-     - ``signoff sim signoff/abaxo.toml op --corner C --schematic`` at each corner, and
-       ``python3 -m abaxo.sizing`` at tt
+     - ``signoff sim signoff/abaxo.toml op --corner tt,ss_cold,ss_hot,ff_cold --schematic``, ``signoff sim
+       signoff/abaxo.toml sizing --corner tt --schematic``, and ``python3 -m abaxo.sizing`` on the cells'
+       operating point at tt
    * - E
-     - ``make gds``: resistances computed by ``layout/core.py`` from the drawn geometry and the kit's sheet
-       values
+     - ``make gds``: resistances computed by ``layout/core.py`` from the drawn geometry and the kit's per-cut and
+       sheet values
    * - F
-     - ``make drive``: the drive bench at the four corners on the extracted core, outside CI, as recorded in
-       ``doc/design_notes.rst``
+     - ``make drive``: the drive bench at the four corners on the extracted core (merged netlist), outside CI
 
 Electrical characteristics
 --------------------------
@@ -194,53 +205,53 @@ specification's goals beyond its requirements and gate nothing.
      - Status
    * - Gain, pad to output
      - lowest from 0.4 to 1.6 GHz
-     - 17.66
-     - 18.90
-     - 19.11
+     - 19.20
+     - 20.48
+     - 20.78
      - at least 12
      - dB
      - extracted, A
      - met
    * - S11
      - highest from 0.4 to 1.6 GHz
-     - -10.72
-     - -10.72
-     - -9.08
+     - -10.69
+     - -10.69
+     - -8.98
      - at most -8
      - dB
      - extracted, A
      - met
    * - Noise figure
      - highest from 0.4 to 1.6 GHz, 290 K source
-     - 2.80
-     - 3.61
-     - 4.75
+     - 2.44
+     - 3.22
+     - 4.34
      - at most 4.5
      - dB
      - extracted, A
-     - **missed**, 4.75 dB at ss_hot
+     - met
    * - IIP3
      - two tones at 850 and 900 MHz, -45 and -35 dBm each, lower of the two levels
-     - -6.97
-     - -4.14
-     - -1.28
+     - -7.69
+     - -4.86
+     - -1.69
      - at least -10
      - dBm
      - extracted, A
      - met
    * - Gain spread
      - gain at 1 GHz less the nominal gain at tt and 1 GHz, 20 mismatch samples a corner
-     - -0.81
+     - -0.67
      -
-     - 0.32
+     - 0.33
      - within 1.5
      - dB
      - extracted, A
      - met
    * - Supply current
-     - tt, averaged over a transient
+     - tt (1.8 V, 27 C), averaged over a transient
      -
-     - 10.73
+     - 10.87
      -
      - at most 11
      - mA
@@ -248,9 +259,9 @@ specification's goals beyond its requirements and gate nothing.
      - met
    * - Stability factor mu
      - lowest from 10 MHz to 10 GHz
-     - 1.39
      - 1.49
-     - 1.58
+     - 1.62
+     - 1.75
      - above 1
      -
      - extracted, A
@@ -258,7 +269,7 @@ specification's goals beyond its requirements and gate nothing.
    * - Gain of a 1 GHz tone, transient
      - tt
      -
-     - 20.73
+     - 22.11
      -
      - at least 12
      - dB
@@ -266,27 +277,27 @@ specification's goals beyond its requirements and gate nothing.
      - met
    * - Gain of a 1 GHz tone, transient
      - every corner
-     - 20.27
-     - 20.73
-     - 20.73
+     - 21.70
+     - 22.11
+     - 22.11
      - at least 12
      - dB
      - extracted, A
      - met
    * - Settled supply current after start-up
      - supply ramps from 0 V over 10 us and 1 ms
-     - 7.52
-     - 10.73
-     - 10.73
+     - 7.55
+     - 10.87
+     - 10.99
      - at least 2
      - mA
      - extracted, A
      - met
    * - Model's gain at 1 GHz less the transistors'
      - every corner
-     - -0.07
-     - -0.03
-     - -0.01
+     - -0.027
+     - -0.015
+     - -0.004
      - within 0.5
      - dB
      - model, A
@@ -294,16 +305,16 @@ specification's goals beyond its requirements and gate nothing.
    * - Noise figure at 1 GHz (stretch)
      - tt
      -
-     - 3.10
+     - 2.77
      -
      - at most 3.0
      - dB
      - extracted, A
-     - **missed**, 3.10 dB at tt
+     - met
    * - IIP3 (stretch)
      - tt
      -
-     - -4.14
+     - -4.86
      -
      - at least -5
      - dBm
@@ -311,39 +322,42 @@ specification's goals beyond its requirements and gate nothing.
      - met
    * - Model's IIP3 (stretch)
      - lowest of two-tone records from 0.4 to 1.6 GHz
-     - -7.00
-     - -4.16
-     - -1.34
+     - -7.74
+     - -4.90
+     - -1.77
      - at least -10
      - dBm
      - model, A
      - met
    * - Input 1 dB compression point
      - 1 GHz, available power
-     - -17.74
-     - -15.66
-     - -14.06
+     - -19.18
+     - -16.71
+     - -15.13
      -
      - dBm
      - extracted, F
      - no row
    * - Largest input with every gate within 1.98 V
      - 1 GHz, available power
-     - 3.83
-     - 4.79
-     - 5.25
+     - 3.25
+     - 4.27
+     - 4.76
      -
      - dBm
      - extracted, F
      - no row
 
-The noise figure misses its row at ss_hot and 1.6 GHz by 0.25 dB on the extracted core. The schematic of the
-same cells gives 4.12 dB there. The wiring and plate capacitance at g2, in and s turns the canceling phase and
-lowers the gain to s at the band edge. The noise figure at 1 GHz misses its stretch goal at tt
-by 0.10 dB. Both stand in ``signoff/pending``, with their causes in ``doc/design_notes.rst``. The power drawn at
-tt is 19.3 mW.
+The noise figure meets its row at every corner, with 0.16 dB to spare at ss_hot and 1.6 GHz. On the schematic
+the sizing bench's noise run gives 2.83 dB at tt and 1.6 GHz (run D), against 3.22 dB extracted, so the
+drawing's capacitance adds 0.38 dB there. Both stretch rows are met at tt, the noise figure at 1 GHz by 0.23 dB
+and IIP3 by 0.14 dB. The power drawn at tt is 19.6 mW.
 
-The same run gives the figures below at single frequencies. They have no row of their own.
+The cases still open are listed in ``signoff/pending``. They are the noise figure with wire resistance (see
+"Drawn core"), the layout of ``lna_bias`` and the headroom of the cascodes in its current sinks, the place of
+Avc below its window (see "Port from 90 nm"), and IIP3 at the crossing ff_hot_high.
+
+Run A also gives the figures below at single frequencies. They have no row of their own.
 
 .. list-table:: Spot figures of run A (extracted)
    :header-rows: 1
@@ -355,37 +369,38 @@ The same run gives the figures below at single frequencies. They have no row of 
      - ss_hot
      - ff_cold
    * - Gain at 1 GHz (dB)
-     - 20.75
-     - 20.45
-     - 20.41
-     - 20.28
+     - 22.13
+     - 22.00
+     - 21.74
+     - 21.78
    * - S11 at 1 GHz (dB)
-     - -15.27
-     - -15.32
-     - -13.99
-     - -13.89
+     - -14.94
+     - -15.10
+     - -13.17
+     - -14.03
    * - Noise figure at 0.4 GHz (dB)
-     - 2.93
-     - 2.44
-     - 3.68
-     - 2.36
-   * - Noise figure at 1 GHz (dB)
-     - 3.10
      - 2.65
-     - 3.99
-     - 2.43
+     - 2.29
+     - 3.39
+     - 2.10
+   * - Noise figure at 1 GHz (dB)
+     - 2.77
+     - 2.42
+     - 3.66
+     - 2.13
    * - Lowest mu from 10 to 20 GHz
+     - 1.18
+     - 1.16
      - 1.14
-     - 1.13
-     - 1.11
-     - 1.17
+     - 1.22
 
 Large-signal limits
 -------------------
 
 Both figures come from the drive bench of run F, which drives one 1 GHz tone from the ac bench's fixture from
--40 to +8 dBm of available power and settles each level for 200 ns before its record. The gate limit counts
-the voltage from every transistor's gate to its own drain, source and body.
+-40 to +8 dBm of available power and settles each level for 200 ns before its record. The compression point is
+taken against the gain at -40 dBm. The gate limit counts the voltage from every transistor's gate to its own
+drain, source and body.
 
 .. list-table:: Large-signal figures at 1 GHz (extracted, run F)
    :header-rows: 1
@@ -396,29 +411,34 @@ the voltage from every transistor's gate to its own drain, source and body.
      - ss_cold
      - ss_hot
      - ff_cold
+   * - Gain at -40 dBm (dB)
+     - 22.12
+     - 21.99
+     - 21.73
+     - 21.78
    * - Input 1 dB compression point (dBm)
-     - -15.66
-     - -16.52
-     - -17.74
-     - -14.06
+     - -16.71
+     - -17.72
+     - -19.18
+     - -15.13
    * - Largest input with every gate within 1.98 V (dBm)
-     - 4.79
-     - 3.83
-     - 5.25
-     - 4.75
+     - 4.27
+     - 3.25
+     - 4.76
+     - 4.11
 
 Mp's gate sets the limit at every corner, because its coupling carries the pad's swing to gp, which falls below
-ground against vdd on Mp's source and body. The coupled gates of M3 and the buffer rise to about 2.4 V above
-ground at 0 dBm (``doc/design_review.rst``, finding 21), but their sources follow them, so they stay within
-1.3 V of their own terminals. An input above +3.8 dBm of available power is outside the ratings of the
-1.8 V devices at the worst corner.
+ground against vdd on Mp's source and body. The coupled gates of M3 and the buffer rise above the rail under a
+large input, but their sources follow them (``doc/design_notes.rst``, "Gate voltages under a large input"), so
+neither sets the limit. An input above +3.2 dBm of available power is outside the ratings of the 1.8 V devices
+at the worst corner (ss_cold).
 
 Behavioural model
 -----------------
 
 ``model/abaxo_lna.va`` holds an input resistance and capacitance, a gain with two real poles, a third-order term
 and white noise at the input (``doc/model.rst``). The model bench of run A fits it at each corner to the
-extracted core and lists the fitted parameters in its log. Its gain at 1 GHz lies within 0.06 dB of the
+extracted core and lists the fitted parameters in its log. Its gain at 1 GHz lies within 0.03 dB of the
 transistors' at every corner. The third-order term is set from the transistors' IIP3 at 850 and 900 MHz, so the
 model's IIP3 across the band follows the input match and the poles and is not an independent prediction of the
 transistors' away from those tones. The model's noise figure agrees with the transistors' near 1 GHz only,
@@ -434,15 +454,20 @@ because its two noise sources are uncorrelated while the canceling path correlat
      - ss_hot
      - ff_cold
    * - Gain error at 1 GHz (dB)
-     - -0.030
-     - -0.043
-     - -0.062
-     - -0.012
+     - -0.015
+     - -0.013
+     - -0.027
+     - -0.004
    * - Lowest model IIP3, 0.4 to 1.6 GHz (dBm)
-     - -3.34
-     - -6.12
-     - -6.16
-     - -1.31
+     - -4.90
+     - -6.56
+     - -7.74
+     - -1.77
+   * - Model's noise figure at 1 GHz (dB)
+     - 2.80
+     - 2.45
+     - 3.68
+     - 2.16
 
 Typical characteristics
 -----------------------
@@ -467,9 +492,13 @@ specification's limit is dashed, and each legend gives the figure that run A jud
 Drawn core
 ----------
 
-``abaxo_core`` is drawn by ``layout/core.py`` with ``klayout.db`` (``make gds``). Run B found it free of DRC
-errors under the kit's KLayout deck and Magic's rules, matched it in LVS (45 devices after parallel merging, and 10 ports), caught the
-planted layout fault (``pocket_body_tap``) and met the core's own gain row at tt, ss_hot and ff_cold.
+``abaxo_core`` is drawn by ``layout/core.py`` with ``klayout.db`` (``make gds``) as one compact block, with the
+inverter at the lower left, M2 and its cascode M2c as one stacked array (``layout/stack.py``) over M3 and M4,
+and the buffer, its coupling and the mirror filters on the right. The array's top g2 strap carries the bottom
+plate of M2's coupling, which keeps the tap short, and every mirror reference is tied where its device's
+sources sit, so that both see the same drop in the source wiring. Run B found the drawing free of DRC errors under the kit's KLayout deck and Magic's rules, matched it
+in LVS (47 devices and 10 ports), caught the planted layout fault (``pocket_body_tap``) and met the core's own
+gain row at tt, ss_hot and ff_cold.
 
 .. list-table::
    :header-rows: 1
@@ -479,16 +508,16 @@ planted layout fault (``pocket_body_tap``) and met the core's own gain row at tt
      - Value
      - Source
    * - Area (``abaxo_core.area_um2``)
-     - 111454 um2
+     - 36988 um2
      - run B
    * - Bounding box
-     - 674.9 by 165.2 um
-     - ``make gds``
+     - 211.5 by 174.9 um
+     - GDS of run E
    * - Extracted wiring capacitance (``abaxo_core.wiring_fF``)
-     - 3577 fF
+     - 2663 fF
      - run B
    * - Lowest gain in the band, core configuration
-     - 17.66 dB at ss_hot
+     - 19.20 dB at ss_hot
      - extracted, run B
 
 .. figure:: abaxo_core.png
@@ -496,8 +525,9 @@ planted layout fault (``pocket_body_tap``) and met the core's own gain row at tt
    The drawn ``abaxo_core``, rendered by ``make picture``.
 
 Sign-off extracts capacitance only. The series resistance of the wiring, the contacts and the gates is counted
-once, outside CI, by ``make rc`` (run C). With it the noise figure misses its row at both corners that were run,
-and the case stays open in ``signoff/pending`` (``abaxo_core_rc_extraction``).
+once, outside CI, by run C. With it the noise figure meets its row at tt and misses it at ss_hot by 0.35 dB, and
+the case stays open in ``signoff/pending`` (``abaxo_core_rc_extraction``). The noise figure at 1 GHz and tt
+also misses its stretch goal with resistance.
 
 .. list-table:: Capacitance only (run A) against resistance counted (run C)
    :header-rows: 1
@@ -509,47 +539,60 @@ and the case stays open in ``signoff/pending`` (``abaxo_core_rc_extraction``).
      - ss_hot, C
      - ss_hot, RC
    * - Highest noise figure in the band (dB)
-     - 3.61
-     - 4.64
-     - 4.75
-     - 5.89
+     - 3.22
+     - 3.69
+     - 4.34
+     - 4.85
    * - Noise figure at 1 GHz (dB)
-     - 3.10
-     - 3.97
-     - 3.99
-     - 4.90
+     - 2.77
+     - 3.17
+     - 3.66
+     - 4.08
    * - Highest S11 in the band (dB)
-     - -10.72
-     - -10.61
-     - -9.08
-     - -8.60
+     - -10.69
+     - -10.38
+     - -8.98
+     - -8.28
    * - Lowest gain in the band (dB)
-     - 18.90
-     - 17.35
-     - 17.66
-     - 16.04
+     - 20.48
+     - 19.36
+     - 19.20
+     - 18.11
+   * - Supply current, tone bench (mA)
+     - 10.87
+     - 10.89
+     - 9.98
+     - 9.99
 
-In the resistance-extracted netlist of run C, the mesh from the MIM units' bottom plate to M2's gate contacts
-(g2) holds 7.3 ohm, and that of Mp's gate (gp) 8.8 ohm. The noise of the resistance on g2, the tap, in, vss and
-g4, and signal loss in the wiring of vss, M2's drain and in, account for the rise (``doc/design_notes.rst``).
-The resistances that ``layout/core.py`` computes from the drawing (run E) are listed below.
+The resistance of vss inside the stacked array, of in (Mn's gate poly) and of the tap and g2 accounts for most
+of the rise in noise (``doc/design_notes.rst``, "Mirror references on the compact drawing"). The supply
+current moves by 0.2 % at tt and 0.1 % at ss_hot with resistance, because each mirror reference sees the
+source drop of its device.
+
+The resistances that ``layout/core.py`` computes from the drawing (run E) are listed below. A feedback
+resistor's contacts, both ends together, are held to 10 % of its body, and a gate to a tenth of its device's
+1/gm. M2c's gate has no budget. The drawn bodies of Rf1 and Rf2 come to 747.1 and 8.03 ohm at the kit's sheet
+values.
 
 .. list-table::
    :header-rows: 1
-   :widths: 30 30 40
+   :widths: 30 40 30
 
    * - Device
      - Resistance
      - Budget
    * - Contacts of Rf2
-     - 0.43 ohm an end (352 contacts), 9.0 % of the body
-     - 10 % of the body, both ends together
+     - 0.14 ohm an end (1260 poly contacts), 3.5 % of the body in all
+     - 10 %
    * - Contacts of Rf1
-     - 15.2 ohm an end (10 contacts), 5.0 % of the body
-     - 10 % of the body, both ends together
-   * - Gate of M2, and of M2c
-     - 0.71 ohm each
-     - 1.20 ohm, a tenth of 1/gm
+     - 8.90 ohm an end (20 poly contacts), 2.4 % of the body in all
+     - 10 %
+   * - Gate of M2
+     - 1.37 ohm
+     - 1.39 ohm
+   * - Gate of M2c
+     - 5.96 ohm
+     - none
    * - Gate of Mn
      - 1.92 ohm
      - 4.00 ohm
@@ -579,40 +622,41 @@ values and Avc as listed below. Built values are from the cells and run D at tt.
      - The IP uses the kit's devices wherever the kit has them.
    * - Supply
      - Not stated. Power is 8.23 to 9.87 mW as Avc goes from 4.83 to 6.00 (4, Table 1).
-     - 1.8 V nominal, 1.62 to 1.98 V. 10.73 mA and 19.3 mW at tt.
+     - 1.8 V nominal, 1.62 to 1.98 V. 10.87 mA and 19.6 mW at tt (run A).
      - The specification sets SKY130's 1.8 V devices and a supply current of at most 11 mA.
    * - Matching stage
      - Inverter Mia and Mib, matched at gMi = 1/Rs (3 (i), 4)
-     - Mn 150 by 0.2 um and Mp 150 by 0.25 um, 60 fingers each, 2.40 mA, gmi 38.4 mS, go 1.18 mS, input
+     - Mn 150 by 0.2 um and Mp 150 by 0.25 um, 60 fingers each, 2.44 mA, gmi 38.7 mS, go 1.19 mS, input
        resistance 48 ohm
      - Longer channels lower go, which would otherwise cut the main gain. The input resistance is
        (1 + go Rf)/(gmi + go), not 1/gmi.
    * - Rf1
      - 350 ohm (3 (i), 4)
      - 769 ohm, ``res_generic_po`` 2 by 31 um (768.6 ohm in the kit's model at tt)
-     - At 350 and 20 ohm NF stayed near 4.0 dB at 1 GHz, because M2 (77 mS at 5.5 mA) could not reach the
-       cancel gains without its own noise dominating. A larger Rf1 raises the main gain, which divides the noise
-       of every later stage. Rf1 went to 744 ohm first and was then shortened to 620 ohm, which lowers both
-       cancel gains toward the built Avc. It was lengthened again to 769 ohm for NF at ss_hot, with a narrower
-       M2 and a wider M3 that keep IIP3 (``doc/design_notes.rst``, "NF margin at ss_hot on the schematic").
+     - At 350 and 20 ohm NF stayed near 4.0 dB at 1 GHz, because M2 could not reach the cancel gains without
+       its own noise dominating (``doc/design_notes.rst``, "Feedback resistors moved away from the reference's
+       350 and 20 ohm"). A larger Rf1 raises the main gain, which divides the noise of every later stage. Rf1
+       was lengthened last for NF at ss_hot, with a narrower M2 and a wider M3 that keep IIP3
+       (``doc/design_notes.rst``, "NF margin at ss_hot on the schematic").
    * - Rf2
      - 20 ohm (3 (i), 4)
-     - 8.0 ohm, ``res_generic_po`` 36 by 6 um (8.05 ohm in the model at tt)
-     - The canceling path multiplies Rf2's noise by Avc - 1, so a smaller Rf2 lowers the noise figure.
+     - 8.0 ohm, ``res_generic_po`` 36 by 6 um (8.05 ohm in the kit's model at tt)
+     - The canceling path multiplies Rf2's noise by Avc - 1, so a smaller Rf2 lowers the noise figure. The body
+       is drawn 36 by 6 um, so that its contacts stay within 10 % of it.
    * - Signal at the tap
      - 1 - gMi Rf2, which suppresses the signal while 0 < gMi Rf2 < 2 (3 (iii)). It is 0.6 at the match.
-     - 0.834 of the input, with go counted
+     - 0.833 of the input, with go counted
      - With go counted the tap divides the swing between in and y, 1 + (A - 1) Rf2/(Rf1 + Rf2) of the input,
-       where A is the main gain (-15.0, ``python3 -m abaxo.sizing``).
+       where A is the main gain (-15.1).
    * - Avc
      - 4.83 to 6.00 (4, Table 1). NF is lowest at 4.83 and IIP3 best at 6.00, although the text of section 4
        names the two conditions the other way round.
-     - gM2/gM3 = 6.63 at tt (71.8 mS over 10.82 mS), 5.35 to 7.15 over the corners, below the window of 12.00
-       (noise-cancel gain) to 14.80 (distortion-cancel gain)
+     - gM2/gM3 = 6.63 at tt (71.8 mS over 10.82 mS), 5.35 to 7.15 over the corners, below the window of 11.98
+       (noise-cancel gain) to 14.81 (distortion-cancel gain)
      - The window scales with 1 + Rf1/(Rs + Rf2). The transistor circuit's own NF optimum lies below the
-       noise-cancel gain, and the cells kept for NF at ss_hot lowered Avc from 7.43, which M4's reference, trimmed
-       for IIP3 at the hot fast crossings, raised again to 6.63. The attempts are recorded
-       in ``doc/design_notes.rst``, and the placement stays open in ``signoff/pending`` (``avc_window``).
+       noise-cancel gain. M2 was narrowed for NF at ss_hot, and M4's reference then narrowed for IIP3 at the hot
+       fast crossings, which moves current from M3 to M4 and raises Avc (``doc/design_notes.rst``, "NF margin at
+       ss_hot on the schematic", attempt 7). The placement stays open in ``signoff/pending`` (``avc_window``).
    * - Bias of M2 and M3
      - An ideal current source sets M2's gm, and the gates of M2 and M3 are biased from bias sources through
        their own resistors and capacitors (4).
@@ -621,18 +665,25 @@ values and Avc as listed below. Built values are from the cells and run D at tt.
        gate is biased through 21.7 kohm from a reference or replica level.
      - No ideal source may stand in the IP. The constant-gm bias holds gm Rf over supply, temperature and
        the resistor corner.
+   * - Mirror references
+     - Not described in the text
+     - The references of M2, Mp and the sink have their fingers in their devices' model bins (M2's as three
+       fingers of 2.2 um). M4's is two fingers of 0.89 um, outside M4's bin.
+     - The kit's models bin the 1.8 V devices by finger width, so a copy across bins is not exact. One finger in
+       M4's bin would copy too little into M4 and leave M3 most of M2's current.
    * - Cascode of M2
      - Not described in the text
-     - M2c, 400 by 0.15 um, between M2's drain and s
-     - Without it M2's gate-drain capacitance is multiplied by the swing ratio of s to the tap (about 14) and
-       loads the tap with picofarads.
+     - M2c, 400 by 0.15 um in 160 fingers as M2, between M2's drain and s
+     - Without it M2's gate-drain capacitance is multiplied by the gain from the tap to s and loads the tap with
+       picofarads.
    * - M3
      - Source follower from y, with Avc = gM2/gM3 (3 (i), Fig. 4)
-     - ``nfet_01v8_lvt``, 50 by 0.2 um, in its own p-well with its body at its source
+     - ``nfet_01v8_lvt``, 50 by 0.2 um in 20 fingers, in its own p-well with its body at its source
      - No body transconductance enters Avc, and the gate level keeps its headroom at 1.62 V.
    * - Output
      - Taken where M2 and M3 meet (3 (i), Fig. 4)
-     - ``nfet_01v8_lvt`` source follower with a mirrored sink, 1.96 mA, into 250 fF
+     - ``nfet_01v8_lvt`` source follower, 144 by 0.18 um, with a mirrored sink of 120 by 0.3 um, 1.97 mA, into
+       250 fF
      - The specification asks for a source-follower buffer into the mixer's input.
    * - Noise-factor terms
      - Each term is referred through the main amplifier's gain alone (3 (i), equation 10).
@@ -653,16 +704,16 @@ gains differ in definition as well as in circuit.
      - Abaxo (extracted, run A)
    * - S11 at 1 GHz
      - -17.22 dB
-     - -15.27 dB
+     - -14.94 dB
    * - Gain at 1 GHz
      - 14.96 dB (S21)
-     - 20.75 dB
+     - 22.13 dB
    * - Noise figure at 1 GHz
      - 3.25 dB
-     - 3.10 dB
+     - 2.77 dB
    * - IIP3
      - -1.99 dBm (850 MHz)
-     - -4.14 dBm (850 and 900 MHz)
+     - -4.86 dBm (850 and 900 MHz)
    * - Power
      - 8.23 mW
-     - 19.3 mW
+     - 19.6 mW

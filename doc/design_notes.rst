@@ -1877,7 +1877,7 @@ via2 each, and the tap's way into cb2.
 
 
 Compact drawing at the resized cells
------------------------------------
+------------------------------------
 
 The floorplan was then drawn at the cells resized for NF at ss_hot and with the references in their devices'
 bins (M2 and M2c at 400 um in 160 fingers, M2's references as three 2.2 um fingers, Mp's and the sink's as one
@@ -2004,6 +2004,42 @@ with ``-D parasitics=rc -D extracted=``, the noise step of ``make rc``), in dB:
      - 3.686
      - 4.876
      - 4.850
+
+On the final drawing, the benches of ``make rc`` (ac, noise and tone at tt and ss_hot with ``-D parasitics=rc -D
+extracted=``, each run on its own) against the same benches with capacitance only in ``signoff run
+signoff/abaxo.toml``:
+
+.. list-table:: Final drawing with capacitance only and with resistance
+   :header-rows: 1
+
+   * - Figure (bench)
+     - tt
+     - tt, ``make rc``
+     - ss_hot
+     - ss_hot, ``make rc``
+   * - Lowest gain, ``gain_min_db`` (ac), dB
+     - 20.48
+     - 19.36
+     - 19.20
+     - 18.11
+   * - Highest S11, ``s11_max_db`` (ac), dB
+     - -10.69
+     - -10.38
+     - -8.98
+     - -8.28
+   * - Highest NF, ``nf_max_db`` (noise), dB
+     - 3.22
+     - 3.69
+     - 4.34
+     - 4.85
+   * - Supply current, ``idd_ma`` (tone), mA
+     - 10.87
+     - 10.89
+     - 9.98
+     - 9.99
+
+NF with resistance meets the row at tt and misses it at ss_hot by 0.35 dB, which stays in ``signoff/pending``.
+S11 with resistance at ss_hot keeps 0.28 dB inside its row.
 
 The failures met:
 

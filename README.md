@@ -74,7 +74,7 @@ and gate resistance (`make rc`, outside CI, which signoff does not judge).
 | NF at 1 GHz (noise) | at most 3.0 dB at tt (stretch) | 2.77 | | | | 3.17 | |
 | IIP3, 850 and 900 MHz, -45 and -35 dBm (iip3) | at least -10 dBm, -5 dBm at tt (stretch) | -4.86 | -6.52 | -7.69 | -1.69 | | |
 | Gain at 1 GHz less typical nominal, 20 mismatch samples (spread) | within 1.5 dB | -0.20 to 0.33 | -0.33 to 0.31 | -0.67 to -0.16 | -0.53 to 0.04 | | |
-| Supply current (tone) | at most 11 mA at tt | 10.87 | | 9.98 | | RC_TT | RC_SSHOT |
+| Supply current (tone) | at most 11 mA at tt | 10.87 | | 9.98 | | 10.89 | 9.99 |
 | Stability factor mu, lowest from 10 MHz to 10 GHz (stab) | above 1 | 1.62 | 1.55 | 1.49 | 1.75 | | |
 | Gain of a 1 GHz tone, transient (tone) | at least 12 dB | 22.11 | 21.98 | 21.70 | 21.77 | | |
 | Settled current after supply ramps of 10 us and 1 ms (startup) | at least 2 mA | 10.87 | 7.55 | 9.98 | 10.99 | | |
