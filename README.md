@@ -147,8 +147,8 @@ CI (`.ci/run`) installs what it uses and runs `make check`.
 
 | Benchmark, 8 cores, on the merged netlist | Time |
 |---|---|
-| `.ci/run` on a clean clone with an empty HOME | 156 s (`make check` 128 s, the spec check of `signoff/abaxo.toml` 56 s) |
-| `make typical` on a fresh clone, the venv's build included | 63 s |
+| `.ci/run` on a clean clone with an empty HOME, compact drawing | 127 s (`make check` 101 s, the spec check of `signoff/abaxo.toml` 47 s) |
+| `make typical` on a fresh clone, the venv's build included, first drawing | 63 s (not measured again on the compact drawing) |
 
 Before the merged netlist and the two-tone command bench, the same CI run took 18.6 minutes and `make typical`
 about 20 minutes, most of it the two-tone bench on Magic's netlist.
