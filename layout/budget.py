@@ -1,6 +1,8 @@
 # series resistance of the kit (Magic's tech file)
 POLY_SQ = 48.2
+LI_SQ = 12.8
 MET1_SQ = 0.125
+MET3_SQ = 0.047
 CUT_OHMS = {"licon": 152.0, "mcon": 9.3, "via1": 4.5, "via2": 3.41, "via3": 3.41}
 
 

@@ -267,7 +267,7 @@ def cancel_path(d, pad):
     m2, m2r = MOS["m2"], MOS["m2r"]
     array = draw_stack(d, pad["rf2"]["tap"][2] + 4000, s["s"][3] + 1000, fingers=m2["nf"],
                        finger_width=m2["w"] / m2["nf"], length=m2["l"], reference_fingers=m2r["nf"],
-                       reference_width=m2r["w"] / m2r["nf"])
+                       reference_width=m2r["w"] / m2r["nf"], gm=GM["m2"])
     stack, pads = array["box"], array["nets"]
     strap = max((box for layer, box in pads["g2"] if layer == "m3" and box[2] - box[0] > box[3] - box[1]),
                 key=lambda box: box[1])

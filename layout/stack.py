@@ -1,16 +1,6 @@
 import sys
 
-# series resistance of the kit (Magic's tech file), ohm a square or a cut
-POLY_SQ = 48.2
-LI_SQ = 12.8
-MET1_SQ = 0.125
-MET3_SQ = 0.047
-LICON_POLY = 152.0
-MCON = 9.3
-VIA1 = 4.5
-VIA2 = 3.41
-
-GM_M2 = 0.072
+from budget import CUT_OHMS, LI_SQ, MET1_SQ, MET3_SQ, POLY_SQ
 
 SD = 290            # source/drain strip between gates
 END_STRIP = 330     # strip beside each end dummy, wide enough for a single gate's contact head
@@ -258,8 +248,7 @@ def centre_of(pair):
     return grid((pair[0] + pair[1]) // 2)
 
 
-def draw_stack(drawing, x0, y0, rows=5, fingers=220, finger_width=2.5, length=0.15,
-               reference_fingers=4, reference_width=2.3):
+def draw_stack(drawing, x0, y0, fingers, finger_width, length, reference_fingers, reference_width, gm, rows=5):
     """M2 and M2c stacked in rows, m2r and m2rc beside the last row, in one tap ring.
 
     (x0, y0) is the lower left corner of the bounding box. Returns the box and, for each net, the
@@ -420,11 +409,12 @@ def draw_stack(drawing, x0, y0, rows=5, fingers=220, finger_width=2.5, length=0.
             "d2": [("li", (left - D2_LINK[1], placed[0]["mid"] - 85, left - D2_LINK[0], placed[-1]["mid"] + 85))],
         },
         "budget": gate_budget(fingers, finger_width, length, rows, units, licons, cascode_licons, rails,
-                              len(strips), len(cascode_rails)),
+                              len(strips), len(cascode_rails), gm),
     }
 
 
-def gate_budget(fingers, finger_width, length, rows, units, licons, cascode_licons, rails, strips, cascode_rails):
+def gate_budget(fingers, finger_width, length, rows, units, licons, cascode_licons, rails, strips, cascode_rails,
+                gm):
     """Gate resistance of M2 and M2c (ohm): fingers, contacts, rails, straps.
 
     rails lists each gate rail as (heads served, width in nm); every rail is fed from its m3 strip at
@@ -441,18 +431,18 @@ def gate_budget(fingers, finger_width, length, rows, units, licons, cascode_lico
 
     # M2: fingers fed at both ends through a stub each, two contacts and one mcon a head
     fingers_r = (POLY_SQ * squares / 12 + POLY_SQ * stub / 2) / fingers
-    contacts = LICON_POLY / licons + MCON / (licons // 2)
+    contacts = CUT_OHMS["licon"] / licons + CUT_OHMS["mcon"] / (licons // 2)
     feeds = len(range(0, units, BAR_EVERY))
     total_heads = sum(heads for heads, _ in rails)
     conductance = 0.0
     for heads, width in rails:
-        rail = (MET1_SQ * row_length / feeds / (width / 1000) / 12 + VIA1 + VIA2) / feeds
+        rail = (MET1_SQ * row_length / feeds / (width / 1000) / 12 + CUT_OHMS["via1"] + CUT_OHMS["via2"]) / feeds
         conductance += 1 / ((fingers_r + contacts) * total_heads / heads + rail)
     rails_r = 1 / conductance - fingers_r - contacts
     strip_r = MET3_SQ * row_length / (STRIP / 1000) / 3 / strips
     strap_r = MET3_SQ * height / ((G2_STRAP[1] - G2_STRAP[0]) / 1000) / 3
     m2 = dict(fingers=fingers_r, contacts=contacts, rails=rails_r, straps=strip_r + strap_r, licons=licons,
-              limit=0.1 / GM_M2)
+              limit=0.1 / gm)
 
     # M2c: contacted on its cascode side only, through li under the gate rail, rails fed from the left
     heads = cascode_licons // 2
@@ -460,7 +450,7 @@ def gate_budget(fingers, finger_width, length, rows, units, licons, cascode_lico
     cascode_width = (CASCODE_RAIL[1] - CASCODE_RAIL[0]) / 1000
     side_width = (LEFT_CASCODE[1] - LEFT_CASCODE[0]) / 1000
     m2c = dict(fingers=(POLY_SQ * squares / 3 + POLY_SQ * stub) / fingers,
-               contacts=LICON_POLY / cascode_licons + (MCON + LI_SQ * li_squares) / heads,
+               contacts=CUT_OHMS["licon"] / cascode_licons + (CUT_OHMS["mcon"] + LI_SQ * li_squares) / heads,
                rails=MET1_SQ * row_length / cascode_width / 3 / cascode_rails,
                straps=MET1_SQ * height / side_width / 3, licons=cascode_licons, limit=None)
     return {"m2": m2, "m2c": m2c}
@@ -479,9 +469,11 @@ def print_budget(budget):
 def main():
     import klayout.db as db
     from devices import Drawing
+    from core import GM, MOS
 
+    m2, m2r = MOS["m2"], MOS["m2r"]
     drawing = Drawing("stack")
-    ports = draw_stack(drawing, 0, 0)
+    ports = draw_stack(drawing, 0, 0, m2["nf"], m2["w"] / m2["nf"], m2["l"], m2r["nf"], m2r["w"] / m2r["nf"], GM["m2"])
 
     # port labels on the metal that the level above meets
     label_layers = {"m1": (68, 5), "m2": (69, 5), "m3": (70, 5)}

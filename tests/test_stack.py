@@ -7,8 +7,9 @@ from conftest import ROOT
 sys.path.insert(0, str(ROOT / "layout"))
 import stack  # noqa: E402
 
-# M2 as drawn: 5 rows of 22 units, 460 gate contacts, 220 cascode contacts, 6 m3 strips, 3 cascode rails
-SIZE = dict(fingers=220, finger_width=2.5, length=0.15, rows=5, units=22)
+# a stacked M2 of 220 fingers at 72 mS: 5 rows of 22 units, 460 gate contacts, 220 cascode contacts, 6 m3 strips,
+# 3 cascode rails
+SIZE = dict(fingers=220, finger_width=2.5, length=0.15, rows=5, units=22, gm=0.072)
 
 
 def budget(rails, licons=460, cascode_licons=220, strips=6, cascode_rails=3):
