@@ -2172,3 +2172,17 @@ parallel with the net's own coupling MIM or, for y, M3's coupling), run as ``sig
 
 g2 to vss still costs most, and cb2's plate over bare substrate holds about 120 fF of it. The drawing does not yet
 lower g2's capacitance.
+
+Gain spread in the mismatch tail
+--------------------------------
+
+The locked spread row draws 20 mismatch samples a corner, and every run of it passed. With 60 samples at the slow
+corners (row ``gain_spread_tail`` of ``signoff/abaxo.toml``, ``signoff run signoff/abaxo.toml``) the gain at 1 GHz
+less typical reached -1.77 dB at ss_hot (sample 44), against -1.5 dB, while ss_cold read -0.73 to 0.30 dB. The
+same bench on Magic's netlist of the core (``-D extracted=``) gave -2.25 dB at ss_hot and -2.05 dB at ss_cold.
+
+M3's current was the difference of M2's current (6.1 mA, copied about 60 times from three 2.2 um fingers) and
+M4's (5.2 mA, copied about 104 times from two 0.89 um fingers), 0.93 mA at tt. The references' threshold
+mismatch moves each copy by a few percent, which is about 0.5 mA of I3 at one sigma. Over 60 samples at tt I3
+ranged from 0.03 to 1.97 mA on Magic's netlist, and every failing sample had M3 under 0.08 mA, where s loses the
+follower's low impedance.
