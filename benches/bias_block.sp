@@ -5,7 +5,7 @@ xbias ib_inv ib_m2 ib_m3 ib_pu ib_cas ib_buf vdd 0 lna_bias
 
 * loads at mid-range
 vinv ib_inv 0 {vdd-0.75}
-vpu ib_pu 0 {vdd-0.75}
+vpu ib_pu 0 {vdd-1.12}
 vm2 ib_m2 0 0.625
 vcas ib_cas 0 1.025
 vm3 ib_m3 0 1.21
@@ -26,6 +26,14 @@ set vsup = "$&vsup"
 set sink_lo = "$&sink_lo"
 set sink_mid = "$&sink_mid"
 set sink_hi = "$&sink_hi"
+
+* ib_pu feeds the servo's pfet diode, which sits lower than mp's reference
+let pu_lo = vsup - 1.25
+let pu_mid = vsup - 1.12
+let pu_hi = vsup - 1.0
+set pu_lo = "$&pu_lo"
+set pu_mid = "$&pu_mid"
+set pu_hi = "$&pu_hi"
 foreach out inv pu
   let cur = -i(v$out) * 1e6
   set mid_$out = "$&cur"
@@ -43,7 +51,7 @@ echo "inject_ua = $&inject"
 
 * low ends of the node ranges
 alter vinv dc = $sink_lo
-alter vpu dc = $sink_lo
+alter vpu dc = $pu_lo
 alter vm2 dc = 0.45
 alter vcas dc = 0.8
 alter vm3 dc = 1.0
@@ -60,7 +68,7 @@ end
 
 * high ends
 alter vinv dc = $sink_hi
-alter vpu dc = $sink_hi
+alter vpu dc = $pu_hi
 alter vm2 dc = 0.8
 alter vcas dc = 1.25
 alter vm3 dc = 1.42
@@ -112,7 +120,7 @@ echo "range_change_max_pct = $&change_max"
 * 10 us ramp
 alter @vdd[pwl] = [ 0 0 10u $vsup ]
 alter @vinv[pwl] = [ 0 0 10u $sink_mid ]
-alter @vpu[pwl] = [ 0 0 10u $sink_mid ]
+alter @vpu[pwl] = [ 0 0 10u $pu_mid ]
 alter @vm2[pwl] = [ 0 0 10u 0.625 ]
 alter @vcas[pwl] = [ 0 0 10u 1.025 ]
 alter @vm3[pwl] = [ 0 0 10u 1.21 ]
@@ -143,7 +151,7 @@ echo "ramp10u_inject_ua = $&inject"
 * 1 ms ramp
 alter @vdd[pwl] = [ 0 0 1m $vsup ]
 alter @vinv[pwl] = [ 0 0 1m $sink_mid ]
-alter @vpu[pwl] = [ 0 0 1m $sink_mid ]
+alter @vpu[pwl] = [ 0 0 1m $pu_mid ]
 alter @vm2[pwl] = [ 0 0 1m 0.625 ]
 alter @vcas[pwl] = [ 0 0 1m 1.025 ]
 alter @vm3[pwl] = [ 0 0 1m 1.21 ]

@@ -19,6 +19,11 @@ echo "v_d2 = $&v(xdut.xcore.xcancel.d2)"
 echo "v_vc = $&v(xdut.xcore.xcancel.vc)"
 echo "v_ib_inv = $&v(xdut.ib_inv)"
 echo "v_ib_pu = $&v(xdut.ib_pu)"
+echo "v_vb4 = $&v(xdut.xcore.vb4)"
+
+* servo error, s less its replica level
+let servo_error = (v(xdut.xcore.s) - v(xdut.xcore.xcancel.vr3)) * 1e3
+echo "servo_error_mv = $&servo_error"
 
 * branch currents
 let i2 = @m.xdut.xcore.xcancel.xm2.msky130_fd_pr__nfet_01v8[id] * 1e3
@@ -53,10 +58,22 @@ let margin_m3 = (abs(@m.xdut.xcore.xcancel.xm3.msky130_fd_pr__nfet_01v8_lvt[vds]
 echo "margin_m3_mv = $&margin_m3"
 let margin_m4 = (abs(@m.xdut.xcore.xcancel.xm4.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xcore.xcancel.xm4.msky130_fd_pr__pfet_01v8[vdsat])) * 1e3
 echo "margin_m4_mv = $&margin_m4"
+let margin_tail = (abs(@m.xdut.xcore.xcancel.xst.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xcore.xcancel.xst.msky130_fd_pr__pfet_01v8[vdsat])) * 1e3
+echo "margin_servo_tail_mv = $&margin_tail"
+let margin_pair = (abs(@m.xdut.xcore.xcancel.xsb.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xcore.xcancel.xsb.msky130_fd_pr__pfet_01v8_lvt[vdsat])) * 1e3
+echo "margin_servo_pair_mv = $&margin_pair"
+let margin_load = (abs(@m.xdut.xcore.xcancel.xslb.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xcore.xcancel.xslb.msky130_fd_pr__nfet_01v8[vdsat])) * 1e3
+echo "margin_servo_load_mv = $&margin_load"
 let margin_follower = (abs(@m.xdut.xcore.xbuffer.xmf.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xcore.xbuffer.xmf.msky130_fd_pr__nfet_01v8_lvt[vdsat])) * 1e3
 echo "margin_follower_mv = $&margin_follower"
 let margin_sink = (abs(@m.xdut.xcore.xbuffer.xms.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xcore.xbuffer.xms.msky130_fd_pr__nfet_01v8_lvt[vdsat])) * 1e3
 echo "margin_sink_mv = $&margin_sink"
+
+* cascodes of the bias sinks
+let margin_xoinvc = (abs(@m.xdut.xbias.xoinvc.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xbias.xoinvc.msky130_fd_pr__nfet_01v8[vdsat])) * 1e3
+echo "margin_xoinvc_mv = $&margin_xoinvc"
+let margin_xopuc = (abs(@m.xdut.xbias.xopuc.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xbias.xopuc.msky130_fd_pr__nfet_01v8[vdsat])) * 1e3
+echo "margin_xopuc_mv = $&margin_xopuc"
 
 * transconductances
 let gmn_ms = @m.xdut.xcore.xmatch.xmn.msky130_fd_pr__nfet_01v8[gm] * 1e3

@@ -22,13 +22,13 @@ xs1 pbias start vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=
 * sourcing outputs
 xom2 ib_m2 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=640 l=2 nf=64 ad=92.8 as=95.7 pd=658.6 ps=679.1 $ 16 units, 100 uA
 xocas ib_cas pbias vdd vdd sky130_fd_pr__pfet_01v8 w=160 l=2 nf=16 ad=23.2 as=26.1 pd=164.6 ps=185.2 $ 4 units, 25 uA
-xom3 ib_m3 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=320 l=2 nf=32 ad=46.4 as=49.3 pd=329.3 ps=349.9 $ 8 units, 50 uA with 0.2 V across it
+xom3 ib_m3 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=500 l=2 nf=50 ad=72.5 as=75.4 pd=514.5 ps=535.1 $ 12.5 units, 78 uA, m3's current through its replica
 xobuf ib_buf pbias vdd vdd sky130_fd_pr__pfet_01v8 w=320 l=2 nf=32 ad=46.4 as=49.3 pd=329.3 ps=349.9 $ 8 units, 50 uA with 0.2 V across it
 
 * sinking outputs
 xoinv inv_mid nbias vss vss sky130_fd_pr__nfet_01v8 w=80 l=4 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9 $ 8 units, 50 uA
 xoinvc ib_inv cascode inv_mid vss sky130_fd_pr__nfet_01v8 w=80 l=1 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9 $ 8 units, as xnbc
-xopu pu_mid nbias vss vss sky130_fd_pr__nfet_01v8 w=80 l=4 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9 $ 8 units, 50 uA
-xopuc ib_pu cascode pu_mid vss sky130_fd_pr__nfet_01v8 w=80 l=1 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9 $ 8 units, as xnbc
+xopu pu_mid nbias vss vss sky130_fd_pr__nfet_01v8 w=20 l=4 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ 2 units, 12.5 uA
+xopuc ib_pu cascode pu_mid vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ 2 units, as xnbc
 
 .ends lna_bias

@@ -34,7 +34,8 @@ Rf1. The tap carries a suppressed copy of the input into M2, a common-source sta
 the inverter output y, and M2 and M3 add the two paths at node s with the weight Avc = gM2/gM3. The inverter's
 channel noise reaches the tap and y in phase while the signal reaches them in opposite phase, so its noise is
 partly canceled at s while the signal adds. M4 supplies most of M2's current at s, so that M3 can run at a low
-transconductance. A source follower buffers s into the load. A constant-gm beta multiplier with a start-up
+transconductance. A servo sets M4's gate so that s sits at the level of M3's gate-level replica, and M3 then
+copies its replica's current while M4 takes up the rest of M2's. A source follower buffers s into the load. A constant-gm beta multiplier with a start-up
 circuit sets every current through mirrors, and every gate that is driven by another stage is AC-coupled through
 a MIM capacitor and biased through a ``res_high_po`` resistor from a replica level.
 
@@ -61,7 +62,7 @@ Ports
    * - vdd
      - supply
      - 1.62 to 1.98 V, 1.8 V nominal
-     - 10.87 mA at tt, 7.55 to 10.99 mA over the four corners
+     - 10.87 mA at tt, 7.56 to 11.01 mA over the four corners
    * - vss
      - ground
      - 0 V
@@ -135,7 +136,7 @@ The rows are judged at the four corners below, except the supply-current row, wh
 
 ``make crossings`` runs the bias, ac, start-up and op benches once, outside CI, at the six crossings of these
 ranges that the corners leave out (``doc/design_notes.rst``, "Crossings"). In its run on the final design the
-gain, S11 and start-up rows are met at every crossing (lowest gain 19.60 dB at ss_hot_low, highest S11 -8.89 dB at
+gain, S11 and start-up rows are met at every crossing (lowest gain 19.56 dB at ss_hot_low, highest S11 -8.91 dB at
 ff_hot_high), and the settled current reaches 14.3 mA at ff_hot_lv, where the beta multiplier's low resistor raises
 every bias current. At 1.8 V and 27 C with fast
 transistors or low-resistance passives the supply current reaches 12.5 to 12.7 mA on the schematic, above the
@@ -163,11 +164,11 @@ means Magic's netlist of the same drawing with wire, contact and gate resistance
      - Command
    * - A
      - ``signoff run signoff/abaxo.toml`` on the final design, made in the project's tree before the clean-clone
-       CI run of the same commit (signoff 1.6c, report.json of 2026-12-24 01:19 UTC, verdict SIGNOFF PASS).
+       CI run of the same commit (signoff 1.6c, report.json of 2026-12-24 09:27 UTC, verdict SIGNOFF PASS).
        Every bench simulated the extracted core from its merged netlist, and the model bench fitted the model
        to it.
    * - B
-     - ``signoff run signoff/abaxo_core.toml`` on the same drawing (report.json of 2026-12-24 01:20 UTC, verdict
+     - ``signoff run signoff/abaxo_core.toml`` on the same drawing (report.json of 2026-12-24 09:27 UTC, verdict
        SIGNOFF PASS)
    * - C
      - The ac, noise and tone benches of ``make rc`` at tt and ss_hot, run one at a time as ``signoff sim
@@ -187,7 +188,7 @@ Electrical characteristics
 --------------------------
 
 Minimum and maximum are taken over the four corners, and for the gain spread over 20 mismatch samples at each
-corner. Typical is the tt corner. A row stated at tt alone gives its typical value only. Stretch rows are the
+corner, or 60 at the slow corners in the project's own row. Typical is the tt corner. A row stated at tt alone gives its typical value only. Stretch rows are the
 specification's goals beyond its requirements and gate nothing.
 
 .. list-table::
@@ -205,45 +206,54 @@ specification's goals beyond its requirements and gate nothing.
      - Status
    * - Gain, pad to output
      - lowest from 0.4 to 1.6 GHz
-     - 19.20
-     - 20.48
-     - 20.78
+     - 19.22
+     - 20.44
+     - 20.80
      - at least 12
      - dB
      - extracted, A
      - met
    * - S11
      - highest from 0.4 to 1.6 GHz
-     - -10.69
-     - -10.69
-     - -8.98
+     - -10.68
+     - -10.68
+     - -8.95
      - at most -8
      - dB
      - extracted, A
      - met
    * - Noise figure
      - highest from 0.4 to 1.6 GHz, 290 K source
-     - 2.44
+     - 2.43
      - 3.22
-     - 4.34
+     - 4.32
      - at most 4.5
      - dB
      - extracted, A
      - met
    * - IIP3
      - two tones at 850 and 900 MHz, -45 and -35 dBm each, lower of the two levels
-     - -7.69
-     - -4.86
-     - -1.69
+     - -7.48
+     - -4.73
+     - -2.43
      - at least -10
      - dBm
      - extracted, A
      - met
    * - Gain spread
      - gain at 1 GHz less the nominal gain at tt and 1 GHz, 20 mismatch samples a corner
-     - -0.67
+     - -0.57
      -
-     - 0.33
+     - 0.23
+     - within 1.5
+     - dB
+     - extracted, A
+     - met
+   * - Gain spread, slow corners
+     - the same, 60 mismatch samples at ss_cold and ss_hot (project row)
+     - -0.61
+     -
+     - 0.23
      - within 1.5
      - dB
      - extracted, A
@@ -261,7 +271,7 @@ specification's goals beyond its requirements and gate nothing.
      - lowest from 10 MHz to 10 GHz
      - 1.49
      - 1.62
-     - 1.75
+     - 1.74
      - above 1
      -
      - extracted, A
@@ -269,7 +279,7 @@ specification's goals beyond its requirements and gate nothing.
    * - Gain of a 1 GHz tone, transient
      - tt
      -
-     - 22.11
+     - 22.07
      -
      - at least 12
      - dB
@@ -277,30 +287,48 @@ specification's goals beyond its requirements and gate nothing.
      - met
    * - Gain of a 1 GHz tone, transient
      - every corner
-     - 21.70
-     - 22.11
-     - 22.11
+     - 21.65
+     - 22.07
+     - 22.07
      - at least 12
      - dB
      - extracted, A
      - met
    * - Settled supply current after start-up
      - supply ramps from 0 V over 10 us and 1 ms
-     - 7.55
+     - 7.56
      - 10.87
-     - 10.99
+     - 11.01
      - at least 2
      - mA
      - extracted, A
      - met
    * - Model's gain at 1 GHz less the transistors'
      - every corner
-     - -0.027
-     - -0.015
-     - -0.004
+     - -0.024
+     - -0.014
+     - -0.006
      - within 0.5
      - dB
      - model, A
+     - met
+   * - Servo loop gain
+     - M4's gate servo at 1 kHz (project row)
+     - 34.5
+     - 36.0
+     - 36.1
+     - at least 20
+     - dB
+     - extracted, A
+     - met
+   * - Servo phase margin
+     - at the servo's unity-gain frequency, 5.3 to 8.3 MHz (project row)
+     - 67.5
+     - 67.6
+     - 69.9
+     - at least 45
+     - degrees
+     - extracted, A
      - met
    * - Noise figure at 1 GHz (stretch)
      - tt
@@ -314,7 +342,7 @@ specification's goals beyond its requirements and gate nothing.
    * - IIP3 (stretch)
      - tt
      -
-     - -4.86
+     - -4.73
      -
      - at least -5
      - dBm
@@ -322,39 +350,39 @@ specification's goals beyond its requirements and gate nothing.
      - met
    * - Model's IIP3 (stretch)
      - lowest of two-tone records from 0.4 to 1.6 GHz
-     - -7.74
-     - -4.90
-     - -1.77
+     - -7.52
+     - -4.77
+     - -2.51
      - at least -10
      - dBm
      - model, A
      - met
    * - Input 1 dB compression point
      - 1 GHz, available power
-     - -19.18
-     - -16.71
-     - -15.13
+     - -19.09
+     - -17.20
+     - -15.73
      -
      - dBm
      - extracted, F
      - no row
    * - Largest input with every gate within 1.98 V
      - 1 GHz, available power
-     - 3.25
-     - 4.27
-     - 4.76
+     - 3.26
+     - 4.28
+     - 4.78
      -
      - dBm
      - extracted, F
      - no row
 
-The noise figure meets its row at every corner, with 0.16 dB to spare at ss_hot and 1.6 GHz. On the schematic
+The noise figure meets its row at every corner, with 0.18 dB to spare at ss_hot and 1.6 GHz. On the schematic
 the sizing bench's noise run gives 2.83 dB at tt and 1.6 GHz (run D), against 3.22 dB extracted, so the
 drawing's capacitance adds 0.38 dB there. Both stretch rows are met at tt, the noise figure at 1 GHz by 0.23 dB
-and IIP3 by 0.14 dB. The power drawn at tt is 19.6 mW.
+and IIP3 by 0.27 dB. The power drawn at tt is 19.6 mW.
 
 The cases still open are listed in ``signoff/pending``. They are the noise figure with wire resistance (see
-"Drawn core"), the layout of ``lna_bias`` and the headroom of the cascodes in its current sinks, the place of
+"Drawn core"), the layout of ``lna_bias`` and the headroom of the cascode in one of its current sinks, the place of
 Avc below its window (see "Port from 90 nm"), and IIP3 at the crossing ff_hot_high.
 
 Run A also gives the figures below at single frequencies. They have no row of their own.
@@ -369,24 +397,24 @@ Run A also gives the figures below at single frequencies. They have no row of th
      - ss_hot
      - ff_cold
    * - Gain at 1 GHz (dB)
-     - 22.13
-     - 22.00
-     - 21.74
-     - 21.78
+     - 22.09
+     - 22.01
+     - 21.69
+     - 21.84
    * - S11 at 1 GHz (dB)
-     - -14.94
-     - -15.10
-     - -13.17
-     - -14.03
+     - -14.96
+     - -15.18
+     - -13.11
+     - -14.05
    * - Noise figure at 0.4 GHz (dB)
      - 2.65
-     - 2.29
-     - 3.39
-     - 2.10
+     - 2.28
+     - 3.38
+     - 2.12
    * - Noise figure at 1 GHz (dB)
      - 2.77
-     - 2.42
-     - 3.66
+     - 2.41
+     - 3.65
      - 2.13
    * - Lowest mu from 10 to 20 GHz
      - 1.18
@@ -412,20 +440,20 @@ drain, source and body.
      - ss_hot
      - ff_cold
    * - Gain at -40 dBm (dB)
-     - 22.12
-     - 21.99
-     - 21.73
-     - 21.78
+     - 22.08
+     - 22.00
+     - 21.68
+     - 21.84
    * - Input 1 dB compression point (dBm)
-     - -16.71
-     - -17.72
-     - -19.18
-     - -15.13
+     - -17.20
+     - -17.94
+     - -19.09
+     - -15.73
    * - Largest input with every gate within 1.98 V (dBm)
-     - 4.27
-     - 3.25
-     - 4.76
-     - 4.11
+     - 4.28
+     - 3.26
+     - 4.78
+     - 4.08
 
 Mp's gate sets the limit at every corner, because its coupling carries the pad's swing to gp, which falls below
 ground against vdd on Mp's source and body. The coupled gates of M3 and the buffer rise above the rail under a
@@ -454,20 +482,20 @@ because its two noise sources are uncorrelated while the canceling path correlat
      - ss_hot
      - ff_cold
    * - Gain error at 1 GHz (dB)
+     - -0.014
      - -0.015
-     - -0.013
-     - -0.027
-     - -0.004
+     - -0.024
+     - -0.006
    * - Lowest model IIP3, 0.4 to 1.6 GHz (dBm)
-     - -4.90
-     - -6.56
-     - -7.74
-     - -1.77
+     - -4.77
+     - -7.01
+     - -7.52
+     - -2.51
    * - Model's noise figure at 1 GHz (dB)
      - 2.80
-     - 2.45
-     - 3.68
-     - 2.16
+     - 2.44
+     - 3.67
+     - 2.17
 
 Typical characteristics
 -----------------------
@@ -494,10 +522,11 @@ Drawn core
 
 ``abaxo_core`` is drawn by ``layout/core.py`` with ``klayout.db`` (``make gds``) as one compact block, with the
 inverter at the lower left, M2 and its cascode M2c as one stacked array (``layout/stack.py``) over M3 and M4,
-and the buffer, its coupling and the mirror filters on the right. The array's top g2 strap carries the bottom
+the buffer, its coupling and the mirror filters on the right, and M4's gate servo at the upper left over M3's
+gate-level replica, whose level it reads. The array's top g2 strap carries the bottom
 plate of M2's coupling, which keeps the tap short, and every mirror reference is tied where its device's
 sources sit, so that both see the same drop in the source wiring. Run B found the drawing free of DRC errors under the kit's KLayout deck and Magic's rules, matched it
-in LVS (47 devices and 10 ports), caught the planted layout fault (``pocket_body_tap``) and met the core's own
+in LVS (53 devices and 10 ports), caught the planted layout fault (``pocket_body_tap``) and met the core's own
 gain row at tt, ss_hot and ff_cold.
 
 .. list-table::
@@ -508,16 +537,16 @@ gain row at tt, ss_hot and ff_cold.
      - Value
      - Source
    * - Area (``abaxo_core.area_um2``)
-     - 36988 um2
+     - 36776 um2
      - run B
    * - Bounding box
-     - 211.5 by 174.9 um
+     - 211.5 by 173.9 um
      - GDS of run E
    * - Extracted wiring capacitance (``abaxo_core.wiring_fF``)
-     - 2663 fF
+     - 2970 fF
      - run B
    * - Lowest gain in the band, core configuration
-     - 19.20 dB at ss_hot
+     - 19.22 dB at ss_hot
      - extracted, run B
 
 .. figure:: abaxo_core.png
@@ -525,7 +554,7 @@ gain row at tt, ss_hot and ff_cold.
    The drawn ``abaxo_core``, rendered by ``make picture``.
 
 Sign-off extracts capacitance only. The series resistance of the wiring, the contacts and the gates is counted
-once, outside CI, by run C. With it the noise figure meets its row at tt and misses it at ss_hot by 0.35 dB, and
+once, outside CI, by run C. With it the noise figure meets its row at tt and misses it at ss_hot by 0.36 dB, and
 the case stays open in ``signoff/pending`` (``abaxo_core_rc_extraction``). The noise figure at 1 GHz and tt
 also misses its stretch goal with resistance.
 
@@ -540,33 +569,33 @@ also misses its stretch goal with resistance.
      - ss_hot, RC
    * - Highest noise figure in the band (dB)
      - 3.22
-     - 3.69
-     - 4.34
-     - 4.85
+     - 3.70
+     - 4.32
+     - 4.86
    * - Noise figure at 1 GHz (dB)
      - 2.77
-     - 3.17
-     - 3.66
-     - 4.08
+     - 3.18
+     - 3.65
+     - 4.09
    * - Highest S11 in the band (dB)
-     - -10.69
-     - -10.38
-     - -8.98
-     - -8.28
+     - -10.68
+     - -10.36
+     - -8.95
+     - -8.24
    * - Lowest gain in the band (dB)
-     - 20.48
-     - 19.36
-     - 19.20
-     - 18.11
+     - 20.44
+     - 19.29
+     - 19.22
+     - 18.03
    * - Supply current, tone bench (mA)
      - 10.87
-     - 10.89
+     - 10.90
      - 9.98
-     - 9.99
+     - 10.00
 
 The resistance of vss inside the stacked array, of in (Mn's gate poly) and of the tap and g2 accounts for most
 of the rise in noise (``doc/design_notes.rst``, "Mirror references on the compact drawing"). The supply
-current moves by 0.2 % at tt and 0.1 % at ss_hot with resistance, because each mirror reference sees the
+current moves by 0.2 % at tt and at ss_hot with resistance, because each mirror reference sees the
 source drop of its device.
 
 The resistances that ``layout/core.py`` computes from the drawing (run E) are listed below. A feedback
@@ -651,26 +680,29 @@ values and Avc as listed below. Built values are from the cells and run D at tt.
    * - Avc
      - 4.83 to 6.00 (4, Table 1). NF is lowest at 4.83 and IIP3 best at 6.00, although the text of section 4
        names the two conditions the other way round.
-     - gM2/gM3 = 6.63 at tt (71.8 mS over 10.82 mS), 5.35 to 7.15 over the corners, below the window of 11.98
+     - gM2/gM3 = 6.57 at tt (71.8 mS over 10.92 mS), 6.01 to 7.03 over the corners, below the window of 11.98
        (noise-cancel gain) to 14.81 (distortion-cancel gain)
      - The window scales with 1 + Rf1/(Rs + Rf2). The transistor circuit's own NF optimum lies below the
-       noise-cancel gain. M2 was narrowed for NF at ss_hot, and M4's reference then narrowed for IIP3 at the hot
-       fast crossings, which moves current from M3 to M4 and raises Avc (``doc/design_notes.rst``, "NF margin at
-       ss_hot on the schematic", attempt 7). The placement stays open in ``signoff/pending`` (``avc_window``).
+       noise-cancel gain. M2 was narrowed for NF at ss_hot, and M3's current was then set for IIP3 at tt and at
+       the hot fast crossings, since a lower I3 raises Avc but costs IIP3 (``doc/design_notes.rst``, "NF margin at
+       ss_hot on the schematic" and "Gain spread in the mismatch tail"). The placement stays open in
+       ``signoff/pending`` (``avc_window``).
    * - Bias of M2 and M3
      - An ideal current source sets M2's gm, and the gates of M2 and M3 are biased from bias sources through
        their own resistors and capacitors (4).
      - A constant-gm beta multiplier with start-up. M2 carries 6.13 mA, mirrored from 100 uA through a
-       cascoded reference, M4 supplies 5.20 mA of it at s, and M3 carries the remaining 0.93 mA. Each coupled
-       gate is biased through 21.7 kohm from a reference or replica level.
+       cascoded reference. M3 carries 0.94 mA, copied from 78 uA in its two-finger gate-level replica, because a
+       servo holds s at the replica's source level through M4's gate, and M4 supplies the remaining 5.19 mA.
+       Each coupled gate is biased through 21.7 kohm from a reference or replica level.
      - No ideal source may stand in the IP. The constant-gm bias holds gm Rf over supply, temperature and
        the resistor corner.
    * - Mirror references
      - Not described in the text
      - The references of M2, Mp and the sink have their fingers in their devices' model bins (M2's as three
-       fingers of 2.2 um). M4's is two fingers of 0.89 um, outside M4's bin.
-     - The kit's models bin the 1.8 V devices by finger width, so a copy across bins is not exact. One finger in
-       M4's bin would copy too little into M4 and leave M3 most of M2's current.
+       fingers of 2.2 um). M4 has no reference, and M3's replica is two of M3's own fingers.
+     - The kit's models bin the 1.8 V devices by finger width, so a copy across bins is not exact. With M3's
+       current the difference of two mirrored copies, the references' mismatch could starve M3, so M4 is set by
+       the servo instead.
    * - Cascode of M2
      - Not described in the text
      - M2c, 400 by 0.15 um in 160 fingers as M2, between M2's drain and s
@@ -704,16 +736,16 @@ gains differ in definition as well as in circuit.
      - Abaxo (extracted, run A)
    * - S11 at 1 GHz
      - -17.22 dB
-     - -14.94 dB
+     - -14.96 dB
    * - Gain at 1 GHz
      - 14.96 dB (S21)
-     - 22.13 dB
+     - 22.09 dB
    * - Noise figure at 1 GHz
      - 3.25 dB
      - 2.77 dB
    * - IIP3
      - -1.99 dBm (850 MHz)
-     - -4.86 dBm (850 and 900 MHz)
+     - -4.73 dBm (850 and 900 MHz)
    * - Power
      - 8.23 mW
      - 19.6 mW

@@ -82,8 +82,8 @@ Five changes fixed all three rows.
   lowered the follower's gate level to 1.34 V at ss_cold (280 mV under the rail).
 
 The plan held I3 at 3 mA or more for M3's linearity. With s's swing as the real limit, I3 of about 1.2 mA gives
-the better IIP3 at every corner, and the mismatch runs show that the difference of two mirrored currents still
-keeps the gain spread inside the row.
+the better IIP3 at every corner. The 20-sample mismatch runs of that time did not reach the tail that the
+difference of two mirrored currents left in I3 (see "Gain spread in the mismatch tail").
 
 Two-tone record began before the couplings settled
 --------------------------------------------------
@@ -1145,8 +1145,8 @@ distributions compare. The first 20 samples give a mean ``gain_dev_db`` of -0.34
 and the standard deviations 0.143 and 0.117 dB. Magic's 60 include two samples at -1.10 and -0.83 dB, well
 outside the rest, while the merged netlist's lowest is -0.59 dB. Without them Magic's spread is narrower than the
 merged one's (0.084 against 0.139 dB from the interquartile range). The standard deviations stay within a factor
-of two of each other, but the tails differ, and the case is not explained yet. Both are well inside the row's
-1.5 dB.
+of two of each other, but the tails differ. The tail came from M3's current, the difference of two mirrored
+currents at that time, and it closed once a servo set M3's current (see "Gain spread in the mismatch tail").
 
 On the merged netlist the two-tone bench, with its two levels run at once, took 34 s at tt on the present
 drawing. On the drawing before M3's replica changed, the deck bench (two levels one after the other) took 943 s
@@ -2179,10 +2179,119 @@ Gain spread in the mismatch tail
 The locked spread row draws 20 mismatch samples a corner, and every run of it passed. With 60 samples at the slow
 corners (row ``gain_spread_tail`` of ``signoff/abaxo.toml``, ``signoff run signoff/abaxo.toml``) the gain at 1 GHz
 less typical reached -1.77 dB at ss_hot (sample 44), against -1.5 dB, while ss_cold read -0.73 to 0.30 dB. The
-same bench on Magic's netlist of the core (``-D extracted=``) gave -2.25 dB at ss_hot and -2.05 dB at ss_cold.
+same bench on Magic's netlist of the core (``signoff sim signoff/abaxo.toml spread --corner ss_hot --samples 60
+-D extracted=``) gave -2.25 to -0.30 dB at ss_hot, three samples below -1.5 dB, with a standard deviation of
+0.34 dB.
 
 M3's current was the difference of M2's current (6.1 mA, copied about 60 times from three 2.2 um fingers) and
 M4's (5.2 mA, copied about 104 times from two 0.89 um fingers), 0.93 mA at tt. The references' threshold
-mismatch moves each copy by a few percent, which is about 0.5 mA of I3 at one sigma. Over 60 samples at tt I3
-ranged from 0.03 to 1.97 mA on Magic's netlist, and every failing sample had M3 under 0.08 mA, where s loses the
-follower's low impedance.
+mismatch moves each copy by a few percent. Over 60 samples at tt on the schematic (``op --samples 60
+--schematic``) I2 had a standard deviation of 0.36 mA, I4 of 0.16 mA and I3 of 0.29 mA, and I3 ranged from 0.28 to
+1.61 mA. The extracted netlists' finger-by-finger mismatch widens this further, and where I3 nears zero s loses the
+follower's low impedance. References of the area that would bring I3's spread down by three would need about ten
+times their current, which the 11 mA row does not leave.
+
+M4's gate is now set by a servo in ``lna_cancel`` instead of a mirror. A pfet pair compares s, through a
+31 kohm sense resistor, with vr3, the source of M3's gate-level replica, and drives M4's gate through the
+existing filter. With s held at vr3, M3 runs at its replica's gate-source voltage, so I3 is copied from the
+replica's feed (ib_m3) by one pair of matched lvt devices, and M2's mirror error is taken up by M4, where it only
+moves M4's gate. The servo's tail reference takes ib_pu, now 12.5 uA instead of 50 uA.
+
+Three steps set the sizes, each judged by ``op``, ``iip3 --corner tt`` and ``noise --corner ss_hot`` on the
+schematic:
+
+1. The servo with M3 and its one-finger replica as they were (ratio 20 at 50 uA) ran M3 at 1.19 mA at tt,
+   because M3's drain sits 0.4 V higher than the replica's, and Avc fell to 5.81.
+2. M3 narrowed to 40 um brought I3 to 0.96 mA, but s then sat at 0.639 V against 0.662 V before, and IIP3 at tt
+   fell from -4.38 to -4.95 dBm, which leaves nothing for the drawing against the -5 dBm stretch row. A lower
+   ib_m3 (39 uA) with a longer rs gave the same -4.97 dBm at s = 0.629 V. With the servo's output replaced by a
+   fixed source at its operating point IIP3 read -4.98 dBm, so the level of s sets it and not the servo's
+   response to the tones.
+3. M3 stays at 50 um and its replica doubles to two 2.5 um fingers, fed 78 uA (``xom3`` at 12.5 units), with rs
+   shortened from 34 to 22 um. s sits at 0.661 V and I3 at 0.94 mA at tt, as before the change, and IIP3 at tt
+   reads -4.25 dBm on the schematic.
+
+The pair (pfet_01v8_lvt, 20 by 1 um) keeps the tail at 1.38 V at ss_cold, and the tail mirror (40 by 1 um) runs
+at low density, so the tail keeps 164 mV above saturation there. The load (nfet_01v8, 20 by 2 um) runs in weak
+inversion, because M4 needs its gate at 0.19 V at ss_cold, and keeps 134 mV above saturation there. Doubling
+the servo's devices from their first sizes raised the tail's margin at ss_cold from 106 to 164 mV and the
+load's from 120 to 134 mV. The drawn servo sits above M3's gate level, where vr3 lies, and its sense and output
+lines run 0.3 um wide under the vss edge with a vss line between them, because their coupling would close a
+positive loop round the servo.
+
+Extracted figures below are from ``signoff run signoff/abaxo.toml`` on each design, the merged netlist's spread
+from its row ``gain_spread_tail``, Magic's from ``signoff sim signoff/abaxo.toml spread --corner C --samples 60
+-D extracted=``, and currents and Avc from the op bench on the schematic (``--samples 60`` for the ranges).
+
+.. list-table:: Before and after the servo
+   :header-rows: 1
+
+   * - Figure
+     - Mirrored M4
+     - Servo
+   * - Gain spread at ss_hot, 60 samples, merged netlist (dB)
+     - -1.77 to -0.16 (sigma 0.20)
+     - -0.61 to -0.24 (sigma 0.086)
+   * - Gain spread at ss_hot, 60 samples, Magic's netlist (dB)
+     - -2.25 to -0.30 (sigma 0.34)
+     - -0.59 to -0.27 (sigma 0.079)
+   * - Gain spread at ss_cold, 60 samples, Magic's netlist (dB)
+     -
+     - -0.42 to 0.21 (sigma 0.149)
+   * - I3 at tt, 60 samples, schematic (mA)
+     - 0.28 to 1.61 (sigma 0.29)
+     - 0.76 to 1.17 (sigma 0.088)
+   * - I3 at ss_hot, 60 samples, schematic (mA)
+     -
+     - 0.68 to 0.99 (sigma 0.067)
+   * - I3 at tt, ss_cold, ss_hot, ff_cold, schematic (mA)
+     - 0.93, 0.91, 0.80, 1.18
+     - 0.94, 0.72, 0.82, 1.04
+   * - Avc at tt, schematic
+     - 6.63
+     - 6.57
+   * - NF at ss_hot, extracted (dB)
+     - 4.34
+     - 4.32
+   * - IIP3 at tt, ss_cold, ss_hot, ff_cold, extracted (dBm)
+     - -4.86, -6.52, -7.69, -1.69
+     - -4.73, -6.97, -7.48, -2.43
+   * - Supply current at tt, extracted (mA)
+     - 10.87
+     - 10.87
+
+I3 now follows ib_m3, and so the beta multiplier, over the corners. It falls to 0.72 mA at ss_cold, where the
+difference of the two copies had stayed at 0.91 mA, and IIP3 at ss_cold drops by 0.84 dB on the schematic and
+0.45 dB extracted, 3 dB inside its row. IIP3 at the crossing ff_hot_lv rises from -8.95 to -8.22 dBm on the
+schematic (``signoff sim crossings/abaxo_crossings.toml iip3 --corner ff_hot_lv --schematic``), and the spread
+there reads -1.18 to -0.96 dB over 20 samples, the offset of the hot fast crossing's gain from typical rather
+than its spread. The supply current does not depend on I3, since M2 sets I3 + I4. ``make crossings`` on the servo design met the
+gain, S11 and start-up rows at all six crossings (lowest gain 19.56 dB at ss_hot_low, highest S11 -8.91 dB at
+ff_hot_high, settled current 7.76 to 14.30 mA), with s within 15 mV of vr3 and I3 between 0.72 and 1.20 mA
+(op). ``make drive`` gives an input 1 dB compression point of -17.20 dBm at tt and -19.09 dBm at ss_hot, against
+-16.71 and -19.18 dBm before.
+
+The servo is a feedback amplifier of its own, so the ``servo`` bench (``python3 -m abaxo.servo``) puts a 1 V AC
+source in series with the sense resistor at its end on s, where the source sees a low impedance on one side and
+the pair's gate on the other, and reads the loop gain as -v(s)/v(drive). Its rows hold the loop gain at 1 kHz to
+20 dB or more, the phase margin to 45 degrees or more and s within 30 mV of vr3 at every corner. On the extracted
+core the loop gain is 34.5 to 36.1 dB, with unity gain at 5.3 to 8.3 MHz and a phase margin of 67.5 to 69.9
+degrees (``signoff run signoff/abaxo.toml``). The schematic gives 79.8 degrees at tt, so the drawn lines'
+capacitance at the sense and output nodes takes about 12 degrees. In the review, a servo stuck with its load's
+output device removed left s 0.3 V low while gain, NF and the supply current stayed inside their rows at tt, and
+only the iip3 bench refused its record, so the error row is the one that names the fault.
+
+The change was reviewed from the specification and the changed plan. Besides the missing loop rows above, the
+review found the following. The first and third were run again here on the schematic.
+
+- Over 60 samples at ss_cold (``op --samples 60 --schematic``) the servo load keeps 87 to 172 mV above
+  saturation, and the tail 123 to 204 mV, so the load's lowest sample sits under the 100 mV rule. The loop still
+  holds s within 21 mV of vr3 there. A load with a lower saturation voltage gained only 10 to 14 mV, so the sizes
+  stay, and the load's margin is recorded here. At the crossing ss_cold_low M4 needs its gate at 0.12 V and the
+  load keeps 60 mV nominally.
+- The review put M3's signal current at -30 dBm a tone, from ``.ac`` at 850 MHz, at about 0.4 of I3 at ss_cold
+  against the plan's quarter, which the mirrored design already missed (0.33). That figure was not run again
+  here. IIP3 at ss_cold is the figure in the table above.
+- ib_pu now sits at a pfet diode's level, 0.44 V at ss_cold and 0.72 V at tt (op bench), so the ``bias`` bench
+  loads ib_pu from vdd - 1.25 to vdd - 1.0 V, and its current moves 0.46 % over that range at ss_hot.
+  ``xopuc``, the cascode of that sink, now keeps 140 mV above saturation at ss_cold and 161 mV at ss_hot.

@@ -477,3 +477,24 @@ eased.
      - minor
      - No row. The datasheet gives it.
      - ``make drive``; the datasheet
+
+Review of M4's servo
+--------------------
+
+M4's gate servo was reviewed from the specification and the changed plan. Its findings and their fixes are in the
+design notes ("Gain spread in the mismatch tail").
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 57
+     - I3 was I2 less I4, so the small references' mismatch starved M3 in 1 of 60 samples at ss_hot (-1.77 dB).
+     - blocks
+     - A servo sets M4's gate, holding s at M3's replica level.
+     - rows ``gain_spread_tail``, ``servo_loop_gain``, ``servo_phase_margin``, ``servo_error``

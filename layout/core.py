@@ -1,6 +1,6 @@
 import sys
 
-from devices import BAND, Drawing, above_head, grid, nm, print_budget
+from devices import LINE, Drawing, above_head, grid, nm, print_budget
 from stack import draw_stack, print_budget as print_stack_budget
 
 # transistors: total width w, length l and fingers nf (um)
@@ -14,10 +14,15 @@ MOS = {
     "m2c": dict(kind="nfet", w=400, l=0.15, nf=160),
     "m2cr": dict(kind="nfet", w=2.5, l=0.15, nf=1),
     "m3": dict(kind="lvt", w=50, l=0.2, nf=20),
-    "m3r": dict(kind="lvt", w=2.5, l=0.2, nf=1),
+    "m3r": dict(kind="lvt", w=5, l=0.2, nf=2),
     "m3d": dict(kind="lvt", w=2.4, l=0.15, nf=2),
     "m4": dict(kind="pfet", w=210, l=0.3, nf=42),
-    "m4r": dict(kind="pfet", w=1.78, l=0.3, nf=2),
+    "str": dict(kind="pfet", w=40, l=1, nf=4),
+    "st": dict(kind="pfet", w=40, l=1, nf=4),
+    "sa": dict(kind="pfet_lvt", w=20, l=1, nf=4),
+    "sb": dict(kind="pfet_lvt", w=20, l=1, nf=4),
+    "sla": dict(kind="nfet", w=20, l=2, nf=2),
+    "slb": dict(kind="nfet", w=20, l=2, nf=2),
     "mf": dict(kind="lvt", w=144, l=0.18, nf=48),
     "mfr": dict(kind="lvt", w=60, l=0.18, nf=6),
     "ms": dict(kind="lvt", w=120, l=0.3, nf=30),
@@ -30,7 +35,8 @@ RES = {
     "rf1": dict(kind="generic", w=2, l=31, rows=4),
     "rcm": dict(kind="high", w=0.69, l=26),
     "rvc": dict(kind="high", w=0.35, l=30),
-    "rs": dict(kind="high", w=0.69, l=34),
+    "rs": dict(kind="high", w=0.69, l=22),
+    "rsn": dict(kind="high", w=0.35, l=30),
     "rbp": dict(kind="high", w=0.69, l=45),
     "rb2": dict(kind="high", w=0.69, l=45),
     "rb3": dict(kind="high", w=0.69, l=45),
@@ -53,11 +59,7 @@ MIM = {
 # diffusion contacts on each source strip of a mirror reference. The kit's contact resistance (185 ohm a
 # cut on n+, 585 ohm on p+) drops a few mV in every source strip, so each reference carries about the
 # current per contact of its device's strips, to keep its vgs equal to the device's
-SOURCE_LICONS = {"mpr": 4, "m4r": 1, "msr": 4}
-
-# M4's m2 source band over four times the usual height, for more via1 on each strip, because m4r can carry
-# one contact a strip or two and M4's own strips fall between them
-SOURCE_BANDS = {"m4": 2000}
+SOURCE_LICONS = {"mpr": 4, "msr": 4}
 
 # strips whose m1 covers only their own band, so that the drain and source strips of a
 # signal device face each other in li alone
@@ -74,6 +76,12 @@ SUPPLY = 2000     # supply bus width
 SIGNAL = 1500     # signal bus width
 BIAS = 600        # bias bus width
 
+# the servo's long lines and the vss line between them, 0.3 um wide: y of each under the vss edge and x of
+# each under the vss riser on the left side. vb4 coupling onto sn is positive feedback round the servo, so
+# the two never run side by side
+TRACKS = {"vb4": (-2000, 0), "vss": (-1350, 700), "sn": (-750, 1400)}
+TRACK = 300
+
 
 def devices(d, parts, x, y, kelvin=False, **options):
     """Devices side by side from (x, y), the lower left corner of the first one's box.
@@ -87,7 +95,7 @@ def devices(d, parts, x, y, kelvin=False, **options):
         part = d.mos(name, MOS[name], x + 1165, y + 1445, nets, dummies=dummies, diode=diode,
                      short=SHORT_STRIPS.get(name, ""), gate_every=3 if name == "mn" else 9,
                      source_drops=not (kelvin and diode), source_licons=SOURCE_LICONS.get(name),
-                     source_band=SOURCE_BANDS.get(name, BAND), **options)
+                     **options)
         boxes.append(part["box"])
         drops += part["drops"]
         bands.append(part["source_band"])
@@ -134,20 +142,31 @@ def inverter(d, x, y):
 
 
 def s_cluster(d, x, y, g3_end):
-    """M3 in its pocket and M4 beside it in an n-well, their bias buses below and s above."""
-    buses, top = stack_buses(y, ["vss", "vdd", "ib_pu", "g4"], {"vss": SUPPLY, "vdd": SUPPLY})
+    """M3 in its pocket and M4 beside it in an n-well, their bias buses below and s above.
+
+    rsn lies under the s bus with its s head on the bus, so that the sense line adds little to s; its sn
+    head sits over the gap between the two wells, where sn leaves downward.
+    """
+    buses, top = stack_buses(y, ["vss", "vdd", "g4"], {"vss": SUPPLY, "vdd": SUPPLY})
     buses["g3"] = buses["g4"]
     box, drops = devices(d, [("m3", ("vdd", "g3", "s"), False, False)], x + 3310, top + 3310)
     pocket, more = d.pocket(box, "s", side="upper")
     drops += more
-    box, group = devices(d, [("m4r", ("ib_pu", "ib_pu", "vdd"), True, True),
-                             ("m4", ("s", "g4", "vdd"), True, False)], pocket[2] + WELL_GAP + 1680, top + 1680,
-                           kelvin=True)
+    box, group = devices(d, [("m4", ("s", "g4", "vdd"), True, False)], pocket[2] + WELL_GAP + 1680, top + 1680)
     well, more = d.nwell_group(box)
     drops += group + more
-    buses["s"] = (max(pocket[3], well[3]) + BUS_GAP, max(pocket[3], well[3]) + BUS_GAP + SUPPLY)
+    level = max(pocket[3], well[3]) + BUS_GAP
+    buses["s"] = (level, level + SUPPLY)
     routed = d.route(drops, buses, extend={"g3": [g3_end]})
     routed["right"] = well[2]
+
+    # rsn under the s bus. Its s drop lies inside the bus, where a routed line would start at the drop and
+    # leave the lower via3 of the bus without m3, so a patch covers the bus's whole height instead
+    gap = (pocket[2] + well[0]) // 10 * 5
+    low = level + SUPPLY // 2 - nm(RES["rsn"]["w"]) // 2 // 5 * 5
+    head, sn = d.res_high(RES["rsn"], gap + 1080, low, "s", "sn", across=True)
+    d.via3_patch("s", (head[1] - LINE // 2, level, head[1] + LINE // 2, level + SUPPLY))
+    routed["sn"] = sn[1:]
     return routed
 
 
@@ -188,7 +207,44 @@ def m3_level(d, x, y):
     ring, more = d.ring(box, "p", "vss")
     routed = d.route(drops + diode + more + rs, buses)
     routed["right"] = ring[2]
+    routed["top"] = max(pocket[3], ring[3])
     return routed
+
+
+def servo(d, x, y, vr3_end):
+    """M4's gate servo: the loads in a ring, then the pair and the tail mirror in one n-well; buses at the bottom."""
+    buses, top = stack_buses(y, ["vb4", "vss", "vdd", "vr3", "sn", "na", "tail", "ib_pu"],
+                             {"vss": SUPPLY, "vdd": SUPPLY})
+    box, drops = devices(d, [("sla", ("na", "na", "vss"), True, True),
+                             ("slb", ("vb4", "na", "vss"), True, False)], x + 790, top + 790, kelvin=True)
+    ring, more = d.ring(box, "p", "vss")
+    drops += more
+    pair, more = devices(d, [("sa", ("na", "sn", "tail"), True, False),
+                             ("sb", ("vb4", "vr3", "tail"), True, False)], ring[2] + GAP + 1680, top + 1680)
+    drops += more
+    mirror, more = devices(d, [("st", ("tail", "ib_pu", "vdd"), True, False),
+                               ("str", ("ib_pu", "ib_pu", "vdd"), True, True)], pair[2] + 1000, top + 1680,
+                           kelvin=True)
+    well, group = d.nwell_group((pair[0], pair[1], mirror[2], max(pair[3], mirror[3])))
+    drops += more + group
+    ends = {net: [left] for net, (_, left) in TRACKS.items()}
+    return d.route(drops, buses, extend=dict(ends, vss=[0], vdd=[3600], vr3=[vr3_end]))
+
+
+def servo_lines(d, ends, buses):
+    """sn and vb4 from their drops down under the vss edge, along it and up the left side to the servo's
+    buses, the vss line between them tied to the edge past sn's drop and to the servo's vss bus."""
+    shield = ends["sn"][0] + 1100
+    for net, (x, y) in dict(ends, vss=(shield, None)).items():
+        low, left = TRACKS[net]
+        bus = buses[net]
+        d.wire("m3", net, left, low, x, low + TRACK)
+        d.wire("m3", net, left, low, left + TRACK, bus[3])
+        d.via3_patch(net, (left, bus[1], left + LINE, bus[3]))
+        if y is None:
+            d.via3_patch(net, (x - LINE, low - 50, x, low + TRACK + 50))
+        else:
+            d.wire("m3", net, x - LINE // 2, low, x + LINE // 2, y + 165)
 
 
 def cascode_level(d, x, y, extra, ib_cas_x):
@@ -227,7 +283,7 @@ def input_side(d):
     d.wire("m4", "in", 26000, in_bus[1], 30000, cbp["top"][1] + 1000)
     d.via3_patch("gp", (4200, gp_bus[1], 5400, gp_bus[3]))
     d.wire("m3", "gp", 4200, gp_bus[1], 5400, cbp["bottom"][1] + 1000)
-    rbp = d.res_high(RES["rbp"], 1000, centred(lower["ib_inv"])[1] + 1080, "gp", "ib_inv")
+    rbp = d.res_high(RES["rbp"], 2500, centred(lower["ib_inv"])[1] + 1080, "gp", "ib_inv")
     d.route(rbp[1:], {"ib_inv": lower["ib_inv"][1::2]}, extend={"ib_inv": [lower["ib_inv"][0] + 100]})
     d.wire("m3", "gp", rbp[0][1] - 200, rbp[0][2] - 165, 4300, rbp[0][2] + 600)
 
@@ -314,10 +370,9 @@ def output_side(d, cancel):
     d.wire("m3", "g4", cx - 205, g4[1], cx + 500, g4[3])
     d.wire("m4", "vdd", s["vdd"][2] - 5, s["vdd"][1], cf4["top"][0] + 1000, s["vdd"][3])
     x = cf4["bottom"][2] + 1500 - nm(RES["rf4"]["l"])
-    while not d.free("m3", "ib_pu", (x - 1500, 0, x - 700, s["ib_pu"][3])):
+    while not d.free("m3", "vb4", (x - 1280, TRACKS["vb4"][0], x - 880, 1500)):
         x += 100
-    rf4 = d.res_high(RES["rf4"], x, 500, "g4", "ib_pu", across=True)
-    d.route(rf4[1:], {"ib_pu": s["ib_pu"][1::2]}, extend={"ib_pu": [s["ib_pu"][2] - 100]})
+    rf4 = d.res_high(RES["rf4"], x, 500, "g4", "vb4", across=True)
     d.wire("m3", "g4", rf4[0][1] - 200, rf4[0][2] - 165, rf4[0][1] + 200, cf4["bottom"][1] + 1000)
     d.wire("m3", "g4", cf4["bottom"][2] - 500, cf4["bottom"][1] + 400, rf4[0][1] + 200, cf4["bottom"][1] + 1000)
 
@@ -367,11 +422,11 @@ def output_side(d, cancel):
     d.wire("m4", "vdd", row[2] - 5, row[1], vdd[2], row[3])
     d.wire("m4", "vss", cfs["top"][2] - 1000, cfs["top"][3] - SUPPLY, right + SUPPLY, cfs["top"][3])
     d.via4_patch("vss", (right, cfs["top"][3] - SUPPLY, right + SUPPLY, cfs["top"][3]))
-    return dict(buf=buf, right=right)
+    return dict(buf=buf, right=right, vb4=rf4[1][1:])
 
 
 def bias_levels(d, pad, cancel):
-    """M3's and M2c's gate levels above cbp, cvc under M2c's, fed up the left side in m5."""
+    """M3's and M2c's gate levels above cbp, M4's servo over M3's, cvc under M2c's, fed up the left side in m5."""
     lower, cbp, stack = pad["inv"]["lower"], pad["cbp"], cancel["stack"]
     upper = pad["inv"]["upper"]["vss"]
     d.wire("m4", "vss", 0, upper[1], upper[0] + 5, upper[3])
@@ -391,8 +446,18 @@ def bias_levels(d, pad, cancel):
     rvc = d.res_high(RES["rvc"], centre - nm(RES["rvc"]["w"]) // 2, level - 2000 - nm(RES["rvc"]["l"]), "ib_cas", "vc")
     d.wire("m3", "vc", rvc[1][1] - 200, rvc[1][2] - 300, vc_x + 200, rvc[1][2] + 300)
     casc = cascode_level(d, cvc["bottom"][0] - 400, level, [rvc[0]], rvc[0][1] + 300)
-    d.wire("m5", "vss", 0, 0, SUPPLY, m3l["vss"][3])
-    d.wire("m5", "vdd", 3600, lower["vdd"][1], 3600 + SUPPLY, m3l["vdd"][3])
+
+    # the servo over M3's level, vr3 up from rs's end of its bus
+    x = m3l["vr3"][2] - LINE - 100
+    loop = servo(d, 6000, m3l["top"] + BUS_GAP, x)
+    vr3 = loop["vr3"]
+    d.wire("m3", "vr3", x, m3l["vr3"][1], x + LINE, vr3[3])
+    d.via3_patch("vr3", (x, m3l["vr3"][1], x + LINE, m3l["vr3"][3]))
+    d.via3_patch("vr3", (x, vr3[1], x + LINE, vr3[3]))
+    d.wire("m5", "vss", 0, 0, SUPPLY, loop["vss"][3])
+    d.wire("m5", "vdd", 3600, lower["vdd"][1], 3600 + SUPPLY, loop["vdd"][3])
+    d.via4_patch("vss", (0, loop["vss"][1], SUPPLY, loop["vss"][3]))
+    d.via4_patch("vdd", (3600, loop["vdd"][1], 3600 + SUPPLY, loop["vdd"][3]))
     d.wire("m4", "vss", 0, m3l["vss"][1], m3l["vss"][0] + 5, m3l["vss"][3])
     d.via4_patch("vss", (0, m3l["vss"][1], SUPPLY, m3l["vss"][3]))
     d.wire("m4", "vdd", 3600, m3l["vdd"][1], m3l["vdd"][0] + 5, m3l["vdd"][3])
@@ -419,7 +484,7 @@ def bias_levels(d, pad, cancel):
     d.wire("m3", "ib_m3", lane - 200, rb3[0][2] - 300, lane + 200, m3l["ib_m3"][3])
     d.wire("m4", "ib_m3", m3l["ib_m3"][2] - 5, m3l["ib_m3"][1], lane + 200, m3l["ib_m3"][3])
     d.via3_patch("ib_m3", (lane - 200, m3l["ib_m3"][1], lane + 400, m3l["ib_m3"][3]))
-    return dict(m3l=m3l, casc=casc)
+    return dict(m3l=m3l, casc=casc, servo=loop)
 
 
 def main():
@@ -428,6 +493,7 @@ def main():
     cancel = cancel_path(d, pad)
     output = output_side(d, cancel)
     bias = bias_levels(d, pad, cancel)
+    servo_lines(d, {"sn": cancel["s"]["sn"], "vb4": output["vb4"]}, bias["servo"])
 
     lower = pad["inv"]["lower"]
     d.label("in", 300, centred(pad["inv"]["upper"]["in"])[1])
@@ -435,7 +501,7 @@ def main():
     d.label("vdd", *centred(lower["vdd"]))
     d.label("out", *centred(output["buf"]["lower"]["out"]))
     d.label("ib_inv", *centred(lower["ib_inv"]))
-    d.label("ib_pu", *centred(cancel["s"]["ib_pu"]))
+    d.label("ib_pu", *centred(bias["servo"]["ib_pu"]))
     d.label("ib_buf", *centred(output["buf"]["lower"]["ib_buf"]))
     d.label("ib_m3", *centred(bias["m3l"]["ib_m3"]))
     d.label("ib_cas", *centred(bias["casc"]["ib_cas"]))

@@ -147,7 +147,7 @@ class Drawing:
 
     # transistors
     def mos(self, name, size, x0, y0, nets, dummies=False, diode=False, short="", gate_every=9, flip=False,
-            gate_side=None, source_drops=True, source_licons=None, source_band=BAND):
+            gate_side=None, source_drops=True, source_licons=None):
         """Multi-finger transistor with its gate contacted at both ends.
 
         nets is (drain, gate, source). The drain band is on top, or at the bottom when flipped; gate_side
@@ -177,9 +177,9 @@ class Drawing:
 
         # diffusion, implants and threshold layers
         self.box("diff", X(0), Y(0), X(right), Y(top))
-        implant = "psdm" if kind == "pfet" else "nsdm"
+        implant = "psdm" if kind in ("pfet", "pfet_lvt") else "nsdm"
         self.box(implant, X(-125), Y(-125), X(right + 125), Y(top + 125))
-        if kind == "lvt":
+        if kind in ("lvt", "pfet_lvt"):
             self.box("lvtn", X(-180), Y(-180), X(right + 180), Y(top + 180))
 
         # gate fingers and the contact bars at both ends
@@ -264,7 +264,7 @@ class Drawing:
         if diode:
             bands = {"s": (130, top - 130)}
         else:
-            bands = {"s": (30, 30 + source_band), "d": (top - 30 - BAND, top - 30)}
+            bands = {"s": (30, 30 + BAND), "d": (top - 30 - BAND, top - 30)}
         for role, (lo, hi) in bands.items():
             assert hi - lo >= 280, (name, role, lo, hi)
             self.box("m2", X(-100), Y(lo), X(right + 100), Y(hi))

@@ -162,7 +162,7 @@ def flatten(cells, cell, nets, prefix, found):
 def test_devices_match_the_cells():
     found = []
     flatten(subcircuits(), "abaxo_lna", ["in", "out", "vdd", "vss"], "", found)
-    assert len(found) == 36
+    assert len(found) == 41
     assert sorted(DEVICES) == sorted(found)
 
 
@@ -174,7 +174,7 @@ def test_probes_follow_the_netlist():
     assert names["vss"] is None
     assert names["in"] == "v(in)"
 
-    nets = "xcancel_d2 xcancel_d2r xcancel_vc xcancel_vcm xcancel_vr3"
+    nets = "xcancel_d2 xcancel_d2r xcancel_vc xcancel_vcm xcancel_vr3 xcancel_tail xcancel_na xcancel_sn"
     extracted = f".subckt abaxo_core in out\nX0 {nets} sky130_fd_pr__nfet_01v8 w=1\n.ends\n"
     names = probes(extracted)
     assert names["xcore.xcancel.d2"] == "v(xdut.xcore.xcancel_d2)"

@@ -34,7 +34,7 @@ A constant-gm beta multiplier sets every current.
 | Cell | Ports | Contents |
 |---|---|---|
 | `lna_match` | in tap y gp vbp vdd vss | Mn, Mp, Rf2 (in to tap), Rf1 (tap to y), Mp's reference diode, fed at vbp |
-| `lna_cancel` | g2 g3 g4 s vb2 vb3 vb4 ibc vdd vss | M2, M2c, M3, M4, the references of M2 (cascoded) and M4, M3's gate-level replica, M2c's gate level fed at ibc |
+| `lna_cancel` | g2 g3 g4 s vb2 vb3 vb4 ibs ibc vdd vss | M2, M2c, M3, M4, M2's cascoded reference, M3's gate-level replica, M2c's gate level fed at ibc, and M4's gate servo, fed at ibs, which drives vb4 |
 | `lna_gatebias` | in gate vb vss | one fixed subcircuit for each use (Mp's, M2's, M3's and the buffer's couplings, the mirror filter): MIM units from in to gate, `res_high_po` from vb to gate |
 | `lna_buffer` | g gs out vbg vbs vdd vss | follower, sink, and the replica stack that sets both gate levels |
 | `lna_bias` | ib_inv ib_m2 ib_m3 ib_pu ib_cas ib_buf vdd vss | beta multiplier, start-up, output mirrors |
@@ -42,16 +42,17 @@ A constant-gm beta multiplier sets every current.
 | `abaxo_lna` | in out vdd vss | `abaxo_core` and `lna_bias` |
 
 Each reference diode is fed directly by its bias current, so a diode's node is both the current's input and
-the level that its gate-bias network reads (vbp, vb2, vb3, vb4, vbg). `lna_gatebias` has a vss port for the
-resistor's substrate terminal.
+the level that its gate-bias network reads (vbp, vb2, vb3, vbg). M4 has no reference. A servo holds s at vr3, the
+source of M3's gate-level replica, by driving M4's gate filter from vb4, so that M3 copies its replica's current
+and M4 carries the rest of M2's. `lna_gatebias` has a vss port for the resistor's substrate terminal.
 
 | Bias output | Typical current | Direction | Feeds |
 |---|---|---|---|
 | ib_inv | 50 uA | sinks | Mp's reference (ratio 50.2) |
-| ib_pu | 50 uA | sinks | M4's reference (1.78 um against 210 um, about 104 in current) |
+| ib_pu | 12.5 uA | sinks | the servo's tail reference (tail 1:1) |
 | ib_m2 | 100 uA | sources | M2's cascoded reference (ratio 60.5) |
 | ib_cas | 25 uA | sources | M2c's gate-level stack |
-| ib_m3 | 50 uA | sources | M3's gate-level replica (one finger of M3 over a resistor, with a diode across the resistor that takes over when hot) |
+| ib_m3 | 78 uA | sources | M3's gate-level replica (two fingers of M3 over a resistor, with a diode across the resistor that takes over when hot), which sets M3's 0.94 mA through the servo |
 | ib_buf | 50 uA | sources | the buffer's replica stack (sink ratio 39) |
 
 ## Results
@@ -68,30 +69,36 @@ and gate resistance (`make rc`, outside CI, which signoff does not judge).
 
 | Row (bench) | Limit | tt | ss_cold | ss_hot | ff_cold | tt, `make rc` | ss_hot, `make rc` |
 |---|---|---|---|---|---|---|---|
-| Gain, lowest from 0.4 to 1.6 GHz (ac) | at least 12 dB | 20.48 | 19.90 | 19.20 | 20.78 | 19.36 | 18.11 |
-| S11, highest in band (ac) | at most -8 dB | -10.69 | -10.09 | -8.98 | -10.58 | -10.38 | -8.28 |
-| NF, highest in band (noise) | at most 4.5 dB | 3.22 | 2.88 | 4.34 | 2.44 | 3.69 | **4.85** |
-| NF at 1 GHz (noise) | at most 3.0 dB at tt (stretch) | 2.77 | | | | 3.17 | |
-| IIP3, 850 and 900 MHz, -45 and -35 dBm (iip3) | at least -10 dBm, -5 dBm at tt (stretch) | -4.86 | -6.52 | -7.69 | -1.69 | | |
-| Gain at 1 GHz less typical nominal, 20 mismatch samples (spread) | within 1.5 dB | -0.20 to 0.33 | -0.33 to 0.31 | -0.67 to -0.16 | -0.53 to 0.04 | | |
-| Supply current (tone) | at most 11 mA at tt | 10.87 | | 9.98 | | 10.89 | 9.99 |
-| Stability factor mu, lowest from 10 MHz to 10 GHz (stab) | above 1 | 1.62 | 1.55 | 1.49 | 1.75 | | |
-| Gain of a 1 GHz tone, transient (tone) | at least 12 dB | 22.11 | 21.98 | 21.70 | 21.77 | | |
-| Settled current after supply ramps of 10 us and 1 ms (startup) | at least 2 mA | 10.87 | 7.55 | 9.98 | 10.99 | | |
-| Model's gain at 1 GHz less the transistors' (model) | within 0.5 dB | -0.02 | -0.01 | -0.03 | -0.00 | | |
-| Model's IIP3, lowest of records from 0.4 to 1.6 GHz (model) | at least -10 dBm (stretch) | -4.90 | -6.56 | -7.74 | -1.77 | | |
+| Gain, lowest from 0.4 to 1.6 GHz (ac) | at least 12 dB | 20.44 | 19.85 | 19.22 | 20.80 | 19.29 | 18.03 |
+| S11, highest in band (ac) | at most -8 dB | -10.68 | -10.11 | -8.95 | -10.65 | -10.36 | -8.24 |
+| NF, highest in band (noise) | at most 4.5 dB | 3.22 | 2.86 | 4.32 | 2.43 | 3.70 | **4.86** |
+| NF at 1 GHz (noise) | at most 3.0 dB at tt (stretch) | 2.77 | | | | 3.18 | |
+| IIP3, 850 and 900 MHz, -45 and -35 dBm (iip3) | at least -10 dBm, -5 dBm at tt (stretch) | -4.73 | -6.97 | -7.48 | -2.43 | | |
+| Gain at 1 GHz less typical nominal, 20 mismatch samples (spread) | within 1.5 dB | -0.19 to 0.17 | -0.41 to 0.23 | -0.57 to -0.24 | -0.48 to -0.04 | | |
+| The same, 60 mismatch samples (spread, project row `gain_spread_tail`) | within 1.5 dB | | -0.45 to 0.23 | -0.61 to -0.24 | | | |
+| Supply current (tone) | at most 11 mA at tt | 10.87 | | 9.98 | | 10.90 | 10.00 |
+| Stability factor mu, lowest from 10 MHz to 10 GHz (stab) | above 1 | 1.62 | 1.55 | 1.49 | 1.74 | | |
+| Gain of a 1 GHz tone, transient (tone) | at least 12 dB | 22.07 | 21.98 | 21.65 | 21.83 | | |
+| Settled current after supply ramps of 10 us and 1 ms (startup) | at least 2 mA | 10.87 | 7.56 | 9.98 | 11.01 | | |
+| Model's gain at 1 GHz less the transistors' (model) | within 0.5 dB | -0.01 | -0.02 | -0.02 | -0.01 | | |
+| Model's IIP3, lowest of records from 0.4 to 1.6 GHz (model) | at least -10 dBm (stretch) | -4.77 | -7.01 | -7.52 | -2.51 | | |
+| Servo loop gain at 1 kHz (servo, project row) | at least 20 dB | 36.0 | 34.5 | 36.1 | 35.5 | | |
+| Servo phase margin (servo, project row) | at least 45 degrees | 67.6 | 69.9 | 67.6 | 67.5 | | |
+| s less vr3 (servo, project row) | within 30 mV | -5.0 | -12.1 | -6.8 | -2.1 | | |
 
 Every row of the specification is met on the extracted core at every corner, the stretch rows included, and
-`signoff run signoff/abaxo.toml` ends SIGNOFF PASS. NF at ss_hot, the binding row, has 0.16 dB to spare: the cells
+`signoff run signoff/abaxo.toml` ends SIGNOFF PASS. NF at ss_hot, the binding row, has 0.18 dB to spare: the cells
 were resized for it (design notes, "NF margin at ss_hot on the schematic", seven recorded attempts), which brought
-the schematic from 4.12 to 3.74 dB there, and the core was redrawn compact. With the wires' resistance, NF at tt
-is 3.69 dB, but at ss_hot it is 4.85 dB, over the row, and it stays in `signoff/pending`
-(`abaxo_core_rc_extraction`) with the attempts on it in the design notes. The supply current with resistance
-stays within 1 % of the capacitance-only figure, because each mirror's reference is tied on its device's own
-sources. The supply-current row is judged at tt. At 1.8 V and 27 C with fast or low-resistance corners the
-schematic draws 12.5 to 12.7 mA (design review, finding 55). The crossings of the ranges are run by
-`make crossings`; IIP3 at ff_hot_high has no figure, because the two-tone levels disagree there, and it is listed
-(`iip3_ff_hot_high`).
+the schematic from 4.12 to 3.74 dB there, and the core was redrawn compact. The project's own rows in
+`signoff/abaxo.toml` hold the gain spread over 60 mismatch samples at the slow corners, where 20 samples can miss
+its tail, and M4's gate servo, a feedback amplifier of its own, to its loop gain, phase margin and error (design
+notes, "Gain spread in the mismatch tail"). With the wires' resistance, NF at tt is 3.70 dB, but at ss_hot it is
+4.86 dB, over the row, and it stays in `signoff/pending` (`abaxo_core_rc_extraction`) with the attempts on it in
+the design notes. The supply current with resistance stays within 0.3 % of the capacitance-only figure, because
+each mirror's reference is tied on its device's own sources. The
+supply-current row is judged at tt. At 1.8 V and 27 C with fast or low-resistance corners the schematic draws
+12.5 to 12.7 mA (design review, finding 55). The crossings of the ranges are run by `make crossings`; IIP3 at
+ff_hot_high has no figure, because the two-tone levels disagree there, and it is listed (`iip3_ff_hot_high`).
 
 The drawn core, from `signoff run signoff/abaxo_core.toml` (SIGNOFF PASS: DRC clean in the kit's KLayout deck and
 Magic's rules, LVS matched, the gain row met extracted at tt, ss_hot and ff_cold, and the planted layout fault
@@ -99,18 +106,18 @@ caught):
 
 | Figure | Value |
 |---|---|
-| Area (`abaxo_core.area_um2`) | 36988 um2 |
-| Extracted wiring capacitance (`abaxo_core.wiring_fF`) | 2663 fF |
-| Lowest gain at ss_hot, core configuration | 19.20 dB |
+| Area (`abaxo_core.area_um2`) | 36776 um2 |
+| Extracted wiring capacitance (`abaxo_core.wiring_fF`) | 2970 fF |
+| Lowest gain at ss_hot, core configuration | 19.22 dB |
 
 ![abaxo_core](doc/abaxo_core.png)
 
-Magic's netlist of the drawn core holds one MOS instance a finger (625 on the present drawing, which the merge folds into 28 instances). `abaxo.merge` writes each group of
+Magic's netlist of the drawn core holds one MOS instance a finger (654 on the present drawing, which the merge folds into 35 instances). `abaxo.merge` writes each group of
 fingers that share their nets, model, length and finger width as one finger repeated by `m`, with the kit's
 `mult` set to the same count so that the mismatch scales with the group's area. Both configurations simulate that
 netlist through the cell's `extracted` key. On the first drawing it read the same gain, S11, NF and IIP3 as Magic's
-netlist at tt and ss_hot. On the compact drawing, the ac and noise benches at ss_hot with `-D extracted=` read the
-same lowest gain (19.20 dB), S11 (-8.98 dB) and NF (4.34 dB) as the merged netlist. It runs the two-tone bench in about half a minute instead of a quarter of an hour
+netlist at tt and ss_hot. On the present drawing, the ac and noise benches at ss_hot with `-D extracted=` read the
+same lowest gain (19.22 dB), S11 (-8.95 dB) and NF (4.32 dB) as the merged netlist. It runs the two-tone bench in about half a minute instead of a quarter of an hour
 (`doc/design_notes.rst`, "Merged netlist of the extracted core"). `-D extracted=` on a `signoff` command
 simulates Magic's netlist instead.
 
@@ -162,7 +169,7 @@ about 20 minutes, most of it the two-tone bench on Magic's netlist.
 | `crossings/` | the configuration of the crossings, which includes the project's own |
 | `benches/` | the ngspice decks of the sign-off benches |
 | `model/` | the Verilog-A model `abaxo_lna.va` |
-| `abaxo/` | the measurement code (raw files, S-parameters, noise figure, IIP3 by FFT), the command benches (iip3, spread, model, drive), the model's fitting code and the sizing script |
+| `abaxo/` | the measurement code (raw files, S-parameters, noise figure, IIP3 by FFT), the command benches (iip3, spread, servo, model, drive), the model's fitting code and the sizing script |
 | `signoff/` | the locked limits, the two configurations and the pending list |
 | `tests/` | pytest cases, with their inputs in `tests/cases/` and the planted faults' patches in `tests/faults/` |
 | `doc/` | the datasheet, the model's reference page, the design review and design notes, the plots and their script |
