@@ -23,7 +23,7 @@ voltage source, so the 250 fF load does not change the gain.
 
 ``i_n`` and ``e_n`` are white, with the densities ``noise_current`` and ``noise_voltage``, and uncorrelated.
 The cubic's slope turns over at ``vip3 / 2`` at ``in``, so the model holds only for inputs well below that
-(about -9 dBm of available power in one tone at tt). The model has no supply pin, and both pins sit at 0 V
+(about -11 dBm of available power in one tone at tt, with the fitted ``vip3`` of 186.9 mV below). The model has no supply pin, and both pins sit at 0 V
 DC.
 
 .. list-table::
@@ -107,18 +107,17 @@ empty bins. The bench fails when a run, a read or a fit fails, or when a figure 
    * - ``nf_1g_db``, ``nf_model_1g_db``
      - NF at 1 GHz of the transistors and of the model
 
-The transistors' two-tone record takes most of the run. At 10 ps its IIP3 at tt reads -3.315 dBm, against
--3.316 dBm at 4 ps and -3.312 dBm at 5 ps, with IM3 47 dB over the empty bins, while 20 ps gives -3.342 dBm.
-These come from the bench's two-tone deck at tt with the step changed, and the runs are not kept.
+The transistors' two-tone record, at a 10 ps step, takes most of the run.
 
 Results
 -------
 
-Figures are from ``signoff sim signoff/abaxo.toml model --corner tt`` and ``--corner ss_hot``, with
-``abaxo_core`` drawn (``make gds``) and extracted with capacitance only. The run of ``signoff run
-signoff/abaxo.toml`` by ``.ci/run`` gives the same gain errors there and -0.043 dB at ss_cold and -0.012 dB at
-ff_cold, with the lowest model IIP3 in the band at -6.12 and -1.31 dBm. Run times include the extraction and
-are for one core.
+The model bench prints its fit and figures at every corner of the sign-off run. The table gives them at tt and
+ss_hot from the run that the datasheet names run A, ``signoff run signoff/abaxo.toml`` on the delivered design
+(report.json of 2026-12-24 09:27 UTC, verdict SIGNOFF PASS), with ``abaxo_core`` drawn and extracted with
+capacitance only. The same run gives gain errors of -0.015 dB at ss_cold and -0.006 dB at ff_cold, and the
+lowest model IIP3 in the band at -7.01 and -2.51 dBm there. To load the model at a corner, take the ``fit_*``
+figures of that corner's log (``build/signoff/abaxo/spec/model/CORNER/command.log``).
 
 .. list-table::
    :header-rows: 1
@@ -128,68 +127,61 @@ are for one core.
      - tt
      - ss_hot
    * - Gain error at 1 GHz (dB)
-     - -0.030
-     - -0.062
+     - -0.014
+     - -0.024
    * - Lowest model IIP3, 0.4 to 1.6 GHz (dBm)
-     - -3.34 (0.6 GHz)
-     - -6.16 (0.6 GHz)
+     - -4.77 (0.4 GHz)
+     - -7.52 (0.6 GHz)
    * - Transistors' IIP3, 850 and 900 MHz (dBm)
-     - -3.315
-     - -6.132
+     - -4.731
+     - -7.485
    * - Model's IIP3, 850 and 900 MHz (dBm)
-     - -3.324
-     - -6.148
+     - -4.743
+     - -7.507
    * - Transistors' gain at 1 GHz (dB)
-     - 20.83
-     - 20.46
+     - 22.09
+     - 21.69
    * - Largest fit error in magnitude (dB)
-     - 0.27
-     - 0.37
+     - 0.13
+     - 0.17
    * - gain (V/V)
-     - -13.25
-     - -14.29
+     - -14.84
+     - -15.64
    * - pole1, pole2 (GHz)
-     - 2.188, 2.188
-     - 1.657, 1.657
+     - 2.433, 2.433
+     - 1.852, 1.852
    * - vip3 (mV)
-     - 214.5
-     - 173.9
+     - 186.9
+     - 152.4
    * - rin (ohm)
-     - 48.97
-     - 61.23
+     - 51.84
+     - 65.26
    * - cin (fF)
-     - 950.7
-     - 891.2
+     - 944.4
+     - 871.5
    * - noise_voltage (nV/rtHz)
-     - 0.447
-     - 0.596
+     - 0.426
+     - 0.574
    * - noise_current (pA/rtHz)
      - 0
      - 0
    * - NF at 1 GHz, transistors and model (dB)
-     - 3.09, 3.12
-     - 3.98, 4.01
-   * - Run time (min)
-     - 2.0
-     - 2.2
+     - 2.77, 2.80
+     - 3.65, 3.67
 
 Limits of the fit
 -----------------
 
 The transistors' gain has more phase lag across the band than two real poles give with its fall in magnitude,
 so the best fit puts both poles at the same frequency, where a complex pair would fit better. The fitted
-magnitude then stands up to 0.2 dB high at 0.4 GHz and 0.27 dB low at 1.6 GHz at tt, and 0.37 dB off at ss_hot,
-while the error at 1 GHz stays under 0.1 dB.
+magnitude then stands up to 0.13 dB off the transistors' across the band at tt and 0.17 dB at ss_hot, while the
+error at 1 GHz stays under 0.03 dB.
 
 The transistors' noise is correlated, because the canceling path subtracts at the output the inverter noise
 that also reaches ``in``. Uncorrelated sources behind a 50 ohm source are nearly interchangeable, and the
-transistors' NF rises from 2.94 dB at 0.4 GHz to 3.58 dB at 1.6 GHz at tt, faster than either source can
-follow, so the fit leaves the noise current at zero. The model's NF is therefore nearly flat and agrees with
-the transistors' near 1 GHz only. The noise at ``in`` itself is not modelled. At tt the transistors put 0.39 to
-0.47 nV/rtHz there, and a noise current large enough to give that would alone exceed their whole
-source-referred noise, because they cancel most of it at the output. A fit over 25, 50 and 100 ohm sources
-also gave a noise current below zero. Both figures come from probes of the bench's ac and noise deck at tt,
-which are not kept.
+transistors' NF rises from 2.65 dB at 0.4 GHz to 3.22 dB at 1.6 GHz at tt (the noise bench of run A), faster than
+either source can follow, so the fit leaves the noise current at zero. The model's NF is therefore nearly flat
+and agrees with the transistors' near 1 GHz only. The noise at ``in`` itself is not modelled.
 
 ``vip3`` places the whole third-order term ahead of the poles. The model's IIP3 across the band therefore
 changes only through the input match and the poles, and is not an independent prediction of the transistors'
