@@ -154,7 +154,7 @@ CI (`.ci/run`) installs what it uses and runs `make check`.
 
 | Benchmark, 8 cores, on the merged netlist | Time |
 |---|---|
-| `.ci/run` on a clean clone with an empty HOME, compact drawing | 127 s (`make check` 101 s, the spec check of `signoff/abaxo.toml` 47 s) |
+| `.ci/run` on a clean clone with an empty HOME, compact drawing with the servo | 255 s (`make check` 208 s, the spec check of `signoff/abaxo.toml` 118 s, with 60 mismatch samples at each slow corner) |
 | `make typical` on a fresh clone, the venv's build included, first drawing | 63 s (not measured again on the compact drawing) |
 
 Before the merged netlist and the two-tone command bench, the same CI run took 18.6 minutes and `make typical`
