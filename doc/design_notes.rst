@@ -2217,7 +2217,11 @@ inversion, because M4 needs its gate at 0.19 V at ss_cold, and keeps 134 mV abov
 the servo's devices from their first sizes raised the tail's margin at ss_cold from 106 to 164 mV and the
 load's from 120 to 134 mV. The drawn servo sits above M3's gate level, where vr3 lies, and its sense and output
 lines run 0.3 um wide under the vss edge with a vss line between them, because their coupling would close a
-positive loop round the servo.
+positive loop round the servo. Three faults of the first drawing of the servo were met and mended. With sn and vb4 side by side
+for about 230 um, 25 fF coupled the servo's output onto its input, and sign-off still passed; the vss line now
+runs between them. netgen found vr3 split, because the servo's vr3 bus stopped short of the riser from M3's
+level; the bus now reaches it. rsn's s contact lies inside the s bus, where a routed line left some via3 of the
+bus without m3 under them; a patch over the bus's whole height carries them.
 
 Extracted figures below are from ``signoff run signoff/abaxo.toml`` on each design, the merged netlist's spread
 from its row ``gain_spread_tail``, Magic's from ``signoff sim signoff/abaxo.toml spread --corner C --samples 60
